@@ -1,0 +1,68 @@
+* cabimon ac: -3 dB frequency from the held differential input to OUT with the ADC's 2 pF
+* The signal chain of the IP (benches/include/chain.spice: bias, vref, gmc_core with its
+* follower, divider, mux, trimdac, comparator) in the hold configuration: Gm2 on, the mux on
+* T1, trim code 32. The input is presented as sh presents it in hold: each T node is the top
+* plate of a 7-unit MIM capacitor (the sh unit, 21.8 um square) whose bottom plate is driven,
+* with the T nodes at a 25 mV differential operating point (T2 = 25 mV, T1 = 0 V) held by
+* 1e14 ohm (a corner at 3e-4 Hz, far below the band). The -3 dB point is taken from OUT over
+* the drop (T2 - T1 bottom-plate drive), relative to its value at 0.1 Hz.
+.param vdd=3.1 vddd=1.2
+.include $ROOT/benches/include/chain.spice
+
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+* The chip's reference: 100 nA into IBIAS (the bench holds the IP powered up).
+Iref VDD IBIAS 100n
+* Static control levels (VDD level, as the level shifters deliver them).
+Vpd PD_N 0 {vdd}
+Vtm TRIMM 0 0
+Ven2 EN2 0 {vdd}
+Vmx MUXV 0 0
+Vhf HALF 0 0
+Vt5 TR5 0 {vdd}
+Vt4 TR4 0 0
+Vt3 TR3 0 0
+Vt2 TR2 0 0
+Vt1 TR1 0 0
+Vt0 TR0 0 0
+Vck CMPCK 0 0
+
+* Input: bottom plates driven +-1/2 (differential 1 V ac), common mode at the cell.
+Vb2 B2 0 dc 2.4 ac 0.5
+Vb1 B1 0 dc 2.4 ac 0.5 180
+XC2a T2 B2 cap_cmim w=21.8u l=21.8u
+XC2b T2 B2 cap_cmim w=21.8u l=21.8u
+XC2c T2 B2 cap_cmim w=21.8u l=21.8u
+XC2d T2 B2 cap_cmim w=21.8u l=21.8u
+XC2e T2 B2 cap_cmim w=21.8u l=21.8u
+XC2f T2 B2 cap_cmim w=21.8u l=21.8u
+XC2g T2 B2 cap_cmim w=21.8u l=21.8u
+XC1a T1 B1 cap_cmim w=21.8u l=21.8u
+XC1b T1 B1 cap_cmim w=21.8u l=21.8u
+XC1c T1 B1 cap_cmim w=21.8u l=21.8u
+XC1d T1 B1 cap_cmim w=21.8u l=21.8u
+XC1e T1 B1 cap_cmim w=21.8u l=21.8u
+XC1f T1 B1 cap_cmim w=21.8u l=21.8u
+XC1g T1 B1 cap_cmim w=21.8u l=21.8u
+* Estimated T-node wiring and switch junctions (sh's budget C_T is 50 fF).
+CT2 T2 0 30f
+CT1 T1 0 30f
+Vop2 op2 0 25m
+Vop1 op1 0 0
+Rop2 op2 T2 1e14
+Rop1 op1 T1 1e14
+Cadc OUT 0 2p
+
+xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
++ T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
+
+.control
+ac dec 40 0.1 10k
+let gdb = db(v(OUT))
+meas ac g0_db find gdb at=0.1
+let target = g0_db - 3
+meas ac f3db_hz when gdb=target fall=1
+meas ac gain_lf find mag(v(OUT)) at=0.1
+print f3db_hz gain_lf
+.endc
+.end

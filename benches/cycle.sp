@@ -1,0 +1,47 @@
+* cabimon cycle: the whole circuit with its logic, one measurement cycle (5 kohm, 2.4 V)
+* The top level cabimon with cabimon_ctrl in d_cosim (Icarus), every analog block as
+* transistors: it wakes from power-down, trims, settles and reads the zero (both T nodes
+* on VSS), steps, holds and reads the impedance, then reads the voltage. OUT is taken on
+* each READY's rising edge, as the chip's ADC would; RESULT says which reading it is.
+* r_error_pct = |(OUT_impedance - OUT_zero)/(20 * 5 uA)/R - 1| * 100, both from this run.
+.param vdd=3.1 vddd=1.2
+.param rcell=5k vbat=2.4
+.include $ROOT/build/xschem/cabimon.spice
+.include $ROOT/rtl/cabimon_ctrl_cosim.spice
+
+Vdd vdds 0 pwl(0 0 10u {vdd})
+Rdd vdds VDD 1
+Vddd vddds 0 pwl(0 0 10u {vddd})
+Rddd vddds VDDD 1
+* The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
+Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*v(VDD))/(0.4*v(VDD)),0),1)'
+* 32.768 kHz clock, 20 ns edges, through a 1 kohm source resistance; reset released at 1 ms.
+Vclk clks 0 pulse(0 {vddd} 0 20n 20n 15.2588m 30.517578125u)
+Rclk clks CLK 1k
+Vrst rsts 0 pwl(0 0 1m 0 1.00002m {vddd})
+Rrst rsts RST_N 1k
+Ven ens 0 {vddd}
+Ren ens EN 1k
+* Bench cell: source, series resistance, 1 uF.
+Vbat bat 0 {vbat}
+Rcell bat CELL {rcell}
+Ccell CELL 0 1u
+Cadc OUT 0 2p
+
+xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
++ TRIM1 TRIM0 cabimon
+
+.tran 20u 880m
+.save v(OUT) v(CELL) v(READY) v(RES1) v(RES0)
+.meas tran out_zero_v find v(OUT) when v(READY)='vddd/2' rise=1
+.meas tran res_zero find v(RES0) when v(READY)='vddd/2' rise=1
+.meas tran out_imp_v find v(OUT) when v(READY)='vddd/2' rise=2
+.meas tran res_imp find v(RES0) when v(READY)='vddd/2' rise=2
+.meas tran out_volt_v find v(OUT) when v(READY)='vddd/2' rise=3
+.meas tran res_volt find v(RES1) when v(READY)='vddd/2' rise=3
+.meas tran vcell_v find v(CELL) when v(READY)='vddd/2' rise=3
+.meas tran r_read_ohm param='(out_imp_v-out_zero_v)/(20*5u)'
+.meas tran r_error_pct param='abs(r_read_ohm/rcell-1)*100'
+.meas tran vread_v param='out_volt_v/0.35'
+.meas tran vread_error_pct param='100*(vread_v/vcell_v-1)'
+.end

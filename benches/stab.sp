@@ -1,0 +1,66 @@
+* cabimon stab: loop gain, its sign and its phase margin, in both modes (DR-1)
+* Two copies of the IP's signal chain (benches/include/chain.spice), each with its loop
+* opened by a 0 V source with ac 1 at a gate, where the node before it is driven by a
+* finite impedance and the node after it is a MOS gate, so the voltage injection reads the
+* loop gain T = -v(return)/v(forward) without loading error:
+*  a: impedance path (Gm2 on, mux on T1): opened between the divider's tap FB and Gm2's INN2;
+*  b: voltage path (Gm2 off, Gm1 a unity follower): opened between the mux output and INN1.
+* A loop with negative feedback has T > 0 at low frequency; its sign is printed (DR-1: a
+* Gm2 wired for positive feedback gives a negative sign). The phase margin is 180 deg plus
+* the continuous phase of T at |T| = 1, and is printed as -180 where the sign is wrong.
+.param vdd=3.1 vddd=1.2
+.include $ROOT/benches/include/chain.spice
+
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Iref_a VDD IBa 100n
+Iref_b VDD IBb 100n
+Vpd PD_N 0 {vdd}
+Vlo LO 0 0
+Vhi HI 0 {vdd}
+* Held inputs: impedance path at a 25 mV drop; voltage path at 0.35 * 2.4 V.
+Vt2a T2a 0 25m
+Vt1a T1a 0 0
+Vt2b T2b 0 0.84
+Vt1b T1b 0 0
+Cadc_a OUTa 0 2p
+Cadc_b OUTb 0 2p
+
+* a: impedance path. Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
+xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa chain
+Vinja INN2a FBa dc 0 ac 1
+* b: voltage path.
+xb VDD 0 VDDD PD_N LO LO HI LO HI LO LO LO LO LO LO T2b T1b MUXOb INN1b FBb FBb OUTb VZb VZTb IBb chain
+Vinjb INN1b MUXOb dc 0 ac 1
+
+.control
+ac dec 40 0.01 100k
+let ta = -v(FBa)/v(INN2a)
+let tb = -v(MUXOb)/v(INN1b)
+let ta_db = db(ta)
+let tb_db = db(tb)
+let ta_ph = cph(ta)*180/pi
+let tb_ph = cph(tb)*180/pi
+meas ac ta_re find real(ta) at=0.01
+meas ac tb_re find real(tb) at=0.01
+meas ac loop_gain_imp_db find ta_db at=0.01
+meas ac loop_gain_volt_db find tb_db at=0.01
+meas ac fc_imp_hz when ta_db=0 fall=1
+meas ac fc_volt_hz when tb_db=0 fall=1
+meas ac pha find ta_ph at=$&fc_imp_hz
+meas ac phb find tb_ph at=$&fc_volt_hz
+let loop_sign_imp = ta_re/abs(ta_re)
+let loop_sign_volt = tb_re/abs(tb_re)
+if loop_sign_imp > 0
+  let pm_imp_deg = 180 + pha
+else
+  let pm_imp_deg = -180
+end
+if loop_sign_volt > 0
+  let pm_volt_deg = 180 + phb
+else
+  let pm_volt_deg = -180
+end
+print loop_sign_imp loop_sign_volt pm_imp_deg pm_volt_deg
+.endc
+.end

@@ -1,0 +1,27 @@
+* lvlshift: VDDD->VDD level shifter for one bit, safe output and driver (cells/lvlshift.spice)
+* An inverter on VDDD makes INB; a cross-coupled PMOS latch on VDD is set by two NMOS
+* pull-downs driven by IN and INB. OUT = AND(latch, VGOOD) through a NAND and the output
+* inverter, so OUT is 0 whenever VGOOD is low, whatever the latch holds (DR-8).
+* Every node swings rail to rail: no static current in either state (leakage only).
+* Pull-downs win at VDDD = 1.08 V, VDD = 3.3 V, ss 0 C: NMOS w/l = 4u/0.45u against PMOS
+* 0.35u/2u (current ratio > 10 at Vgs 1.08 against Vsg 3.3).
+.subckt lvlshift VDD VDDD VSS IN VGOOD OUT
+* input inverter on VDDD (hv devices, Vt ~0.7 V at ss: still > 0.35 V overdrive)
+XPI INB IN VDDD VDDD sg13_hv_pmos w=1u l=0.45u ng=1
+XNI INB IN VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
+* latch: N2 is the VDD-level copy of IN
+XN1 N1 IN  VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1   ; pull-down, wide to beat XP1 at ss
+XN2 N2 INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XP1 N1 N2 VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1    ; weak cross-coupled pull-ups
+XP2 N2 N1 VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
+* safe gate: A = NAND(N2, VGOOD)
+XPA A N2    VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XPB A VGOOD VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XNA A  N2    S1  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNB S1 VGOOD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* output driver: ~2 ns edges into a few hundred fF of switch gates
+XPO OUT A VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
+XNO OUT A VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
+CWN1 N1 VSS 2f  ; estimated wire loads
+CWN2 N2 VSS 2f
+.ends lvlshift

@@ -1,0 +1,128 @@
+* sh: sample-and-hold capacitors and switches of the impedance and voltage paths (cells/sh.spice)
+* C1, C2: 7 units each, Cx: 13 units of cap_cmim 21.77u x 21.77u (0.714 pF: 1.5 fF/um^2 area
+* plus 40 aF/um edge), so C2:Cx = 7:13 and T2 = 0.35*VCELL in the voltage path. Top plate
+* (PLUS) on T1, T2, TX; bottom plate (MINUS) on B1, B2 and, for Cx, VSS. The bottom plate's
+* parasitic to substrate (~10 % of C) sits on B1, B2 where the switches drive it.
+* Switches: minimum NMOS on the T nodes (charge injection ~0.1 mV on 5 pF, C_T small);
+* PMOS 1u/0.45u from CELL to B (R_on ~10 kohm, tau 55 ns on 5.5 pF); NMOS B2 to VSS.
+* B2 (CELL or VSS) and TX (T2 or VSS) each come from one bit through a non-overlap
+* generator on VDD: a NAND/NOR pair whose each gate waits, through three inverters, for the
+* opposite gate to be off, so the two switches are never on together, also while the bit
+* ramps slowly. The feedback inverters are skewed toward the switch's own turn-off level.
+* Control bits arrive at 0/VDD from lvlshift; T1R, T2R and B1C get a local two-inverter
+* (or one-inverter) driver on VDD for clean edges at the switch.
+.subckt sh VDD VSS CELL T1 T2 T1R T2R B1C B2C CX
+* ---- capacitors: C1 (T1/B1), C2 (T2/B2), Cx (TX/VSS), repeated units for matching
+XC1_1 T1 B1 cap_cmim w=21.77u l=21.77u
+XC1_2 T1 B1 cap_cmim w=21.77u l=21.77u
+XC1_3 T1 B1 cap_cmim w=21.77u l=21.77u
+XC1_4 T1 B1 cap_cmim w=21.77u l=21.77u
+XC1_5 T1 B1 cap_cmim w=21.77u l=21.77u
+XC1_6 T1 B1 cap_cmim w=21.77u l=21.77u
+XC1_7 T1 B1 cap_cmim w=21.77u l=21.77u
+XC2_1 T2 B2 cap_cmim w=21.77u l=21.77u
+XC2_2 T2 B2 cap_cmim w=21.77u l=21.77u
+XC2_3 T2 B2 cap_cmim w=21.77u l=21.77u
+XC2_4 T2 B2 cap_cmim w=21.77u l=21.77u
+XC2_5 T2 B2 cap_cmim w=21.77u l=21.77u
+XC2_6 T2 B2 cap_cmim w=21.77u l=21.77u
+XC2_7 T2 B2 cap_cmim w=21.77u l=21.77u
+XCX_1 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_2 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_3 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_4 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_5 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_6 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_7 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_8 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_9 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_10 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_11 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_12 TX VSS cap_cmim w=21.77u l=21.77u
+XCX_13 TX VSS cap_cmim w=21.77u l=21.77u
+CPB1 B1 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C1 (estimate)
+CPB2 B2 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C2 (estimate)
+CWT1 T1 VSS 10f   ; estimated wire load of T1 (top plate to mux and Gm1), in C_T
+CWT2 T2 VSS 10f   ; estimated wire load of T2, in C_T
+CWTX TX VSS 5f    ; estimated wire load of TX
+* ---- T1, T2 reset to VSS: minimum NMOS, two-inverter driver each
+XP11 T1RB T1R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XN11 T1RB T1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XP12 G1R T1RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XN12 G1R T1RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XS1R T1 G1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; minimum: injection ~0.1 mV on 5 pF
+XP21 T2RB T2R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XN21 T2RB T2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XP22 G2R T2RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XN22 G2R T2RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XS2R T2 G2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; minimum
+* ---- B1 to CELL: PMOS, gate low when B1C=1
+XPB1 G1P B1C VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNB1 G1P B1C VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XS1C B1 G1P CELL VDD sg13_hv_pmos w=1u l=0.45u ng=1    ; Vsg = CELL >= 2 V when on
+* ---- B2: PMOS to CELL (gate GP2 low when B2C=1), NMOS to VSS (GN2 high when B2C=0)
+* B2C is first squared by two inverters (B2I), so a slowly ramping bit reaches the NAND/NOR
+* as a fast edge and neither gate sits half on.
+* GP2 = NAND(B2I, GN2 off, delayed); GN2 = NOR(B2I, GP2 low, delayed)
+XPI1 B2B B2C VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNI1 B2B B2C VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPI2 B2I B2B VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNI2 B2I B2B VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPN1 GP2 B2I  VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XPN2 GP2 GN2D VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNN1 GP2 B2I  SN2 VSS sg13_hv_nmos w=0.7u l=0.45u ng=1
+XNN2 SN2 GN2D VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1
+XPR1 GN2 B2I  SR2 VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XPR2 SR2 GP2D VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XNR1 GN2 B2I  VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XNR2 GN2 GP2D VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+* GP2 -> GP2D = NOT GP2 through three inverters; the first trips high (strong PMOS) so the
+* NMOS to VSS waits until GP2 is near VDD and the PMOS switch is off even at CELL = 2.8 V
+XPD1 GP2A GP2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XND1 GP2A GP2 VSS VSS sg13_hv_nmos w=0.35u l=2u ng=1
+XPD2 GP2B GP2A VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XND2 GP2B GP2A VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPD3 GP2D GP2B VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XND3 GP2D GP2B VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+* GN2 -> GN2D = NOT GN2 through three inverters; the first trips low (strong NMOS) so the
+* PMOS to CELL waits until GN2 is below the NMOS threshold
+XPE1 GN2A GN2 VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
+XNE1 GN2A GN2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPE2 GN2B GN2A VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNE2 GN2B GN2A VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPE3 GN2D GN2B VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNE3 GN2D GN2B VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XS2C B2 GP2 CELL VDD sg13_hv_pmos w=1u l=0.45u ng=1    ; B2 to CELL
+XS2G B2 GN2 VSS VSS sg13_hv_nmos w=0.35u l=20u ng=1   ; B2 to VSS: slow on purpose (tau ~2 us) so
+*   T2, held by its minimum reset switch (tau ~0.15 us), dips < 0.1 V below VSS (DR-11)
+* ---- TX: NMOS to T2 (GA high when CX=1), NMOS to VSS (GB high when CX=0)
+* GA = NOR(CXB2, GB delayed); GB = NOR(CXI, GA delayed); each delay chain starts with an
+* inverter that trips low (strong NMOS), so a gate is seen off only below the NMOS threshold
+* CX squared by three inverters: CXI = CX, CXB2 = NOT CX, with fast edges
+XPX0 CXB CX VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNX0 CXB CX VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPX1 CXI CXB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNX1 CXI CXB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPX2 CXB2 CXI VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNX2 CXB2 CXI VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPA1 GA  CXB2 SA1 VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XPA2 SA1 GBD VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XNA1 GA  CXB2 VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XNA2 GA  GBD VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPB1x GB CXI SB1 VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XPB2x SB1 GAD VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XNB1x GB CXI VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XNB2x GB GAD VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+* GA -> GAD = GA delayed (non-inverted, two inverters, the first tripping low)
+XPF1 GAA GA VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
+XNF1 GAA GA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPF2 GAD GAA VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNF2 GAD GAA VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+* GB -> GBD
+XPG1 GBA GB VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
+XNG1 GBA GB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XPG2 GBD GBA VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNG2 GBD GBA VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XSXT TX GA T2  VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; Cx onto T2: minimum, on T2 (C_T)
+XSXG TX GB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; Cx held at VSS outside its phase (DR-11)
+.ends sh

@@ -1,0 +1,54 @@
+# Cabimon blocks: ports and control bits
+
+One hand-written SPICE subcircuit a leaf block, in `cells/NAME.spice`; the top level
+`cabimon` is the xschem schematic `xschem/cabimon.sch`, netlisted by `make` into
+`build/xschem/cabimon.spice`. Port order below is the order of the `.subckt` line.
+
+## Control bits (VDD domain, after the level shifters)
+
+Every bit is active high and its safe level is 0: with VDDD absent the level shifters
+force 0, which powers the IP down, stops the step and opens or grounds every switch.
+
+| bit | 1 means | 0 (safe) means |
+|---|---|---|
+| PD_N | bias, vref and the amplifier are on | bias gates clamped, X and OUT at VSS, follower drain open |
+| TRIMM | trim mode: Iz x6 (VZ = 0.6 V, VZT = 30 mV) | Iz = 5 nA (VZ = 0.1 V, VZT = 5 mV) |
+| HALF | half-LSB element of the trim DAC steered to TRIMP | steered to TRIMN |
+| TRIM5..TRIM0 | DAC bit steered to TRIMP | steered to TRIMN |
+| EN2 | Gm2 on, its output switch closed | Gm2's tail cut, output switch open |
+| STEP | 5 uA sink on CELL | off |
+| T1R, T2R | T1 (T2) reset switch to VSS closed | open |
+| B1C | B1 switch to CELL closed | open (B1 floats) |
+| B2C | B2 on CELL | B2 on VSS (one bit, analog non-overlap inside sh) |
+| CX | Cx top plate on T2 | Cx top plate on VSS (one bit, analog non-overlap inside sh) |
+| MUXV | Gm1 INN from OUT (voltage path, unity follower) | Gm1 INN from T1 |
+| CMPCK | comparator evaluates | comparator resets |
+
+## Bias lines (from bias, PD-gated)
+
+| line | unit device it drives | current per unit at tt, IBIAS = 100 nA |
+|---|---|---|
+| VBN, VBNC | `sg13_hv_nmos w=1u l=20u` to VSS, cascode `w=1u l=4u` at VBNC | 25 nA |
+| VBP, VBPC | `sg13_hv_pmos w=1u l=20u` from VDD, cascode `w=1u l=4u` at VBPC | 25 nA |
+
+In power-down VBN and VBNC are clamped to VSS and VBP and VBPC to VDD.
+
+## Leaf blocks
+
+| cell | ports |
+|---|---|
+| bias | VDD VSS IBIAS PD_N VBN VBNC VBP VBPC |
+| vref | VDD VSS PD_N TRIMM VZ VZT VBN VBNC VBP VBPC |
+| stepgen | VDD VSS CELL STEP PD_N VBN VBNC |
+| sh | VDD VSS CELL T1 T2 T1R T2R B1C B2C CX |
+| gmc_core | VDD VSS INP1 INN1 INP2 INN2 OUT TRIMP TRIMN EN2 PD_N VBN VBNC VBP VBPC |
+| divider | OUT FB VSS |
+| mux | VDD VSS T1 OUT INN1 MUXV |
+| trimdac | VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF TRIMP TRIMN PD_N VBN VBNC VBP VBPC |
+| comparator | VDD VDDD VSS INP INN CK Q (Q = 1 when INP > INN; Q swings VSS to VDDD) |
+| vgood | VDD VDDD VSS VGOOD (VGOOD = VDD when VDDD is up, VSS when it is low) |
+| lvlshift | VDD VDDD VSS IN VGOOD OUT (OUT = VDD-level copy of IN; 0 whenever VGOOD is low) |
+
+Connections at the top: Gm1 INP1 = T2, INN1 = mux output; Gm2 INP2 = VZT, INN2 = FB;
+divider from OUT; comparator INP = OUT, INN = VZ; the trim DAC drives TRIMP and TRIMN, the
+drains of Gm1's input pair.
