@@ -14,9 +14,12 @@ Rdd vdds VDD 1
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
-Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*v(VDD))/(0.4*v(VDD)),0),1)'
-* 32.768 kHz clock, 20 ns edges, through a 1 kohm source resistance; reset released at 1 ms.
-Vclk clks 0 pulse(0 {vddd} 0 20n 20n 15.2588m 30.517578125u)
+Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
+* 32.768 kHz clock: the crystal oscillator's sine at VDDD levels through a 1 kohm source
+* resistance; the logic's input squares it at VDDD/2. (A pulse source's four breakpoints a
+* period cost ngspice twice the run time, with no figure of this bench depending on the
+* clock's edge rate.) Reset released at 1 ms.
+Vclk clks 0 sin({vddd/2} {vddd/2} 32.768k)
 Rclk clks CLK 1k
 Vrst rsts 0 pwl(0 0 1m 0 1.00002m {vddd})
 Rrst rsts RST_N 1k
@@ -31,8 +34,14 @@ Cadc OUT 0 2p
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
 
-.tran 20u 880m
-.save v(OUT) v(CELL) v(READY) v(RES1) v(RES0)
+.tran 20u 880m 0 12u
+* reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
+* costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
+.options reltol=1e-3
+.save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ)
+* The trim seen from the cycle (DR-4, DR-5): offset at mid code before the search, and at the zero's reading.
+.meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at=150m
+.meas tran offset_zero_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') when v(READY)='vddd/2' rise=1
 .meas tran out_zero_v find v(OUT) when v(READY)='vddd/2' rise=1
 .meas tran res_zero find v(RES0) when v(READY)='vddd/2' rise=1
 .meas tran out_imp_v find v(OUT) when v(READY)='vddd/2' rise=2

@@ -26,6 +26,13 @@ Vt1b T1b 0 0
 Cadc_a OUTa 0 2p
 Cadc_b OUTb 0 2p
 
+* Operating-point hints (the levels a powered-up transient settles to at tt): without them
+* ngspice's operating point stopped with the bias lines unstarted.
+.nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)=2.28 v(xa.vbpc)=2.17
+.nodeset v(xb.vbn)=0.65 v(xb.vbnc)=0.89 v(xb.vbp)=2.28 v(xb.vbpc)=2.17
+.nodeset v(OUTa)=0.6 v(xa.xgm.x)=1.4 v(FBa)=0.03 v(INN2a)=0.03 v(VZa)=0.1 v(VZTa)=0.005
+.nodeset v(OUTb)=0.84 v(xb.xgm.x)=1.7 v(INN1b)=0.84 v(MUXOb)=0.84 v(VZb)=0.1 v(VZTb)=0.005
+
 * a: impedance path. Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
 xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa chain
 Vinja INN2a FBa dc 0 ac 1
@@ -41,8 +48,10 @@ let ta_db = db(ta)
 let tb_db = db(tb)
 let ta_ph = cph(ta)*180/pi
 let tb_ph = cph(tb)*180/pi
-meas ac ta_re find real(ta) at=0.01
-meas ac tb_re find real(tb) at=0.01
+let ta_r = real(ta)
+let tb_r = real(tb)
+meas ac ta_re find ta_r at=0.01
+meas ac tb_re find tb_r at=0.01
 meas ac loop_gain_imp_db find ta_db at=0.01
 meas ac loop_gain_volt_db find tb_db at=0.01
 meas ac fc_imp_hz when ta_db=0 fall=1

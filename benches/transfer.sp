@@ -48,7 +48,7 @@ Rdd vdds VDD 1
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
-Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*v(VDD))/(0.4*v(VDD)),0),1)'
+Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 * Logic inputs are unused by the sequencer; held at their idle levels.
 Vclk CLK 0 0
 Vrst RST_N 0 {vddd}

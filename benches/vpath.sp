@@ -44,7 +44,7 @@ Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
-Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*v(VDD))/(0.4*v(VDD)),0),1)'
+Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 Vclk CLK 0 0
 Vrst RST_N 0 {vddd}
 Ven EN 0 {vddd}

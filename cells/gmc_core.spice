@@ -2,7 +2,7 @@
 * (cells/gmc_core.spice)
 * Loop: C_X dX/dt = Gm1 (INP1 - INN1) - Gm2 (INN2 - INP2); OUT = X - Vgs(follower).
 * With INN2 = FB = OUT/20 and INP2 = VZT: OUT = 20 VZT + 20 (INP1 - INN1), pole
-* f = A_SF Gm2 / (2 pi 20 C_X) = 0.8 x 65 nS / (2 pi 20 x 20 pF) = 21 Hz (DR-3).
+* f = A_SF Gm2 / (2 pi 20 C_X) = 0.77 x 62.8 nS / (2 pi 20 x 18.4 pF) = 21 Hz (DR-3).
 * Signs (DR-1): raising INP1 or INP2 raises X; raising INN1 or INN2 lowers X.
 * Trim ports (checked by simulation, see gmc_ota): TRIMP is the pair drain on the INN1
 * side, TRIMN the drain on the INP1 side. A current pushed into TRIMP raises OUT, as raising
@@ -11,62 +11,73 @@
 *
 * gmc_ota: symmetrical OTA with a PMOS input pair whose gates sit near VSS.
 * - Tail: 2 PMOS units (w=1u l=20u at VBP, 25 nA each) cascoded at VBPC: 50 nA, units in
-*   strong inversion (if ~ 20) for matching (DR-7). EN_B = 0 closes the series switch.
-* - Pair: w=2u l=28u, bulks at VDD (body effect raises |Vt|: source at 1.4 V with gates at
+*   strong inversion (if ~ 20) for matching (DR-7). EN_B = 0 closes the series switch;
+*   EN_B = 1 opens it and parks the pair's sources at VSS (no floating node: ngspice found
+*   no operating point of the voltage path with Gm2's inner nodes left floating).
+* - Pair: w=1u l=14u (first cut had 2u/28u: its 56 um^2 of gate put ~0.15 pF on each T
+*   node, k_sh = 0.97 and the gain 19.2 at tt, 18.9 at ff), bulks at VDD (body effect raises |Vt|: source at 1.4 V with gates at
 *   0 V, leaving ~0.75 V across the pair above the 0.65 V loads). 25 nA each at inversion
-*   level ~ 14: gm = 260 nS a device; compression 1.5 % at +-60 mV differential (DR-2;
-*   W/L = 1/10 gave 2.2 %, 1/20 gave 1.2 % with Gm = 57 nS). sigma(Vt) = 4.5 mV um /
-*   sqrt(56 um^2) = 0.6 mV a device.
+*   level ~ 14: gm = 250 nS a device; compression 1.6 % at +-60 mV differential, 1.7 % at
+*   ss_0C (DR-2; W/L = 1/10 gave 2.2 %, 1/13 gave 1.85 % at ss_0C, 1/20 gave 1.2 %). sigma(Vt) = 4.5 mV um /
+*   sqrt(14 um^2) = 1.2 mV a device (pre-trim sigma ~2 mV with the loads).
 * - Loads: cascoded NMOS diodes (unit w=1u l=20u + cascode w=1u l=4u at VBNC, gate at the
-*   top), so the unit's Vds (~0.25 V) matches the mirror units' Vds.
-* - Series-parallel division: each diode (one unit) drives 4 units in series (W/(4L)):
-*   1/4 of the pair current, with every unit near the same inversion level (strong
-*   inversion, long L: DR-7). Gm = gm_pair / 4 = 65 nS. The DA side goes through a 1:1 PMOS
-*   mirror of 4 series units per side (6.25 nA, if ~ 20), cascoded at VBPC.
+*   top), so the unit's Vds (~0.25 V) matches the mirror units' Vds. A diode-connected
+*   w=1u l=4u beside each cascode carries the pair's current while VBNC is still low at
+*   wake-up (else the drains went to VDD); what it carries still flows through the unit.
+* - Series-parallel division: each diode (one unit w=1u l=20u) drives the series
+*   association of 4 units, W/(4L), here one gate w=1u l=80u: 1/4 of the pair current, with
+*   both at the same inversion level (~10, long L: DR-7). Gm = gm_pair / 4 = 63 nS (tt).
+*   The DA side goes through a 1:1 PMOS mirror w=1u l=80u a side (6.25 nA, if ~ 20, the
+*   density of a unit at VBP), cascoded at VBPC.
+*   (Written as 4 series instances w=1u l=20u, the stacks' floating inner nodes made
+*   ngspice stop with 'timestep too small' while the bias starts, at most tolerance
+*   settings; the single gate of the same W/L runs at all of them. Layout: one gate of
+*   80 um, or 4 abutted units with no contact between them, extracted as one device.)
 * - Output: NMOS (DB side) and PMOS (DA side) cascoded sides, 6.25 nA each; rout ~ 1 TOhm.
 .subckt gmc_ota VDD VSS INP INN OUT EN_B DA DB VBNC VBP VBPC
 XMsw TV EN_B VDD VDD sg13_hv_pmos w=1u l=1u        ; tail switch (on when EN_B = 0)
-XMt1 T1 VBP TV VDD sg13_hv_pmos w=1u l=20u         ; tail units, 25 nA each
-XMt2 T1 VBP TV VDD sg13_hv_pmos w=1u l=20u
-XMtc1 S VBPC T1 VDD sg13_hv_pmos w=1u l=4u         ; tail cascodes
-XMtc2 S VBPC T1 VDD sg13_hv_pmos w=1u l=4u
-XM1 DB INP S VDD sg13_hv_pmos w=2u l=28u           ; input pair, bulk at VDD
-XM2 DA INN S VDD sg13_hv_pmos w=2u l=28u
+XMt1 S VBP TV VDD sg13_hv_pmos w=1u l=20u          ; tail units, 25 nA each
+XMt2 S VBP TV VDD sg13_hv_pmos w=1u l=20u
+XMsc S EN_B VSS VSS sg13_hv_nmos w=0.35u l=1u      ; parks the pair's sources at VSS while off
+XM1 DB INP S VDD sg13_hv_pmos w=1u l=14u           ; input pair, bulk at VDD
+XM2 DA INN S VDD sg13_hv_pmos w=1u l=14u
 XMdac DA VBNC NA1 VSS sg13_hv_nmos w=1u l=4u       ; cascoded diode loads
 XMda NA1 DA VSS VSS sg13_hv_nmos w=1u l=20u
 XMdbc DB VBNC NB1 VSS sg13_hv_nmos w=1u l=4u
 XMdb NB1 DB VSS VSS sg13_hv_nmos w=1u l=20u
+XMdas DA DA NA1 VSS sg13_hv_nmos w=1u l=4u         ; start-up bypasses of the cascodes: they
+XMdbs DB DB NB1 VSS sg13_hv_nmos w=1u l=4u         ; hold the drains while VBNC is still low
 * DA side: 4 units in series (1/4) into the PMOS mirror, which sources into OUT
 XMoac PD VBNC A4 VSS sg13_hv_nmos w=1u l=4u
-XMoa4 A4 DA A3 VSS sg13_hv_nmos w=1u l=20u
-XMoa3 A3 DA A2 VSS sg13_hv_nmos w=1u l=20u
-XMoa2 A2 DA A1 VSS sg13_hv_nmos w=1u l=20u
-XMoa1 A1 DA VSS VSS sg13_hv_nmos w=1u l=20u
+XMoa A4 DA VSS VSS sg13_hv_nmos w=1u l=80u
 XMpdc PD VBPC P4 VDD sg13_hv_pmos w=1u l=4u        ; PMOS mirror diode (gate PD)
-XMpd4 P4 PD P3 VDD sg13_hv_pmos w=1u l=20u
-XMpd3 P3 PD P2 VDD sg13_hv_pmos w=1u l=20u
-XMpd2 P2 PD P1 VDD sg13_hv_pmos w=1u l=20u
-XMpd1 P1 PD VDD VDD sg13_hv_pmos w=1u l=20u
+XMpd P4 PD VDD VDD sg13_hv_pmos w=1u l=80u
 XMpoc OUT VBPC Q4 VDD sg13_hv_pmos w=1u l=4u       ; PMOS output side
-XMpo4 Q4 PD Q3 VDD sg13_hv_pmos w=1u l=20u
-XMpo3 Q3 PD Q2 VDD sg13_hv_pmos w=1u l=20u
-XMpo2 Q2 PD Q1 VDD sg13_hv_pmos w=1u l=20u
-XMpo1 Q1 PD VDD VDD sg13_hv_pmos w=1u l=20u
+XMpo Q4 PD VDD VDD sg13_hv_pmos w=1u l=80u
 * DB side: 4 units in series (1/4), sinking from OUT
 XMobc OUT VBNC B4 VSS sg13_hv_nmos w=1u l=4u
-XMob4 B4 DB B3 VSS sg13_hv_nmos w=1u l=20u
-XMob3 B3 DB B2 VSS sg13_hv_nmos w=1u l=20u
-XMob2 B2 DB B1 VSS sg13_hv_nmos w=1u l=20u
-XMob1 B1 DB VSS VSS sg13_hv_nmos w=1u l=20u
+XMob B4 DB VSS VSS sg13_hv_nmos w=1u l=80u
+* estimated wire loads: 5 fF a net (a few tens of um of Metal1/Metal2; kit cparasitic).
+* They also give every node some capacitance: without them floating inner nodes stalled
+* ngspice's time step while the bias starts (9 of 15 tolerance/corner sets failed).
+XCw_TV TV VSS cparasitic c=5f
+XCw_S S VSS cparasitic c=5f
+XCw_NA1 NA1 VSS cparasitic c=5f
+XCw_NB1 NB1 VSS cparasitic c=5f
+XCw_PD PD VSS cparasitic c=5f
+XCw_A4 A4 VSS cparasitic c=5f
+XCw_P4 P4 VSS cparasitic c=5f
+XCw_Q4 Q4 VSS cparasitic c=5f
+XCw_B4 B4 VSS cparasitic c=5f
 .ends gmc_ota
 
 * gmc_core: both OTAs, X, the follower, the switches.
 * - Gm2 (EN2 = 0): tail switch open and its output transmission gate open (DR-12). Gm1
 *   carries the same switch and gate, always closed, so that the two OTAs stay identical.
-* - X: 4 x cap_cmim 56.2 x 56.2 um (4 x 4.74 pF = 19 pF: with A_SF = 0.77 measured, 19 pF
-*   puts the pole at 21 Hz at tt), top plate (PLUS) on X, bottom plate on
-*   VSS, so the bottom plate's own parasitic (~0.3 pF to substrate) is shorted; an estimated
-*   50 fF of wiring on X stands for the top-plate routing.
+* - X: 4 x cap_cmim 55.4 x 55.4 um (4 x 4.60 pF = 18.4 pF): with Gm = 62.8 nS and
+*   A_SF = 0.77 (measured) this puts the pole at 21 Hz at tt. Top plate (PLUS) on X, bottom
+*   plate on VSS, so the bottom plate's own parasitic (~0.3 pF to substrate) is shorted; an
+*   estimated 50 fF of wiring on X stands for the top-plate routing.
 * - Follower: NMOS w=4u l=2u, bulk at VSS (A_SF = 1/n ~ 0.8), 50 nA from 2 units at VBN
 *   cascoded at VBNC, drain switched from VDD (open in power-down).
 * - Power-down (PD_N = 0): X and OUT clamped to VSS; the bias lines are clamped by bias,
@@ -84,11 +95,12 @@ XMg1p O1 VSS X VDD sg13_hv_pmos w=1u l=0.5u
 XG2 VDD VSS INP2 INN2 O2 EN2B DA2 DB2 VBNC VBP VBPC gmc_ota
 XMg2n O2 EN2 X VSS sg13_hv_nmos w=1u l=0.5u        ; output gate, open when EN2 = 0
 XMg2p O2 EN2B X VDD sg13_hv_pmos w=1u l=0.5u
+XMo2c O2 EN2B VSS VSS sg13_hv_nmos w=0.35u l=1u    ; parks Gm2's output at VSS while off
 * X: 20 pF MIM + wiring estimate
-XCx1 X VSS cap_cmim w=56.2u l=56.2u
-XCx2 X VSS cap_cmim w=56.2u l=56.2u
-XCx3 X VSS cap_cmim w=56.2u l=56.2u
-XCx4 X VSS cap_cmim w=56.2u l=56.2u
+XCx1 X VSS cap_cmim w=55.4u l=55.4u
+XCx2 X VSS cap_cmim w=55.4u l=55.4u
+XCx3 X VSS cap_cmim w=55.4u l=55.4u
+XCx4 X VSS cap_cmim w=55.4u l=55.4u
 XCwx X VSS cparasitic c=50f
 * follower and its sink
 XMsd SD PDB VDD VDD sg13_hv_pmos w=2u l=0.5u       ; drain switch, open in power-down
@@ -100,4 +112,15 @@ XMk2 K1 VBN VSS VSS sg13_hv_nmos w=1u l=20u
 * power-down clamps
 XMcx X PDB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMco OUT PDB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* estimated wire loads: 5 fF a net (a few tens of um of Metal1/Metal2; kit cparasitic).
+* They also give every node some capacitance: without them floating inner nodes stalled
+* ngspice's time step while the bias starts (9 of 15 tolerance/corner sets failed).
+XCw_PDB PDB VSS cparasitic c=5f
+XCw_EN2B EN2B VSS cparasitic c=5f
+XCw_O1 O1 VSS cparasitic c=5f
+XCw_O2 O2 VSS cparasitic c=5f
+XCw_DA2 DA2 VSS cparasitic c=5f
+XCw_DB2 DB2 VSS cparasitic c=5f
+XCw_SD SD VSS cparasitic c=5f
+XCw_K1 K1 VSS cparasitic c=5f
 .ends gmc_core
