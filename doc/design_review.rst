@@ -3,7 +3,7 @@ Second review of the cabimon plan: cases and what became of them
 
 The cases below came from a second reading of the plan and the specification; nothing was
 simulated in that reading. Each is stated in the project's words, with what the project
-did. Figures name the run that made them (docs/results.md).
+did. Figures name the run that made them.
 
 Case 1: the zero was read while both plates of C1 floated
 ----------------------------------------------------------
@@ -20,7 +20,8 @@ capacitors tracking the cell, and the zero is read at its end (READY, RESULT = z
 only then T1 opens, B1 one clock later, and the step starts. Shown by the logic bench
 tests/logic/tb_cycle.sv (the zero is read while T1R = T2R = 1, 119.8 ms after the last trim
 step) and by the project's row ``output_zero`` on the cycle bench (OUT_zero within
-0.1 V +-15 %, which a zero clipped at VSS fails).
+0.1 V +-15 %, which a zero clipped at VSS fails): 0.0914 V at tt (CI run of commit
+a2b6b0f); at ff the row is missed (0.0833 V) for another cause, hold leakage, listed.
 
 Case 2: the powered-down row left out IBIAS and the VDDD current of every sleep phase
 -------------------------------------------------------------------------------------

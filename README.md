@@ -10,7 +10,9 @@ bottom-plate sample-and-hold in front and a 6-bit start-up offset trim.
 
 This is the first cut: every analog block is transistors (sg13_hv MOS, rhigh, rppd,
 cap_cmim) as hand-written SPICE; the logic is SystemVerilog, run inside ngspice by d_cosim
-(Icarus). Nothing is drawn yet; every figure below is on the schematic.
+(Icarus). Nothing is drawn yet; every figure below is on the schematic. The whole circuit
+with its logic wakes, trims, reads the zero, steps, holds and reads a 5 kohm, 2.4 V bench
+cell to 1.9 % at the typical corner; at ff_70C_3v3 the held drop leaks away (open).
 
 ## Block diagram
 
@@ -46,12 +48,35 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Figures from `signoff sim signoff/cabimon.toml BENCH --corner ...` on the schematic
-(cells simulated from their SPICE, no layout), first-cut design as committed. The sign-off
-run in CI (`make check`) repeats every row at every corner; its table is
-`build/signoff/cabimon/spec/table.md`.
+Every figure is from one run: `.ci/run` (which runs `signoff run signoff/cabimon.toml`)
+on a clean clone of commit a2b6b0f, 2026-12-23 (later commits on main change only docs and
+the pending list, not the design); all on the schematic
+(SPICE cells, estimated wire loads, no layout). tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs
+passives, ff is ff_70C_3v3 with bcs passives. "timed out": the run did not end within its
+bench's limit (design notes). Rows not met are listed, with their reasons, in
+signoff/pending.
 
-See [docs/results.md](docs/results.md) for the table, with the run behind each figure.
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| gain (transfer) | 19 to 21 | 19.64 | timed out | 9.95 | missed at ff (hold leakage), open |
+| linearity (transfer), % FS | <= 0.5 | 0.088 | timed out | 5.26 | missed at ff, open |
+| bandwidth (ac), Hz | 15 to 30 | 21.45 | 20.60 | 23.17 | met |
+| active current (supply), uA | <= 1.2 at tt | 0.337 | | (0.333) | met |
+| powered-down current (supply), nA | <= 50 at ff | (0.098) | | 3.32 | met |
+| whole cycle, reading at tt (cycle), % | <= 5 | 1.89 | | | met |
+| whole cycle, reading (cycle), % | <= 8 | 1.89 | timed out | 80.7 | missed at ff, open |
+| stability, impedance path (stab), deg | >= 60 | 89.9 | no operating point | 89.9 | open at ss |
+| stability, voltage path (stab), deg | >= 60 | 88.9 | no operating point | 88.8 | open at ss |
+| offset after trim, 30 samples (trim), mV | <= 1.0 | not run in CI | | | open |
+| offset after trim, nominal, seen by the cycle, mV | | -0.37 | timed out | -0.34 | printed |
+| offset before trim, nominal, seen by the cycle, mV | | 0.42 | timed out | 0.51 | printed |
+| voltage path scale error (vpath), % | printed | -0.26 | timed out | -0.77 | printed |
+| voltage reading error (cycle), % | | -0.33 | timed out | -1.08 | printed |
+| noise 1 to 21 Hz (noise, estimate from .noise plus kT/C), uV | <= 60 (stretch) | 55.2 | 50.9 | 60.1 | printed |
+| output zero (cycle), V | 0.085 to 0.115 | 0.0914 | timed out | 0.0833 | open |
+| output full scale (transfer), V | <= 1.1 | 1.084 | timed out | 0.596 | open at ss |
+| level shifters with VDDD off (lvlshift_safe), V | <= 0.3 | 0.005 | 0.006 | 0.004 | met |
+| model, logic bench, reset test, flow rows | | not built | | | open |
 
 ## Layout of the repository
 
@@ -77,7 +102,8 @@ runs everything.
 
     make check
 
-It builds the top-level netlist and the logic, runs the project's own tests (measurement
+It takes about 70 minutes on 8 cores (69 in the run of the results above). It builds
+the top-level netlist and the logic, runs the project's own tests (measurement
 scripts, logic benches, generated views) and then `signoff run` on each configuration in
 signoff/, and prints the open items of `signoff/pending`. The last line of `signoff run` is
 the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that

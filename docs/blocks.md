@@ -51,4 +51,6 @@ In power-down VBN and VBNC are clamped to VSS and VBP and VBPC to VDD.
 
 Connections at the top: Gm1 INP1 = T2, INN1 = mux output; Gm2 INP2 = VZT, INN2 = FB;
 divider from OUT; comparator INP = OUT, INN = VZ; the trim DAC drives TRIMP and TRIMN, the
-drains of Gm1's input pair.
+drains of Gm1's input pair: TRIMP is the drain on the INN1 side, so that a current into
+TRIMP raises OUT as raising INP1 does (with a PMOS pair, a current into the INP1-side drain
+acts like a fall of INP1), and a higher trim code raises OUT.
