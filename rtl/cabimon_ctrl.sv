@@ -4,8 +4,9 @@
 // One measurement cycle is 1.5 s = 49152 clocks of 32.768 kHz; cycles run back to back
 // while EN is high. Phases (architecture.md, 'The cycle'; design review DR-4..DR-8, DR-11):
 //   wake    150 ms  power up, trim mode (Iz x6, VZ = 0.6 V), inputs shorted, TRIM = 32
-//   trim  6 x 60 ms SAR on TRIM[5:0], MSB first, half-LSB element on (HALF)
-//   settle  120 ms  Iz back to 5 nA, HALF off, both T nodes at VSS, both C on CELL;
+//   trim  6 x 60 ms SAR on TRIM[5:0], MSB first, half-LSB element on the side that lowers OUT
+//   settle  120 ms  Iz back to 5 nA, HALF moved to the side that raises OUT (the residue is
+//                   centred), both T nodes at VSS, both C on CELL;
 //                   at its end the zero is read (READY, RESULT = 0), then T1 opens, then B1
 //   step    100 ms  STEP on, C2 tracks; at its end T2 opens, then STEP off
 //   hold    100 ms  B1 back on CELL: T2 - T1 = V1 - V2; READY, RESULT = 1 at its end
@@ -23,7 +24,7 @@ module cabimon_ctrl (
     input  logic       CMP,     // comparator: 1 when OUT > VZ
     output logic       PD_N,    // bias, vref, amplifier on
     output logic       TRIMM,   // trim mode: Iz x6
-    output logic       HALF,    // half-LSB trim element to TRIMP
+    output logic       HALF,    // half-LSB trim element to TRIMP (raises OUT); 0: to TRIMN
     output logic [5:0] TRIM,    // trim DAC code, offset binary, 32 = mid
     output logic       EN2,     // Gm2 on and its output switch closed
     output logic       STEP,    // 5 uA step sink on CELL
@@ -141,7 +142,7 @@ module cabimon_ctrl (
                             cnt    <= 16'd0;
                             pd_q   <= 1'b1;
                             TRIMM  <= 1'b1;       // trim at mid-range: VZ = 0.6 V (DR-4)
-                            HALF   <= 1'b1;       // half-LSB on during the search (DR-5)
+                            HALF   <= 1'b0;       // half-LSB lowers OUT during the search
                             TRIM   <= 6'b100000;  // mid code, also the first trial
                             EN2    <= 1'b1;
                             B1C    <= 1'b1;       // both C track the cell, T nodes at VSS
@@ -170,7 +171,9 @@ module cabimon_ctrl (
                         if (bitk == 3'd0) begin
                             phase <= S_SETTLE;
                             TRIMM <= 1'b0;        // Iz back to 5 nA: VZ = 0.1 V
-                            HALF  <= 1'b0;
+                            // Move the half-LSB to TRIMP: the search left OUT within one LSB
+                            // below VZ, so the residue lands within +-LSB/2.
+                            HALF  <= 1'b1;
                         end else begin
                             bitk            <= bitk - 3'd1;
                             TRIM[bitk - 3'd1] <= 1'b1;  // next trial, decided bits kept
@@ -233,6 +236,7 @@ module cabimon_ctrl (
                         phase <= S_SLEEP;
                         cnt   <= 16'd0;
                         pd_q  <= 1'b0;
+                        HALF  <= 1'b0;
                         MUXV  <= 1'b0;
                         B1C   <= 1'b0;
                         B2C   <= 1'b0;

@@ -122,7 +122,7 @@ module tb_cycle;
             cmpck_rise_edge = edge_n;
             n_cmpck++;
         end
-        if (cur.cmpck && !(cur.trimm && cur.half && cur.t1r && cur.t2r && cur.pd && cur.en2)) cmpck_bad++;
+        if (cur.cmpck && !(cur.trimm && !cur.half && cur.t1r && cur.t2r && cur.pd && cur.en2)) cmpck_bad++;
         if (!cur.cmpck && prev.cmpck && edge_n - cmpck_rise_edge != 4) cmpck_bad++;
 
         // step: 100 ms, at its planned place
@@ -165,7 +165,7 @@ module tb_cycle;
             if (cur.result != prev.result) ready_bad++;
             case (cur.result)
                 2'd0: if (!(cur.t1r && cur.t2r && cur.b1c && cur.b2c && !cur.step && cur.pd &&
-                             !cur.trimm && !cur.half && cur.en2 && !cur.muxv && !cur.cx)) read_bad[0]++;
+                             !cur.trimm && cur.half && cur.en2 && !cur.muxv && !cur.cx)) read_bad[0]++;
                 2'd1: if (!(!cur.t1r && !cur.t2r && cur.b1c && cur.b2c && !cur.step && cur.pd &&
                              cur.en2 && !cur.muxv && !cur.cx)) read_bad[1]++;
                 2'd2: if (!(!cur.t2r && cur.b2c && cur.cx && cur.muxv && !cur.en2 && cur.pd &&
