@@ -3,7 +3,8 @@
 * sequencer's levels are VDDD-level sources with real edges and a 1 kohm source
 * resistance (a standard cell's output), so every control bit passes through the IP's own
 * level shifters. Six drops of 0, 10 ... 50 mV: each one samples V1 on C1, V2 = V1 - d on
-* C2, then holds (both bottom plates on CELL) and reads OUT after 8 tau.
+* C2, then holds (both bottom plates on CELL) and reads OUT 97.9 ms into the hold, where
+* the logic raises READY and the chip's ADC samples (R-3).
 * The trim code is held at mid-range (32): the gain and the linearity are slopes and
 * residues, which the offset does not move.
 .param vdd=3.1 vddd=1.2
@@ -11,10 +12,10 @@
 .include $ROOT/build/xschem/cabimon.spice
 
 * Bench sequencer: same ports as the logic's wrapper cabimon_ctrl.
-* Cycle i starts at t0 = 100 ms + 75 ms * i: T1R opens at t0, B1C at t0+0.1 ms
+* Cycle i starts at t0 = 100 ms + 110 ms * i: T1R opens at t0, B1C at t0+0.1 ms
 * (bottom-plate order), the source steps down at t0+0.2 ms, T2R opens at t0+5 ms, the
-* source returns at t0+5.2 ms, B1C closes at t0+5.5 ms (hold), OUT is read at t0+65 ms,
-* both T nodes are reset at t0+70 ms.
+* source returns at t0+5.2 ms, B1C closes at t0+5.5 ms (hold), OUT is read at
+* t0+103.4 ms (97.9 ms into the hold), both T nodes are reset at t0+105 ms.
 .subckt cabimon_ctrl VDDD VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0
 Vhi hi VSS {vddd}
@@ -34,11 +35,11 @@ Rcx lo CX 1k
 Rmx lo MUXV 1k
 Rck lo CMPCK 1k
 Rb2 hi B2C 1k
-Vt1r st1r VSS pulse({vddd} 0 100m 20n 20n 70m 75m)
+Vt1r st1r VSS pulse({vddd} 0 100m 20n 20n 105m 110m)
 Rt1r st1r T1R 1k
-Vb1c sb1c VSS pulse({vddd} 0 100.1m 20n 20n 5.4m 75m)
+Vb1c sb1c VSS pulse({vddd} 0 100.1m 20n 20n 5.4m 110m)
 Rb1c sb1c B1C 1k
-Vt2r st2r VSS pulse({vddd} 0 105m 20n 20n 65m 75m)
+Vt2r st2r VSS pulse({vddd} 0 105m 20n 20n 100m 110m)
 Rt2r st2r T2R 1k
 .ends
 
@@ -56,11 +57,11 @@ Ven EN 0 {vddd}
 * Bench cell: source, 100 ohm series resistance, 1 uF; the source steps down by d.
 Vbat bat 0 pwl(0 {vc}
 + 100.2m {vc} 100.3m {vc-0.00} 105.2m {vc-0.00} 105.3m {vc}
-+ 175.2m {vc} 175.3m {vc-0.01} 180.2m {vc-0.01} 180.3m {vc}
-+ 250.2m {vc} 250.3m {vc-0.02} 255.2m {vc-0.02} 255.3m {vc}
-+ 325.2m {vc} 325.3m {vc-0.03} 330.2m {vc-0.03} 330.3m {vc}
-+ 400.2m {vc} 400.3m {vc-0.04} 405.2m {vc-0.04} 405.3m {vc}
-+ 475.2m {vc} 475.3m {vc-0.05} 480.2m {vc-0.05} 480.3m {vc})
++ 210.2m {vc} 210.3m {vc-0.01} 215.2m {vc-0.01} 215.3m {vc}
++ 320.2m {vc} 320.3m {vc-0.02} 325.2m {vc-0.02} 325.3m {vc}
++ 430.2m {vc} 430.3m {vc-0.03} 435.2m {vc-0.03} 435.3m {vc}
++ 540.2m {vc} 540.3m {vc-0.04} 545.2m {vc-0.04} 545.3m {vc}
++ 650.2m {vc} 650.3m {vc-0.05} 655.2m {vc-0.05} 655.3m {vc})
 Rcell bat CELL 100
 Ccell CELL 0 1u
 * The chip's ADC sampling capacitor on OUT.
@@ -69,31 +70,31 @@ Cadc OUT 0 2p
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
 
-.tran 20u 550m
+.tran 20u 760m
 .save v(OUT) v(CELL)
 * The drop each capacitor saw: V1 when T1R opened, V2 when T2R opened.
 .meas tran v1_0 find v(CELL) at=100m
 .meas tran v2_0 find v(CELL) at=105m
-.meas tran v1_1 find v(CELL) at=175m
-.meas tran v2_1 find v(CELL) at=180m
-.meas tran v1_2 find v(CELL) at=250m
-.meas tran v2_2 find v(CELL) at=255m
-.meas tran v1_3 find v(CELL) at=325m
-.meas tran v2_3 find v(CELL) at=330m
-.meas tran v1_4 find v(CELL) at=400m
-.meas tran v2_4 find v(CELL) at=405m
-.meas tran v1_5 find v(CELL) at=475m
-.meas tran v2_5 find v(CELL) at=480m
+.meas tran v1_1 find v(CELL) at=210m
+.meas tran v2_1 find v(CELL) at=215m
+.meas tran v1_2 find v(CELL) at=320m
+.meas tran v2_2 find v(CELL) at=325m
+.meas tran v1_3 find v(CELL) at=430m
+.meas tran v2_3 find v(CELL) at=435m
+.meas tran v1_4 find v(CELL) at=540m
+.meas tran v2_4 find v(CELL) at=545m
+.meas tran v1_5 find v(CELL) at=650m
+.meas tran v2_5 find v(CELL) at=655m
 .meas tran drop_0 param='v1_0-v2_0'
 .meas tran drop_1 param='v1_1-v2_1'
 .meas tran drop_2 param='v1_2-v2_2'
 .meas tran drop_3 param='v1_3-v2_3'
 .meas tran drop_4 param='v1_4-v2_4'
 .meas tran drop_5 param='v1_5-v2_5'
-.meas tran out_0 find v(OUT) at=165m
-.meas tran out_1 find v(OUT) at=240m
-.meas tran out_2 find v(OUT) at=315m
-.meas tran out_3 find v(OUT) at=390m
-.meas tran out_4 find v(OUT) at=465m
-.meas tran out_5 find v(OUT) at=540m
+.meas tran out_0 find v(OUT) at=203.4m
+.meas tran out_1 find v(OUT) at=313.4m
+.meas tran out_2 find v(OUT) at=423.4m
+.meas tran out_3 find v(OUT) at=533.4m
+.meas tran out_4 find v(OUT) at=643.4m
+.meas tran out_5 find v(OUT) at=753.4m
 .end

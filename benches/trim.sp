@@ -57,10 +57,12 @@ xls VDD VDDD 0 CKL VGOOD CMPCK lvlshift
 xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
 + T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
 
-* Operating-point hints, the levels of the powered-up chain in trim mode at tt: without
-* them the detector's diode stack and the shifter's latch left ngspice with no solution.
+* Operating-point hints, the levels of the powered-up chain at tt in the mode that tm sets:
+* without them the detector's diode stack and the shifter's latch left ngspice with no
+* solution, and with trim-mode hints one sample found none with TRIMM low.
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
-.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.6 v(VZT)=0.03
+.nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(FB)={0.005+0.025*tm}
+.nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm}
 .nodeset v(xvg.a1)={vdd-(vdd-vddd)/3} v(xvg.a2)={vdd-2*(vdd-vddd)/3} v(xvg.d)=0
 .nodeset v(xvg.x)={vdd-0.6} v(xvg.b1)={vdd-0.6} v(xvg.y)=0 v(VGOOD)={vdd}
 .nodeset v(CMPCK)=0 v(xls.n2)=0 v(xls.n1)={vdd} v(xls.a)={vdd}
