@@ -34,11 +34,15 @@ Cadc OUT 0 2p
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
 
-.tran 20u 880m 0 12u
+.tran 20u 880m 0 15u
 * reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
 * costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
-.options reltol=1e-3
-.save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ)
+* tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed;
+* chgtol 1e-16 C (the project's 1e-18 elsewhere): over the first 40 ms at tt the two took
+* the Newton iterations from 37366 to 28728 and the timepoints from 8626 to 6030 (hand runs
+* of this deck, design notes).
+.options reltol=1e-3 chgtol=1e-16
+.save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 * The trim seen from the cycle (DR-4, DR-5): offset at mid code before the search, and at the zero's reading.
 .meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at=150m
 .meas tran offset_zero_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') when v(READY)='vddd/2' rise=1
@@ -53,4 +57,15 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran r_error_pct param='abs(r_read_ohm/rcell-1)*100'
 .meas tran vread_v param='out_volt_v/0.35'
 .meas tran vread_error_pct param='100*(vread_v/vcell_v-1)'
+* Currents from the logic's own states, a cross-check of the supply bench's sequencer:
+* phase averages of I(VDD) + I(VDDD) (the cycle starts about 1.1 ms in: wake to 151 ms,
+* trim to 511, settle to 631, step to 731, hold to 831, voltage to 851), and the sleep
+* after it.
+.meas tran iwake_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=2m to=150m
+.meas tran itrim_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=152m to=510m
+.meas tran isettle_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=512m to=630m
+.meas tran istep_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=632m to=730m
+.meas tran ihold_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=732m to=830m
+.meas tran ivolt_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=832m to=850m
+.meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from=860m to=880m
 .end
