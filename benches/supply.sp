@@ -79,10 +79,15 @@ Vck sck VSS pwl(0 0 {t0+6815*tck} 0 {t0+6815*tck+20n} {vddd} {t0+6819*tck} {vddd
 Rck sck CMPCK 1k
 .ends
 
+* Supplies: 1 ohm and 10 nF of on-chip decoupling each. Without the decoupling, ngspice
+* stopped with 'timestep too small' at node VDD on a comparator clock edge or on B2's
+* return to CELL (hand runs of this deck at tt); the averages do not depend on it.
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
+Cdd VDD 0 10n
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
+Cddd VDDD 0 10n
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 Vclk CLK 0 0
