@@ -1,5 +1,5 @@
 # cabimon: builds the views that the benches use, runs the project's own tests and the sign-off.
-#   make            the top-level netlist from xschem and the logic for d_cosim
+#   make            the top-level netlist from xschem, the logic for d_cosim, the core's GDS
 #   make test       the project's own tests (measurement scripts, logic, views)
 #   make check      make, make test, then `signoff run` on each configuration in signoff/
 SHELL := /bin/bash
@@ -10,9 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all views xschem test pytest check signoff clean
 
-all: xschem rtl
+all: xschem rtl layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # The top level, netlisted from its xschem schematic (the benches .include it).
 xschem: build/xschem/cabimon.spice
