@@ -61,18 +61,8 @@ XMpo Q4 PD VDD VDD sg13_hv_pmos w=2u l=160u
 * DB side: 4 units in series (1/4), sinking from OUT
 XMobc OUT VBNC B4 VSS sg13_hv_nmos w=1u l=4u
 XMob B4 DB VSS VSS sg13_hv_nmos w=2u l=160u
-* estimated wire loads: 5 fF a net (a few tens of um of Metal1/Metal2; kit cparasitic).
-* They also give every node some capacitance: without them floating inner nodes stalled
-* ngspice's time step while the bias starts (9 of 15 tolerance/corner sets failed).
-XCw_TV TV VSS cparasitic c=5f
-XCw_S S VSS cparasitic c=5f
-XCw_NA1 NA1 VSS cparasitic c=5f
-XCw_NB1 NB1 VSS cparasitic c=5f
-XCw_PD PD VSS cparasitic c=5f
-XCw_A4 A4 VSS cparasitic c=5f
-XCw_P4 P4 VSS cparasitic c=5f
-XCw_Q4 Q4 VSS cparasitic c=5f
-XCw_B4 B4 VSS cparasitic c=5f
+* No estimated wire loads: the benches simulate the extracted layout (layout/gmc_core.tcl),
+* whose wiring capacitance is on every node.
 .ends gmc_ota
 
 * gmc_core: both OTAs, X, the follower, the switches.
@@ -80,8 +70,7 @@ XCw_B4 B4 VSS cparasitic c=5f
 *   carries the same switch and gate, always closed, so that the two OTAs stay identical.
 * - X: 4 x cap_cmim 55.4 x 55.4 um (4 x 4.60 pF = 18.4 pF): with Gm = 62.8 nS and
 *   A_SF = 0.77 (measured) this puts the pole at 21 Hz at tt. Top plate (PLUS) on X, bottom
-*   plate on VSS, so the bottom plate's own parasitic (~0.3 pF to substrate) is shorted; an
-*   estimated 50 fF of wiring on X stands for the top-plate routing.
+*   plate on VSS, so the bottom plate's own parasitic (~0.3 pF to substrate) is shorted.
 * - Follower: NMOS w=4u l=2u, bulk at VSS (A_SF = 1/n ~ 0.8), 50 nA from 2 units at VBN
 *   cascoded at VBNC, drain switched from VDD (open in power-down).
 * - Power-down (PD_N = 0): X and OUT clamped to VSS; the bias lines are clamped by bias,
@@ -100,12 +89,11 @@ XG2 VDD VSS INP2 INN2 O2 EN2B DA2 DB2 VBNC VBP VBPC gmc_ota
 XMg2n O2 EN2 X VSS sg13_hv_nmos w=1u l=0.5u        ; output gate, open when EN2 = 0
 XMg2p O2 EN2B X VDD sg13_hv_pmos w=1u l=0.5u
 XMo2c O2 EN2B VSS VSS sg13_hv_nmos w=0.35u l=1u    ; parks Gm2's output at VSS while off
-* X: 20 pF MIM + wiring estimate
+* X: 20 pF MIM
 XCx1 X VSS cap_cmim w=55.4u l=55.4u
 XCx2 X VSS cap_cmim w=55.4u l=55.4u
 XCx3 X VSS cap_cmim w=55.4u l=55.4u
 XCx4 X VSS cap_cmim w=55.4u l=55.4u
-XCwx X VSS cparasitic c=50f
 * follower and its sink
 XMsd SD PDB VDD VDD sg13_hv_pmos w=2u l=0.5u       ; drain switch, open in power-down
 XMsf SD X OUT VSS sg13_hv_nmos w=4u l=2u           ; follower, bulk at VSS
@@ -116,15 +104,5 @@ XMk2 K1 VBN VSS VSS sg13_hv_nmos w=1u l=20u
 * power-down clamps
 XMcx X PDB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMco OUT PDB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* estimated wire loads: 5 fF a net (a few tens of um of Metal1/Metal2; kit cparasitic).
-* They also give every node some capacitance: without them floating inner nodes stalled
-* ngspice's time step while the bias starts (9 of 15 tolerance/corner sets failed).
-XCw_PDB PDB VSS cparasitic c=5f
-XCw_EN2B EN2B VSS cparasitic c=5f
-XCw_O1 O1 VSS cparasitic c=5f
-XCw_O2 O2 VSS cparasitic c=5f
-XCw_DA2 DA2 VSS cparasitic c=5f
-XCw_DB2 DB2 VSS cparasitic c=5f
-XCw_SD SD VSS cparasitic c=5f
-XCw_K1 K1 VSS cparasitic c=5f
+* No estimated wire loads: the benches simulate the extracted layout.
 .ends gmc_core
