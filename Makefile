@@ -31,7 +31,7 @@ views:
 pytest:
 	$(PYTHON) -m pytest -q tests/scripts
 
-test: all views pytest logic-test
+test: all views pytest logic-test layout-rules
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
