@@ -127,3 +127,45 @@ fix. Figures name the run that showed them.
   only because the pending list did not yet hold the rows it missed; the list now holds
   exactly the items that failed there. It also showed a fault of .ci/run itself: under
   `set -o pipefail` a failed `make check` left the script before its summary lines; fixed.
+
+## Second cut: trim, supply and cycle benches, logic
+
+- **Half-LSB unit on the wrong side (R-1).** The logic steered the half unit to TRIMP
+  (raising OUT) during the search and to TRIMN after it, so the search's residue, which
+  lies within one LSB below VZ, moved a further half LSB down: [-1.5, -0.5) LSB. Seen in
+  the first cut's cycle runs (-0.37 mV at tt, -0.34 mV at ff). Fix: HALF is low during the
+  search and rises with the end of the trim (rtl/cabimon_ctrl.sv). tests/logic/tb_residue.sv
+  runs nine offsets across the range on a stand-in amplifier and DAC: the residue stays
+  within +-1 Iu (+-LSB/2); on the old logic all nine fell outside (-1.4 to -2.9 Iu).
+- **The whole top level has no operating point.** The trim bench's first form, the top
+  level with a static sequencer, failed every operating point at tt (gmin and source
+  stepping, then the transient op) after 94 s. The chain alone found it in under a second;
+  with the VDDD-good detector and one level shifter added it failed again, since their
+  nodes sit at leakage currents. Fix: the trim bench runs on the signal chain with the
+  comparator's clock through the real shifter and detector, and operating-point hints for
+  the detector's stack and the shifter's latch.
+- **One trim sample lost its last operating point.** With hints at the trim-mode levels
+  (OUT and VZ at 0.6 V), sample 20 of 30 found no operating point once TRIMM fell
+  (signoff sim trim, tt, 30 samples). Fix: the hints follow the mode (tm parameter).
+- **ngspice's control language.** `alterparam a=1 b=2` sets nothing useful (one parameter a
+  call); a vector made by `let` lives in the plot current at the time, so it is lost with
+  the next analysis unless made in the const plot; `vector(1)` is a scalar and cannot be
+  indexed; a failed `while` condition is an error that does not stop the run. The trim
+  bench keeps its state in const-plot vectors and stops with `quit 1` unless all six
+  trials ran.
+- **Supply bench stopped at switching edges.** Driven from the bench sequencer with no
+  clock, the whole circuit ran 0.83 s of the cycle in 167 s, then stopped with 'timestep too
+  small' at node VDD at B2's return to CELL; with reltol 1e-4 or tmax 20 us it stopped at a
+  comparator clock edge instead (hand runs of the deck at tt). Cause: the supply node had
+  only the source's 1 ohm and the devices' capacitance. Fix: 10 nF of on-chip decoupling on
+  VDD and VDDD; the run then ends in 131 s.
+- **Cost of the cycle bench.** Hand runs of the first 40 ms of the cycle deck at tt with
+  `.option acct` (machine shared with other runs, so the wall times are inflated; the
+  counts are not): tmax 12 us, chgtol 1e-18: 8626 timepoints (1387 rejected), 37366 Newton
+  iterations, 326 of 368 s in device evaluation. tmax 15 us: 7974 and 33520. abstol 1e-13:
+  8420 and 36795. chgtol 1e-16: 6707 and 32872. tmax 15 us with chgtol 1e-16: 6030 and 28728
+  (82 s on a quieter machine). The clock costs about 4.6 timepoints a period and 4.8
+  iterations a timepoint, most of them at the adc_bridge's threshold crossings. A digital
+  clock (XSPICE d_osc into d_cosim) would cost one event an edge, but Icarus stopped with
+  'time reversal in Icarus Shim VPI' at the first edge, since ngspice rejects analog steps
+  after d_cosim has advanced. The cycle bench now uses tmax 15 us and chgtol 1e-16.
