@@ -20,23 +20,27 @@
 *   0 V, leaving ~0.75 V across the pair above the 0.65 V loads). 25 nA each at inversion
 *   level ~ 14: gm = 250 nS a device; compression 1.6 % at +-60 mV differential, 1.7 % at
 *   ss_0C (DR-2; W/L = 1/10 gave 2.2 %, 1/13 gave 1.85 % at ss_0C, 1/20 gave 1.2 %). sigma(Vt) = 4.5 mV um /
-*   sqrt(14 um^2) = 1.2 mV a device (pre-trim sigma ~2 mV with the loads).
-* - Loads: cascoded NMOS diodes (unit w=2u l=40u + cascode w=1u l=4u at VBNC, gate at the
+*   sqrt(14 um^2) = 1.2 mV a device (pre-trim sigma 2.8 mV with the loads: core_dc, 30
+*   samples, tt).
+* - Loads: cascoded NMOS diodes (unit w=2u l=80u + cascode w=1u l=4u at VBNC, gate at the
 *   top), so the unit's Vds (~0.25 V) matches the mirror units' Vds. A diode-connected
 *   w=1u l=4u beside each cascode carries the pair's current while VBNC is still low at
 *   wake-up (else the drains went to VDD); what it carries still flows through the unit.
-* - Series-parallel division: each diode (one unit w=2u l=40u) drives the series
-*   association of 4 units, W/(4L), here one gate w=2u l=160u: 1/4 of the pair current, with
-*   both at the same inversion level (~10, long L: DR-7). Gm = gm_pair / 4 = 63 nS (tt).
+* - Series-parallel division: each diode (one unit w=2u l=80u) drives the series
+*   association of 4 units, W/(4L), here one gate w=2u l=320u: 1/4 of the pair current, with
+*   both at the same inversion level (~20, long L: DR-7). Gm = gm_pair / 4 = 63 nS (tt).
 *   Matching (R-2): at w=1u l=20u and w=1u l=80u each 4:1 mirror had ~1.75 mV of threshold
-*   mismatch (7 mV um), sigma(Gm1/Gm2) ~1.4 %; at four times the area and the same W/L,
-*   ~0.9 mV, with the currents and inversion levels unchanged.
+*   mismatch (7 mV um), sigma(Gm1/Gm2) ~1.4 %. Four times the area at the same W/L
+*   (w=2u l=40u, l=160u) gave 0.92 % (core_dc, 30 samples, tt), over the 0.9 % budget; twice
+*   that length (W/L halved, if ~20) gives 0.66 %: twice the area and a lower gm/Id. The
+*   drains rise 60 mV (0.69 V at tt, 0.77 V at ss_0C_2v9: 0.67 V left across the pair).
 *   The DA side goes through a 1:1 PMOS mirror w=2u l=160u a side (6.25 nA, if ~ 20, the
 *   density of a unit at VBP), cascoded at VBPC.
 *   (Written as 4 series instances w=1u l=20u, the stacks' floating inner nodes made
 *   ngspice stop with 'timestep too small' while the bias starts, at most tolerance
 *   settings; the single gate of the same W/L runs at all of them. Layout: one gate of
-*   160 um, or 4 abutted units with no contact between them, extracted as one device.)
+*   320 um, or 4 abutted units of 80 um with no contact between them, extracted as one
+*   device.)
 * - Output: NMOS (DB side) and PMOS (DA side) cascoded sides, 6.25 nA each; rout ~ 1 TOhm.
 .subckt gmc_ota VDD VSS INP INN OUT EN_B DA DB VBNC VBP VBPC
 XMsw TV EN_B VDD VDD sg13_hv_pmos w=1u l=1u        ; tail switch (on when EN_B = 0)
@@ -46,21 +50,21 @@ XMsc S EN_B VSS VSS sg13_hv_nmos w=0.35u l=1u      ; parks the pair's sources at
 XM1 DB INP S VDD sg13_hv_pmos w=1u l=14u           ; input pair, bulk at VDD
 XM2 DA INN S VDD sg13_hv_pmos w=1u l=14u
 XMdac DA VBNC NA1 VSS sg13_hv_nmos w=1u l=4u       ; cascoded diode loads
-XMda NA1 DA VSS VSS sg13_hv_nmos w=2u l=40u
+XMda NA1 DA VSS VSS sg13_hv_nmos w=2u l=80u        ; load unit, if ~20 for matching (R-2)
 XMdbc DB VBNC NB1 VSS sg13_hv_nmos w=1u l=4u
-XMdb NB1 DB VSS VSS sg13_hv_nmos w=2u l=40u
+XMdb NB1 DB VSS VSS sg13_hv_nmos w=2u l=80u
 XMdas DA DA NA1 VSS sg13_hv_nmos w=1u l=4u         ; start-up bypasses of the cascodes: they
 XMdbs DB DB NB1 VSS sg13_hv_nmos w=1u l=4u         ; hold the drains while VBNC is still low
 * DA side: 4 units in series (1/4) into the PMOS mirror, which sources into OUT
 XMoac PD VBNC A4 VSS sg13_hv_nmos w=1u l=4u
-XMoa A4 DA VSS VSS sg13_hv_nmos w=2u l=160u
+XMoa A4 DA VSS VSS sg13_hv_nmos w=2u l=320u       ; 4 load units in series: 1/4
 XMpdc PD VBPC P4 VDD sg13_hv_pmos w=1u l=4u        ; PMOS mirror diode (gate PD)
 XMpd P4 PD VDD VDD sg13_hv_pmos w=2u l=160u
 XMpoc OUT VBPC Q4 VDD sg13_hv_pmos w=1u l=4u       ; PMOS output side
 XMpo Q4 PD VDD VDD sg13_hv_pmos w=2u l=160u
 * DB side: 4 units in series (1/4), sinking from OUT
 XMobc OUT VBNC B4 VSS sg13_hv_nmos w=1u l=4u
-XMob B4 DB VSS VSS sg13_hv_nmos w=2u l=160u
+XMob B4 DB VSS VSS sg13_hv_nmos w=2u l=320u       ; 4 load units in series: 1/4
 * estimated wire loads: 5 fF a net (a few tens of um of Metal1/Metal2; kit cparasitic).
 * They also give every node some capacitance: without them floating inner nodes stalled
 * ngspice's time step while the bias starts (9 of 15 tolerance/corner sets failed).
