@@ -26,12 +26,16 @@ Vt1b T1b 0 0
 Cadc_a OUTa 0 2p
 Cadc_b OUTb 0 2p
 
-* Operating-point hints (the levels a powered-up transient settles to at tt): without them
-* ngspice's operating point stopped with the bias lines unstarted.
-.nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)=2.28 v(xa.vbpc)=2.17
-.nodeset v(xb.vbn)=0.65 v(xb.vbnc)=0.89 v(xb.vbp)=2.28 v(xb.vbpc)=2.17
-.nodeset v(OUTa)=0.6 v(xa.xgm.x)=1.4 v(FBa)=0.03 v(INN2a)=0.03 v(VZa)=0.1 v(VZTa)=0.005
-.nodeset v(OUTb)=0.84 v(xb.xgm.x)=1.7 v(INN1b)=0.84 v(MUXOb)=0.84 v(VZb)=0.1 v(VZTb)=0.005
+* Operating-point hints: the levels of a powered-up transient, the PMOS lines taken from
+* VDD (VDD - VBP = 0.74, 0.82, 0.90 V at ff, tt, ss). Where the op lands depends on the
+* VBNC hint in no orderly way (at ss_0C and 3.3 V: found with 0.93 or 1.0 V, not with 0.89,
+* 0.91 or 0.95 V; gmin and source stepping fail and the transient op leaves the bias
+* unstarted), so the control below tries a few VBNC hints until the op is the powered-up one.
+.param ns_vbnc=0.89
+.nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
+.nodeset v(xb.vbn)=0.65 v(xb.vbnc)={ns_vbnc} v(xb.vbp)={vdd-0.82} v(xb.vbpc)={vdd-0.93}
+.nodeset v(OUTa)=0.6 v(xa.xgm.x)=1.3 v(FBa)=0.03 v(INN2a)=0.03 v(VZa)=0.1 v(VZTa)=0.005
+.nodeset v(OUTb)=0.84 v(xb.xgm.x)=1.6 v(INN1b)=0.84 v(MUXOb)=0.84 v(VZb)=0.1 v(VZTb)=0.005
 
 * a: impedance path. Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
 xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa chain
@@ -41,6 +45,21 @@ xb VDD 0 VDDD PD_N LO LO HI LO HI LO LO LO LO LO LO T2b T1b MUXOb INN1b FBb FBb 
 Vinjb INN1b MUXOb dc 0 ac 1
 
 .control
+* Find the powered-up op: OUT near 0.6 V (a) and 0.84 V (b)
+set found = 0
+foreach level 0.89 0.93 0.97 0.85 1.0 0.82 1.05
+  if $found = 0
+    alterparam ns_vbnc = $level
+    reset
+    op
+    let up = (v(OUTa) gt 0.4) * (v(OUTa) lt 0.8) * (v(OUTb) gt 0.8) * (v(OUTb) lt 0.88)
+    if up
+      set found = 1
+      echo op found with the VBNC hint at $level V
+    end
+  end
+end
+
 ac dec 40 0.01 100k
 let ta = -v(FBa)/v(INN2a)
 let tb = -v(MUXOb)/v(INN1b)
