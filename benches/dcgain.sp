@@ -1,0 +1,97 @@
+* cabimon dcgain: gain and linearity of the trimmed signal chain, over mismatch
+* The IP's signal chain (benches/include/chain.spice) in the hold configuration: Gm2 on,
+* the mux on T1, the ADC's 2 pF on OUT. Each sample first nulls its own offset as the logic
+* does at start-up: trim mode (VZ = 0.6 V), both inputs at VSS, a 6-bit search MSB first
+* with the half-LSB element on the side that lowers OUT (HALF = 0), each trial kept unless
+* OUT > VZ; then HALF = 1 and the reference back at VZ = 0.1 V. The decisions come from an
+* op of OUT against VZ (the comparator's own offset is the cmp bench's). Gm1's pair then
+* sits at its own offset, as in the IP (DR-2). Last, a DC sweep of the held difference
+* T2 - T1 = 0, 10 ... 50 mV (T1 at VSS) prints drop_K and out_K for scripts/transfer_fit.py.
+* The held difference is applied as a level: sh's k_sh (C / (C + C_T), about 0.99) is not
+* in this gain; the transfer bench has it.
+.param vdd=3.1 vddd=1.2
+.include $ROOT/benches/include/chain.spice
+
+* Control levels: trim mode, HALF and the code, changed by alterparam
+.param tm=1 hf=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Iref VDD IBIAS 100n
+Vpd PD_N 0 {vdd}
+Vlo LO 0 0
+Vhi HI 0 {vdd}
+Vtm TRIMM 0 {tm*vdd}
+Vhf HALF 0 {hf*vdd}
+Vc5 TR5 0 {c5*vdd}
+Vc4 TR4 0 {c4*vdd}
+Vc3 TR3 0 {c3*vdd}
+Vc2 TR2 0 {c2*vdd}
+Vc1 TR1 0 {c1*vdd}
+Vc0 TR0 0 {c0*vdd}
+* Held inputs: T2 swept, T1 at VSS
+Vt2 T2 0 0
+Vt1 T1 0 0
+Cadc OUT 0 2p
+
+* Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
+xa VDD 0 VDDD PD_N TRIMM HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
+
+* Operating-point hints: the PMOS lines from VDD, the loop's levels from the mode. The VBNC
+* hint is retried below (see benches/stab.sp).
+.param ns_vbnc=0.89
+.nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
+.nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.8+0.5*tm} v(FB)={0.005+0.025*tm}
+.nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm}
+
+.control
+set failed = 0
+
+* Trim search, MSB first
+foreach bit 5 4 3 2 1 0
+  alterparam c$bit = 1
+  set found = 0
+  foreach level 0.89 0.93 0.97 0.85 1.0 0.82 1.05
+    if $found = 0
+      alterparam ns_vbnc = $level
+      reset
+      op
+      let up = (v(xa.vbnc) gt 0.5) * ((v(VDD) - v(xa.vbpc)) gt 0.5)
+      if up
+        set found = 1
+      end
+    end
+  end
+  if $found = 0
+    set failed = 1
+  end
+  if v(OUT) gt v(VZ)
+    alterparam c$bit = 0
+  end
+end
+
+* Half-LSB moved, reference back, drop swept
+alterparam hf = 1
+alterparam tm = 0
+reset
+dc Vt2 0 50m 10m
+let up = (v(xa.vbnc)[0] gt 0.5) * ((v(VDD)[0] - v(xa.vbpc)[0]) gt 0.5)
+if up = 0
+  set failed = 1
+end
+
+let trim_code = 32*(v(TR5)[0] gt 1) + 16*(v(TR4)[0] gt 1) + 8*(v(TR3)[0] gt 1) + 4*(v(TR2)[0] gt 1) + 2*(v(TR1)[0] gt 1) + (v(TR0)[0] gt 1)
+let residue_mv = 1000 * (v(OUT)[0] - v(VZ)[0]) / 20
+print trim_code residue_mv
+if $failed = 0
+  let drop = v(T2) - v(T1)
+  let out = v(OUT)
+  foreach k 0 1 2 3 4 5
+    let drop_$k = drop[$k]
+    let out_$k = out[$k]
+    print drop_$k out_$k
+  end
+else
+  echo dcgain: no powered-up operating point; no drop printed
+end
+.endc
+.end
