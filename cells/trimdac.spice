@@ -15,11 +15,11 @@
 * power-down, and VDAC is clamped to VDD as well, so the DAC is off with PD_N = 0.
 * LSB at Gm1's input: one code moves the difference by 2 Iu, and a current into one pair
 * drain is referred to the input by one pair device's gm (4 Gm = 250 nS at tt):
-*   LSB = 2 x 66 pA / 250 nS = 0.53 mV by hand; measured (tb_dac, no mismatch)
-*   0.546 mV at tt_37C_3v1, 0.511 at ss_0C_2v9, 0.592 at ff_70C_3v3: range +-17.2, +-16.1,
+*   LSB = 2 x 66 pA / 250 nS = 0.53 mV by hand. The dac bench (no mismatch) gives 0.551,
+*   0.521 and 0.591 mV at tt_37C_3v1, ss_0C_2v9 and ff_70C_3v3, range +-17.4, +-16.4 and
 *   +-18.7 mV. The window is narrow (LSB <= 0.6 mV with 31.5 LSB >= 16 mV: 0.508..0.6 mV)
-*   and the pair's gm/Id moves 14 % from ss_0C to ff_70C, so 47 units it is (48 put ss at
-*   15.8 mV, 44 put ff above 0.6 mV).
+*   and the pair's gm/Id moves 13 % from ss_0C to ff_70C, so 47 units it is: 46 gave
+*   0.604 mV at ff_70C_3v3 (dac bench), 48 put ss at 15.8 mV.
 * Unit PMOS w=2u l=20u (weak inversion, if ~ 0.03): sigma(Vt) = 4.5 mV um / sqrt(40 um^2)
 * = 0.71 mV, 1.9 % a unit, so the code-31/32 step has sigma ~ 0.15 LSB (DR-5).
 * Each bit is one instance of 2^k fingers (one mismatch draw a bit, by its area); HALF is
@@ -29,7 +29,7 @@
 * reference: 3.125 nA into the VDAC diode
 XMrc VDAC VBNC R8 VSS sg13_hv_nmos w=1u l=4u       ; cascode
 XMr R8 VBN VSS VSS sg13_hv_nmos w=1u l=158u        ; 8 units in series (see above)
-XMd VDAC VDAC VDD VDD sg13_hv_pmos w=94u l=20u ng=47  ; 47 units w=2u l=20u, 3.125 nA
+XMd VDAC VDAC VDD VDD sg13_hv_pmos w=94u l=20u ng=47  ; 47 units w=2u l=20u, 3.125 nA: LSB window
 XMpd VDAC PD_N VDD VDD sg13_hv_pmos w=1u l=0.5u      ; VDAC to VDD in power-down
 * bit 5: 32 units, 2128 pA
 XMi5p TRIM5B TRIM5 VDD VDD sg13_hv_pmos w=1u l=0.5u
