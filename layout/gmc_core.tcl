@@ -5,8 +5,8 @@
 # arrays; netgen merges parallel devices (w added), so they match the single schematic device.
 set size(tail)   {2 40}
 set size(pair)   {1 14}
-set size(load)   {2 40}
-set size(unit4)  {2 160}
+set size(load)   {2 80}
+set size(unit4)  {2 320}
 set size(pmir)   {2 160}
 set size(casc)   {1 4}
 set size(tsw)    {1 1}
