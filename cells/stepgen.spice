@@ -5,13 +5,18 @@
 * = 5 uA. sigma: 13 /V x 7 mV um / sqrt(80 um^2) = 1.0 % (the diode's units dominate).
 * Cascode w=50u l=1u, ng=10 (100 nA/sq, the density of the bias cascodes, at a fifth of the
 * gate area of w=200u l=4u), switched at its gate CG: VC when the step is on, VSS when off.
-* VC comes from a local stack (25 nA into a diode unit w=1u l=20u under a diode w=1u l=4u:
-* ~1.35 V), so the step's gate charge never loads the shared VBNC line; the mirror's
-* units then sit at Vds ~ 0.6 V (0.25 V in the IBIAS diode: +0.4 % from the hv output
-* conductance). The local branches (25 nA each) run only while the step is on.
+* VC comes from a local diode (25 nA into w=1u l=160u, the density of bias's VBNC
+* generator), so VC = VBNC without loading the shared line with the step's gate charge.
+* The mirror's units then sit at Vds ~ 0.25 V like the IBIAS diode's. (A first stack at
+* ~1.35 V left them at 0.6 V: +0.8 % at tt, +1.0 % at ss from the hv output conductance,
+* step bench.) The local branches (25 nA each) run only while the step is on.
+* Mismatch: 4.91 to 5.09 uA over 10 samples at tt (step bench), almost all from the
+* bias cell's 4 diode units; a larger diode there would widen the margin to +-2 %.
 * Time-out (DR-8): while STEP = 1 (and PD_N = 1), 19.5 pA (IBIAS / 5120, by unit counts)
-* discharges CT (cap_cmim 4 pF) from VDD; a PMOS detector trips when CT is VDD - VBP below
-* VDD (0.82 V at tt): t = C x (VDD - VBP) / I ~ 170 ms. Its output TO ends the step; CT
+* discharges CT from VDD. The 4 pF cap_cmim sits across VDD - CT (top plate on VDD, bottom
+* plate on CT, with its ~60 fF bottom-plate parasitic to VSS), so the same charge law holds
+* with VDD as the reference: a PMOS detector trips when VDD - CT reaches VDD - VBP (0.82 V
+* at tt): t = (C + C_par) x (VDD - VBP) / I ~ 170 ms. Its output TO ends the step; CT
 * keeps falling, so TO holds until STEP goes low, which precharges CT to VDD again and turns
 * the local branches off (no current beyond leakage while STEP = 0). (A latch pulling CT
 * to VSS made the trip regenerative and stalled ngspice at ss; it is not needed. A weak
@@ -44,8 +49,8 @@ XMv3 VPC EN VV2 VSS sg13_hv_nmos w=1u l=0.5u
 XMv4 VPC VPC VDD VDD sg13_hv_pmos w=1u l=20u
 XMv5 VPC EN VDD VDD sg13_hv_pmos w=1u l=0.5u        ; VPC to VDD while EN = 0
 XMv6 VC VPC VDD VDD sg13_hv_pmos w=1u l=20u
-XMv7 VC VC VC1 VSS sg13_hv_nmos w=1u l=4u
-XMv8 VC1 VC1 VSS VSS sg13_hv_nmos w=1u l=20u
+XMv7 VC VC VSS VSS sg13_hv_nmos w=1u l=160u     ; 25 nA at W/L 1/160: the VBNC generator's
+*                                                 density (6.25 nA at 1/640), so VC = VBNC
 * timer: 6.25 nA (4 units in series at VBN, one gate, cascoded, switched by ENT) -> VPL
 * diode of 32 PMOS units (195 pA a unit, weak inversion) -> one unit into an NMOS diode VNT
 * of 10 units (19.5 pA a unit) -> one NMOS unit discharges CT, precharged to VDD.
@@ -60,12 +65,16 @@ XMt6 VNT VPL VDD VDD sg13_hv_pmos w=1u l=20u        ; 195 pA
 XMt7 VNT VNT VSS VSS sg13_hv_nmos w=10u l=20u ng=10 ; 10 units
 XMt8 VNT ENTB VSS VSS sg13_hv_nmos w=1u l=0.5u      ; VNT to VSS while ENT = 0
 XMt9 CT VNT VSS VSS sg13_hv_nmos w=1u l=20u         ; 19.5 pA out of CT
-XCt CT VSS cap_cmim w=51.6u l=51.6u                 ; 4.0 pF
+* Top plate on VDD: with it on CT (idle at VDD), ngspice crawled at ss_0C (over 10 min
+* for 3 ms of the block). Across VDD - CT a supply step also leaves the detector's Vsg alone.
+XCt VDD CT cap_cmim w=51.6u l=51.6u                 ; 4.0 pF
+CPct CT VSS 60f                                     ; bottom-plate parasitic (estimate)
 XMt10 CT ENT VDD VDD sg13_hv_pmos w=1u l=2u         ; precharge to VDD while ENT = 0 (long:
 *                                                     little off-current into CT when hot)
 * detector: a PMOS w=1u l=80u (gate CT) against 6.25 nA (NMOS w=1u l=80u at VBN): the
 * density of a unit at VBP, so it trips when VDD - CT reaches VDD - VBP (0.82 V at tt):
-* t = 4 pF x 0.82 V / 19.5 pA = 168 ms (measured 172 ms at tt, 209 at ss_0C, 142 at ff_70C).
+* t = 4.07 pF x 0.82 V / 19.5 pA = 171 ms (step bench: 175 ms at tt, 212 at ss_0C, 144 at
+* ff_70C).
 XMd1 DET CT VDD VDD sg13_hv_pmos w=1u l=80u
 XMd2 DET ENT DD1 VSS sg13_hv_nmos w=1u l=0.5u
 XMd3 DD1 VBN VSS VSS sg13_hv_nmos w=1u l=80u
@@ -91,7 +100,6 @@ XCw_VC VC VSS cparasitic c=5f
 XCw_VV1 VV1 VSS cparasitic c=5f
 XCw_VV2 VV2 VSS cparasitic c=5f
 XCw_VPC VPC VSS cparasitic c=5f
-XCw_VC1 VC1 VSS cparasitic c=5f
 XCw_TT1 TT1 VSS cparasitic c=5f
 XCw_TT2 TT2 VSS cparasitic c=5f
 XCw_VPL VPL VSS cparasitic c=5f
