@@ -3,7 +3,11 @@
 * plus 40 aF/um edge), so C2:Cx = 7:13 and T2 = 0.35*VCELL in the voltage path. Top plate
 * (PLUS) on T1, T2, TX; bottom plate (MINUS) on B1, B2 and, for Cx, VSS. The bottom plate's
 * parasitic to substrate (~10 % of C) sits on B1, B2 where the switches drive it.
-* Switches: minimum NMOS on the T nodes (charge injection ~0.1 mV on 5 pF, C_T small);
+* Switches: minimum NMOS on the T nodes (charge injection ~0.1 mV on 5 pF, C_T small),
+* resetting them to VR (~0.27 V, below) rather than to VSS, so that every off switch on a
+* held node has its gate 0.27 V below both of its ends. Hold loss at ff_70C_3v3 (hold bench):
+* 79 % with the resets to VSS, 0.06 % with VR. T2's reset goes to VSS only in the voltage
+* phase (CX = 1), so T2 = 0.35 VCELL there as before, and Cx rests at VR, not VSS (DR-11);
 * PMOS 1u/0.45u from CELL to B (R_on ~10 kohm, tau 55 ns on 5.5 pF); NMOS B2 to VSS.
 * B2 (CELL or VSS) and TX (T2 or VSS) each come from one bit through a non-overlap
 * generator on VDD: a NAND/NOR pair whose each gate waits, through three inverters, for the
@@ -11,7 +15,17 @@
 * ramps slowly. The feedback inverters are skewed toward the switch's own turn-off level.
 * Control bits arrive at 0/VDD from lvlshift; T1R, T2R and B1C get a local two-inverter
 * (or one-inverter) driver on VDD for clean edges at the switch.
-.subckt sh VDD VSS CELL T1 T2 T1R T2R B1C B2C CX
+.subckt sh VDD VSS CELL T1 T2 T1R T2R B1C B2C CX VBN VBNC VR
+* ---- VR: reset level of the T nodes, ~0.25 V above VSS
+* Every NMOS touching a T node has its gate at VSS when off and both ends at VR or above, so
+* its Vgs is -0.25 V or less: its subthreshold leakage drops ~1e4 (sim, ff 70 C) against a
+* switch with one end at VSS, which leaked 1.2 pA at 50 mV and lost the held drop. The
+* junctions of the T nodes then sit at VR + 0..50 mV, where their leakage no longer
+* depends on the drop. A follower at VBNC (the density of bias's cascodes) over 6.25 nA
+* gives VR = VBNC - Vgs, the bias cascodes' source level; off in power-down with the lines.
+XMr1 VR VBNC VDD VSS sg13_hv_nmos w=1u l=16u    ; follower: 100 nA/sq like the 1u/4u cascodes
+XMr2 VR VBN VSS VSS sg13_hv_nmos w=1u l=80u     ; 4 units in series at VBN: 6.25 nA
+XCr VR VSS cap_cmim w=25.8u l=25.8u             ; 1 pF: holds VR against the reset kicks
 * ---- capacitors: C1 (T1/B1), C2 (T2/B2), Cx (TX/VSS), repeated units for matching
 XC1_1 T1 B1 cap_cmim w=21.77u l=21.77u
 XC1_2 T1 B1 cap_cmim w=21.77u l=21.77u
@@ -50,12 +64,15 @@ XP11 T1RB T1R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN11 T1RB T1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP12 G1R T1RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN12 G1R T1RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
-XS1R T1 G1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; minimum: injection ~0.1 mV on 5 pF
+XS1R T1 G1R VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; minimum: injection ~0.1 mV on 5 pF
 XP21 T2RB T2R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN21 T2RB T2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP22 G2R T2RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN22 G2R T2RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
-XS2R T2 G2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; minimum
+XS2R T2 G2R R2 VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; as XS1R, so the injections cancel
+* T2's reset level R2: VR, or VSS while CX = 1, so the voltage path reads 0.35 VCELL from VSS
+XR2V R2 CXB2 VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XR2G R2 CXI VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 * ---- B1 to CELL: PMOS, gate low when B1C=1
 XPB1 G1P B1C VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNB1 G1P B1C VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
@@ -124,5 +141,5 @@ XNG1 GBA GB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPG2 GBD GBA VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNG2 GBD GBA VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XSXT TX GA T2  VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; Cx onto T2: minimum, on T2 (C_T)
-XSXG TX GB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; Cx held at VSS outside its phase (DR-11)
+XSXG TX GB VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; Cx held at VR outside its phase (DR-11)
 .ends sh
