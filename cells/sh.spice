@@ -59,6 +59,7 @@ CPB2 B2 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C2 (estima
 CWT1 T1 VSS 10f   ; estimated wire load of T1 (top plate to mux and Gm1), in C_T
 CWT2 T2 VSS 10f   ; estimated wire load of T2, in C_T
 CWTX TX VSS 5f    ; estimated wire load of TX
+CWR2 R2 VSS 5f    ; estimated wire load of R2
 * ---- T1, T2 reset to VSS: minimum NMOS, two-inverter driver each
 XP11 T1RB T1R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN11 T1RB T1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
@@ -70,9 +71,22 @@ XN21 T2RB T2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP22 G2R T2RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN22 G2R T2RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XS2R T2 G2R R2 VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; as XS1R, so the injections cancel
-* T2's reset level R2: VR, or VSS while CX = 1, so the voltage path reads 0.35 VCELL from VSS
-XR2V R2 CXB2 VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
-XR2G R2 CXI VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+* T2's reset level R2: VSS only while CX = 1 and the reset is on, so the voltage path reads
+* 0.35 VCELL from VSS; VR otherwise, also once T2R has opened in the voltage phase, so the
+* off reset sees T2 at 0.7-1 V with its gate 0.27 V below R2 (with R2 at VSS it leaked
+* ~1 pA onto Cx + C2 for 30 ms: -11.5 mV at ff, R-7).
+* T2D = NOT G2R, skewed to trip low: it rises only once XS2R is off, so R2 leaves VSS after.
+XPT1 T2D G2R VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
+XNT1 T2D G2R VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* GR2G = NOR(CXB2, T2D) = CX and reset on; GR2V = NOT GR2G
+XPR3 GR2G CXB2 SR3 VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XPR4 SR3 T2D VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XNR3 GR2G CXB2 VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XNR4 GR2G T2D VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XPR5 GR2V GR2G VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
+XNR5 GR2V GR2G VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XR2V R2 GR2V VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
+XR2G R2 GR2G VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 * ---- B1 to CELL: PMOS, gate low when B1C=1
 XPB1 G1P B1C VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNB1 G1P B1C VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
