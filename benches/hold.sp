@@ -10,6 +10,11 @@ cabimon hold: loss of the held drop and injection offset, sh and mux with Gm1's 
 * B1C on (hold starts at th = t0 + 100 ms); READY at th + 97.9 ms; T nodes reset at
 * t0 + 199.5 ms; the cell moves at t0 + 200 ms, 12 tau before the next cycle. The loss is
 * taken from th + 0.5 ms to READY.
+* Note that the kit's cap_cmim has 55 mohm in series with each unit: with 7 units on a T
+* node, ngspice's rounding leaves some 30 fA of error current on the node (a hand run with
+* plain capacitors held T1 and T2 within 0.03 mV where these drooped 0.13 mV in 28 ms at
+* ss_0C). hold_offset_mv (0.6-0.8 mV) is mostly T1's droop of that kind while it floats
+* alone for the 100 ms step; the loss figures carry some of it too.
 .param vdd=3.1 vddd=1.2
 .param tck=30.5u
 

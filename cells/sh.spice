@@ -6,7 +6,7 @@
 * Switches: minimum NMOS on the T nodes (charge injection ~0.1 mV on 5 pF, C_T small),
 * resetting them to VR (~0.27 V, below) rather than to VSS, so that every off switch on a
 * held node has its gate 0.27 V below both of its ends. Hold loss at ff_70C_3v3 (hold bench):
-* 79 % with the resets to VSS, 0.06 % with VR. T2's reset goes to VSS only in the voltage
+* 79 % with the resets to VSS, 0.09 % with VR (0.05 % at tt and ss_0C). T2's reset goes to VSS only in the voltage
 * phase (CX = 1), so T2 = 0.35 VCELL there as before, and Cx rests at VR, not VSS (DR-11);
 * PMOS 1u/0.45u from CELL to B (R_on ~10 kohm, tau 55 ns on 5.5 pF); NMOS B2 to VSS.
 * B2 (CELL or VSS) and TX (T2 or VSS) each come from one bit through a non-overlap
@@ -57,7 +57,10 @@ XCX_13 TX VSS cap_cmim w=21.77u l=21.77u
 CPB1 B1 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C1 (estimate)
 CPB2 B2 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C2 (estimate)
 CWT1 T1 VSS 10f   ; estimated wire load of T1 (top plate to mux and Gm1), in C_T
-CWT2 T2 VSS 10f   ; estimated wire load of T2, in C_T
+CWT2 T2 VSS 12f   ; estimated wire load of T2, in C_T, plus 2 fF for mux's INN1 wire on T1
+* T2's copy of the mux's on switch on T1, so both T nodes carry alike C_T (k_sh) and
+* junctions: the cell's recovery in hold then moves T1 and T2 alike
+XDT2 T2 VDD T2 VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 CWTX TX VSS 5f    ; estimated wire load of TX
 CWR2 R2 VSS 5f    ; estimated wire load of R2
 * ---- T1, T2 reset to VSS: minimum NMOS, two-inverter driver each
