@@ -49,8 +49,8 @@ XC1g T1 B1 cap_cmim w=21.77u l=21.77u
 * Estimated T-node wiring and switch junctions (sh's budget C_T is 50 fF).
 CT2 T2 0 30f
 CT1 T1 0 30f
-Vop2 op2 0 25m
-Vop1 op1 0 0
+Vop2 op2 VR 25m
+Vop1 op1 VR 0
 Lop2 op2 T2 1e15
 Lop1 op1 T1 1e15
 Cadc OUT 0 2p
@@ -58,10 +58,10 @@ Cadc OUT 0 2p
 * Operating-point hints (the levels a powered-up transient settles to at tt): without them
 * ngspice's operating point stopped with the bias lines unstarted.
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)=2.28 v(xa.vbpc)=2.17
-.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.1 v(VZT)=0.005 v(T2)=0.025 v(T1)=0
+.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.1 v(VZT)=0.005 v(T2)=0.29 v(T1)=0.265 v(VR)=0.265
 
 xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
-+ T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
++ T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
 .control
 ac dec 40 0.1 10k

@@ -25,12 +25,12 @@ Vc3 TR3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 Vc2 TR2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vc1 TR1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vc0 TR0 0 {vdd*(code - 2*floor(code/2))}
-Vt2 T2 0 {vin}
-Vt1 T1 0 0
+Vt2 T2 VR {vin}
+Vt1 T1 VR 0
 Cadc OUT 0 2p
 
 * Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
-xa VDD 0 VDDD PD_N HI HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
+xa VDD 0 VDDD PD_N HI HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
 * Operating-point hints; the VBNC hint is retried below (see benches/stab.sp)
 .param ns_vbnc=0.89

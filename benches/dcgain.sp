@@ -29,12 +29,12 @@ Vc2 TR2 0 {c2*vdd}
 Vc1 TR1 0 {c1*vdd}
 Vc0 TR0 0 {c0*vdd}
 * Held inputs: T2 swept, T1 at VSS
-Vt2 T2 0 0
-Vt1 T1 0 0
+Vt2 T2 VR 0
+Vt1 T1 VR 0
 Cadc OUT 0 2p
 
 * Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
-xa VDD 0 VDDD PD_N TRIMM HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
+xa VDD 0 VDDD PD_N TRIMM HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
 * Operating-point hints: the PMOS lines from VDD, the loop's levels from the mode. The VBNC
 * hint is retried below (see benches/stab.sp).

@@ -53,7 +53,8 @@ Rout souts OUT 700k
 
 xbias VDD 0 IBIAS PD_N VBN VBNC VBP VBPC bias
 xstep VDD 0 CELL STEP PD_N VBN VBNC stepgen
-xsh VDD 0 CELL T1 T2 T1R T2R B1C B2C CX VBN VBNC VR sh
+xvr VDD 0 VBN VBNC VR vrst
+xsh VDD 0 CELL T1 T2 T1R T2R B1C B2C CX VR sh
 xmux VDD 0 T1 OUT INN1 MUXV VR mux
 
 * Gm1's input stage, as in gmc_ota (tail switch on)

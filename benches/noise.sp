@@ -39,14 +39,14 @@ XC1g T1 B1 cap_cmim w=21.77u l=21.77u
 CT2 T2 0 30f
 CT1 T1 0 30f
 * The T nodes' DC through 1e15 H (a bias tee, as in the ac bench): no noise of its own.
-Vop2 op2 0 25m
+Vop2 op2 VR 25m
 Lop2 op2 T2 1e15
-Lop1 0 T1 1e15
+Lop1 VR T1 1e15
 Cadc OUT 0 2p
 * Operating-point hints (the levels a powered-up transient settles to at tt).
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)=2.28 v(xa.vbpc)=2.17
-.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.1 v(VZT)=0.005 v(T2)=0.025 v(T1)=0
-xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
+.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.1 v(VZT)=0.005 v(T2)=0.29 v(T1)=0.265 v(VR)=0.265
+xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
 * The sampling capacitance: seven of sh's units (cap_cmim 21.77 um square, as in
 * cells/sh.spice) at this run's corner, driven by ac from one side with the other at VSS.

@@ -19,10 +19,10 @@ Vpd PD_N 0 {vdd}
 Vlo LO 0 0
 Vhi HI 0 {vdd}
 * Held inputs: impedance path at a 25 mV drop; voltage path at 0.35 * 2.4 V.
-Vt2a T2a 0 25m
-Vt1a T1a 0 0
+Vt2a T2a VRa 25m
+Vt1a T1a VRa 0
 Vt2b T2b 0 0.84
-Vt1b T1b 0 0
+Vt1b T1b VRb 0
 Cadc_a OUTa 0 2p
 Cadc_b OUTb 0 2p
 
@@ -38,10 +38,10 @@ Cadc_b OUTb 0 2p
 .nodeset v(OUTb)=0.84 v(xb.xgm.x)=1.6 v(INN1b)=0.84 v(MUXOb)=0.84 v(VZb)=0.1 v(VZTb)=0.005
 
 * a: impedance path. Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
-xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa chain
+xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa VRa chain
 Vinja INN2a FBa dc 0 ac 1
 * b: voltage path.
-xb VDD 0 VDDD PD_N LO LO HI LO HI LO LO LO LO LO LO T2b T1b MUXOb INN1b FBb FBb OUTb VZb VZTb IBb chain
+xb VDD 0 VDDD PD_N LO LO HI LO HI LO LO LO LO LO LO T2b T1b MUXOb INN1b FBb FBb OUTb VZb VZTb IBb VRb chain
 Vinjb INN1b MUXOb dc 0 ac 1
 
 .control

@@ -1,7 +1,7 @@
 * cabimon trim: offset before and after the start-up trim (one mismatch sample)
 * The IP's signal chain (benches/include/chain.spice: bias, vref, gmc_core, divider, mux,
-* trim DAC, comparator) in the trim state the logic sets: both T nodes on VSS through
-* 10 kohm (sh's closed reset switches), Gm2 on, the mux on T1, TRIMM = 1 (VZ = 0.6 V,
+* trim DAC, comparator) in the trim state the logic sets: both T nodes shorted through
+* 10 kohm (sh's closed reset switches) at the reset level VR, Gm2 on, the mux on T1, TRIMM = 1 (VZ = 0.6 V,
 * VZT = 30 mV). The comparator's clock comes through the IP's level shifter and VDDD-good
 * detector from a VDDD-level source behind 1 kohm with 20 ns edges; the trim bits, HALF and
 * TRIMM are static, at the VDD levels that their shifters deliver.
@@ -44,8 +44,8 @@ Vt2 TR2 0 {tb2*vdd}
 Vt1 TR1 0 {tb1*vdd}
 Vt0 TR0 0 {tb0*vdd}
 * Inputs shorted to VSS through the reset switches.
-Rt2 T2 0 10k
-Rt1 T1 0 10k
+Rt2 T2 VR 10k
+Rt1 T1 VR 10k
 Cadc OUT 0 2p
 * Comparator clock: the logic's output (0 at the operating point, high from 20 us) into
 * the IP's level shifter.
@@ -55,7 +55,7 @@ xvg VDD VDDD 0 VGOOD vgood
 xls VDD VDDD 0 CKL VGOOD CMPCK lvlshift
 
 xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
-+ T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS chain
++ T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
 * Operating-point hints, the levels of the powered-up chain at tt in the mode that tm sets:
 * without them the detector's diode stack and the shifter's latch left ngspice with no

@@ -4,7 +4,7 @@
 * (PLUS) on T1, T2, TX; bottom plate (MINUS) on B1, B2 and, for Cx, VSS. The bottom plate's
 * parasitic to substrate (~10 % of C) sits on B1, B2 where the switches drive it.
 * Switches: minimum NMOS on the T nodes (charge injection ~0.1 mV on 5 pF, C_T small),
-* resetting them to VR (~0.27 V, below) rather than to VSS, so that every off switch on a
+* resetting them to VR (~0.27 V, from cells/vrst.spice) rather than to VSS, so that every off switch on a
 * held node has its gate 0.27 V below both of its ends. Hold loss at ff_70C_3v3 (hold bench):
 * 79 % with the resets to VSS, 0.09 % with VR (0.05 % at tt and ss_0C). T2's reset goes to VSS only in the voltage
 * phase (CX = 1), so T2 = 0.35 VCELL there as before, and Cx rests at VR, not VSS (DR-11);
@@ -15,17 +15,7 @@
 * ramps slowly. The feedback inverters are skewed toward the switch's own turn-off level.
 * Control bits arrive at 0/VDD from lvlshift; T1R, T2R and B1C get a local two-inverter
 * (or one-inverter) driver on VDD for clean edges at the switch.
-.subckt sh VDD VSS CELL T1 T2 T1R T2R B1C B2C CX VBN VBNC VR
-* ---- VR: reset level of the T nodes, ~0.25 V above VSS
-* Every NMOS touching a T node has its gate at VSS when off and both ends at VR or above, so
-* its Vgs is -0.25 V or less: its subthreshold leakage drops ~1e4 (sim, ff 70 C) against a
-* switch with one end at VSS, which leaked 1.2 pA at 50 mV and lost the held drop. The
-* junctions of the T nodes then sit at VR + 0..50 mV, where their leakage no longer
-* depends on the drop. A follower at VBNC (the density of bias's cascodes) over 6.25 nA
-* gives VR = VBNC - Vgs, the bias cascodes' source level; off in power-down with the lines.
-XMr1 VR VBNC VDD VSS sg13_hv_nmos w=1u l=16u    ; follower: 100 nA/sq like the 1u/4u cascodes
-XMr2 VR VBN VSS VSS sg13_hv_nmos w=1u l=80u     ; 4 units in series at VBN: 6.25 nA
-XCr VR VSS cap_cmim w=25.8u l=25.8u             ; 1 pF: holds VR against the reset kicks
+.subckt sh VDD VSS CELL T1 T2 T1R T2R B1C B2C CX VR
 * ---- capacitors: C1 (T1/B1), C2 (T2/B2), Cx (TX/VSS), repeated units for matching
 XC1_1 T1 B1 cap_cmim w=21.77u l=21.77u
 XC1_2 T1 B1 cap_cmim w=21.77u l=21.77u
