@@ -69,22 +69,43 @@ foreach bit 5 4 3 2 1 0
   end
 end
 
-* Half-LSB moved, reference back, drop swept
+* Half-LSB moved, reference back, drop swept. The reference is brought back inside a
+* nested DC sweep (TRIMM from VDD to 0 in tenths, the drop swept at each), so that the
+* point of interest continues from the trim-mode one: ops at TRIMM = 0 failed outright in
+* 2 of 30 samples (gmin and source stepping, every VBNC hint).
 alterparam hf = 1
-alterparam tm = 0
-reset
-dc Vt2 0 50m 10m
-let up = (v(xa.vbnc)[0] gt 0.5) * ((v(VDD)[0] - v(xa.vbpc)[0]) gt 0.5)
-if up = 0
+set found = 0
+foreach level 0.89 0.93 0.97 0.85 1.0 0.82 1.05
+  if $found = 0
+    alterparam ns_vbnc = $level
+    reset
+    op
+    let vtop = v(VDD)
+    let vstep = -vtop/10
+    dc Vt2 0 50m 10m Vtm $&vtop 0 $&vstep
+    let up = vecmin((v(xa.vbnc) gt 0.5) * ((v(VDD) - v(xa.vbpc)) gt 0.5))
+    if up
+      set found = 1
+    end
+  end
+end
+if $found = 0
   set failed = 1
 end
 
+* The last six points: TRIMM = 0, drops 0 to 50 mV
+let first = length(v(OUT)) - 6
+if vecmax(abs(v(TRIMM)[first,first+5])) gt 1m
+  set failed = 1
+end
+let drop = v(T2)[first,first+5] - v(T1)[first,first+5]
+let out = v(OUT)[first,first+5]
+let vz = v(VZ)[first,first+5]
+
 let trim_code = 32*(v(TR5)[0] gt 1) + 16*(v(TR4)[0] gt 1) + 8*(v(TR3)[0] gt 1) + 4*(v(TR2)[0] gt 1) + 2*(v(TR1)[0] gt 1) + (v(TR0)[0] gt 1)
-let residue_mv = 1000 * (v(OUT)[0] - v(VZ)[0]) / 20
+let residue_mv = 1000 * (out[0] - vz[0]) / 20
 print trim_code residue_mv
 if $failed = 0
-  let drop = v(T2) - v(T1)
-  let out = v(OUT)
   foreach k 0 1 2 3 4 5
     let drop_$k = drop[$k]
     let out_$k = out[$k]
