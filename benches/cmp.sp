@@ -4,7 +4,7 @@
 * CMPCK comes from a VDDD-level source (1 kohm, 20 ns edges) through the IP's level
 * shifter. Each trial starts from the op with CK low (sampling, every node settled, as
 * after 60 ms of a trim bit), raises CK at 1 us and reads Q at 3 us. The trial difference
-* OUT - VZ is bisected between -50 and +50 mV to 0.02 mV; both ends are checked first.
+* OUT - VZ is bisected between -50 and +50 mV to 12 uV; both ends are checked first.
 * cmp_offset_mv is the difference at which Q turns to 1, positive when OUT must sit above
 * VZ for Q = 1.
 .param vdd=3.1 vddd=1.2
