@@ -337,7 +337,7 @@ proc ota {i} {
 
     # NMOS cascodes, start-up bypasses, source park
     lassign $size(casc) w l
-    set u 92
+    set u 113
     foreach {n d gt s} [list dac $DA VBNC $NA1  dbc $DB VBNC $NB1  das $DA $DA $NA1 \
                              dbs $DB $DB $NB1  oac $PD VBNC $A4  obc $O VBNC $B4] {
         device ${g}_$n n $w $l $u -28.0 $d $gt $s
@@ -349,7 +349,7 @@ proc ota {i} {
     # NMOS 1/4 units: halves in common centroid (oa ob ob oa) between dummies
     lassign $size(unit4) w l
     set w [expr {$w / 2.0}]
-    stack n $w $l 96 -54.16 [list \
+    stack n $w $l 166 -54.16 [list \
         [list ${g}_unit_dum0 VSS VSS VSS] \
         [list ${g}_oa_a $A4 $DA VSS] [list ${g}_ob_a $B4 $DB VSS] \
         [list ${g}_ob_b $B4 $DB VSS] [list ${g}_oa_b $A4 $DA VSS] \
@@ -391,7 +391,7 @@ foreach {name kind sz x D G S} {
 # bottom plates (Metal5) are joined by narrow bridges and tapped on a Metal5 bar.
 lassign $size(cap) cw cl
 set cpitch [expr {$cw + 4.6}]
-set cx0 [expr {200.0 + $cw / 2.0 + 1.0}]
+set cx0 [expr {335.0 + $cw / 2.0 + 1.0}]
 set cy0 [expr {-15.0 + $cpitch / 2.0}]
 set m5h [expr {$cw / 2.0 + 0.6}]
 set cell [gen cap $cw $cl]
