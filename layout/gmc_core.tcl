@@ -284,7 +284,9 @@ proc wire_gate {name net xc yc hw hl start} {
 
 load gmc_core
 
-# One OTA half; u runs outward from the axis x = 0 (Gm1 left, mirrored; Gm2 right)
+# One OTA half; u runs outward from the axis x = 0 (Gm1 left, mirrored; Gm2 right).
+# Above the band: pair, tail, switch and cascodes, then the PMOS mirror. Below it: the
+# loads and the NMOS cascodes, then the 1/4 units, whose 320 um gates set the width.
 proc ota {i} {
     global size XM SX otanet
     set XM 0.0
@@ -297,7 +299,7 @@ proc ota {i} {
     # PMOS 1:1 mirror, 1/4 units: D pd pd po po D in common centroid (pd po po pd)
     lassign $size(pmir) w l
     set w [expr {$w / 2.0}]
-    stack p $w $l 96 18.0 [list \
+    stack p $w $l [expr {150 + $l / 2.0}] 2.0 [list \
         [list ${g}_pmir_dum0 VDD VDD VDD] \
         [list ${g}_pd_a $P4 $PD VDD] [list ${g}_po_a $Q4 $PD VDD] \
         [list ${g}_po_b $Q4 $PD VDD] [list ${g}_pd_b $P4 $PD VDD] \
@@ -326,7 +328,8 @@ proc ota {i} {
     device ${g}_pdc p $w $l 115 5.0 $PD VBPC $P4
     device ${g}_poc p $w $l 130 5.0 $O VBPC $Q4
 
-    # NMOS load diodes: halves in common centroid (da db db da) between dummies
+    # NMOS load diodes: halves in common centroid (da db db da) between dummies; at u = 63
+    # their gate columns stay clear of g1p's (x = -60), whose short gate cannot slide
     lassign $size(load) w l
     set w [expr {$w / 2.0}]
     stack n $w $l 63 -38.08 [list \
@@ -336,8 +339,8 @@ proc ota {i} {
         [list ${g}_load_dum1 VSS VSS VSS]]
 
     # NMOS cascodes, start-up bypasses, source park
+    set u [expr {63 + $l / 2.0 + 10}]
     lassign $size(casc) w l
-    set u 113
     foreach {n d gt s} [list dac $DA VBNC $NA1  dbc $DB VBNC $NB1  das $DA $DA $NA1 \
                              dbs $DB $DB $NB1  oac $PD VBNC $A4  obc $O VBNC $B4] {
         device ${g}_$n n $w $l $u -28.0 $d $gt $s
@@ -349,7 +352,7 @@ proc ota {i} {
     # NMOS 1/4 units: halves in common centroid (oa ob ob oa) between dummies
     lassign $size(unit4) w l
     set w [expr {$w / 2.0}]
-    stack n $w $l 166 -54.16 [list \
+    stack n $w $l [expr {6 + $l / 2.0}] -54.16 [list \
         [list ${g}_unit_dum0 VSS VSS VSS] \
         [list ${g}_oa_a $A4 $DA VSS] [list ${g}_ob_a $B4 $DB VSS] \
         [list ${g}_ob_b $B4 $DB VSS] [list ${g}_oa_b $A4 $DA VSS] \
@@ -387,46 +390,39 @@ foreach {name kind sz x D G S} {
 }
 
 # ---------------------------------------------------------------- X: 4 MIM squares
-# Top plates (TopMetal1) joined and brought to an island of Metal5 beside the array; the
-# bottom plates (Metal5) are joined by narrow bridges and tapped on a Metal5 bar.
+# One row of plates beside Gm2, centred on the OTAs' height. Top plates (TopMetal1) joined
+# and brought to an island of Metal5 on the X track; the bottom plates (Metal5) are joined
+# by a narrow bridge and tapped on a Metal5 bar.
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+select clear
 lassign $size(cap) cw cl
 set cpitch [expr {$cw + 4.6}]
-set cx0 [expr {335.0 + $cw / 2.0 + 1.0}]
-set cy0 [expr {-15.0 + $cpitch / 2.0}]
 set m5h [expr {$cw / 2.0 + 0.6}]
+set cx0 [expr {$bx2 + 12.0 + $m5h}]
+set cyc [expr {($by1 + $by2) / 2.0}]
 set cell [gen cap $cw $cl]
 set k 0
-foreach dx {0 1} {
-    foreach dy {0 -1} {
-        put $cell xc[incr k] [expr {$cx0 + $dx * $cpitch}] [expr {$cy0 + $dy * $cpitch}] 1
-    }
+foreach dx {0 1 2 3} {
+    put $cell xc[incr k] [expr {$cx0 + $dx * $cpitch}] $cyc 1
 }
-set xr [expr {$cx0 + $cpitch}]
-set yl [expr {$cy0 - $cpitch}]
-# join the top plates
-rect metal6 $cx0 [expr {$cy0 - 3}] $xr [expr {$cy0 + 3}]
-rect metal6 $cx0 [expr {$yl - 3}] $xr [expr {$yl + 3}]
-rect metal6 [expr {$cx0 - 3}] $yl [expr {$cx0 + 3}] $cy0
-rect metal6 [expr {$xr - 3}] $yl [expr {$xr + 3}] $cy0
-# join the bottom plates
-rect metal5 $cx0 [expr {$cy0 - 2}] $xr [expr {$cy0 + 2}]
-rect metal5 $cx0 [expr {$yl - 2}] $xr [expr {$yl + 2}]
-rect metal5 [expr {$cx0 - 2}] $yl [expr {$cx0 + 2}] $cy0
-rect metal5 [expr {$xr - 2}] $yl [expr {$xr + 2}] $cy0
+set xr [expr {$cx0 + 3 * $cpitch}]
+# join the top and bottom plates
+rect metal6 $cx0 [expr {$cyc - 3}] $xr [expr {$cyc + 3}]
+rect metal5 $cx0 [expr {$cyc - 2}] $xr [expr {$cyc + 2}]
 # VSS bar on the left of the bottom plates
 set xbar [expr {$cx0 - $m5h - 1.5}]
-rect metal5 [expr {$xbar - 1.5}] [expr {$yl - $m5h}] [expr {$cx0 - $m5h + 0.5}] [expr {$cy0 + $m5h}]
+rect metal5 [expr {$xbar - 1.5}] [expr {$cyc - $m5h}] [expr {$cx0 - $m5h + 0.5}] [expr {$cyc + $m5h}]
 set yv [ytrack VSS]
+if {abs($yv - $cyc) > $m5h - 1.0} { error "VSS track misses the Metal5 bar" }
 sq via4 $xbar $yv 0.2
 sq metal4 $xbar $yv 0.4
 extend VSS $xbar
-# X island: TopMetal1 tab from the left column of plates, TopVia1 down to Metal5, Via4 to the track
+# X island: TopMetal1 tab from the first top plate, TopVia1 down to Metal5, Via4 to the track
 set yx [ytrack X]
 set xi [expr {$xbar - 6.0}]
-set ygap [expr {$cy0 - $cpitch / 2.0}]
-set hgap [expr {($cpitch - $cw) / 2.0 + 0.2}]
-if {abs($yx - $ygap) > $hgap - 1.5} { error "X track outside the gap between the plates" }
-rect metal6 [expr {$xi - 2.0}] [expr {$ygap - $hgap}] $cx0 [expr {$ygap + $hgap}]
+if {abs($yx - $cyc) > $cw / 2.0 - 4.0} { error "X track beside the plates" }
+rect metal6 [expr {$xi - 2.0}] [expr {$yx - 2.5}] $cx0 [expr {$yx + 2.5}]
 sq metal5 $xi $yx 2.0
 sq via5 $xi $yx 1.0
 sq via4 $xi $yx 0.2

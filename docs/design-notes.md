@@ -66,6 +66,24 @@ fix. Figures name the run that showed them.
   inner nodes float; ngspice found no operating point for the stab bench's voltage copy.
   Fix: the disabled OTA parks its pair's sources and its output at VSS.
 
+## Drawn core (layout/gmc_core.tcl)
+
+- **The longer units did not fit the floor plan.** With the loads at l=80u and the 1/4
+  units at l=320u (R-2), `make layout` stopped with "no free column for g1_dac (TRIMP)": the
+  load array (63 +- 40 um from the axis) covered the NMOS cascodes at 92 um, and each 1/4
+  array (96 +- 160 um) crossed the axis into the other OTA's. Fix: the positions follow
+  from the lengths. The cascodes start 10 um past the loads, the 1/4 arrays 6 um from the
+  axis (320 um each, Gm1 and Gm2 still side by side), the PMOS mirror sits beside the tail,
+  and the four MIM squares stand in one row beside Gm2, since a 2 x 2 block would set the
+  height at 117 um. `make layout`: 902.9 x 78.9 um, 71240 um2 (before: 494.5 x 116.6 um,
+  57655 um2; with the arrays moved alone: 779.2 x 116.6 um, 90850 um2).
+  `signoff run signoff/gmc_core.toml`: SIGNOFF PASS, core_bandwidth 21.13, 20.28 and
+  22.44 Hz at tt_37C_3v1, ss_0C_2v9 and ff_70C_3v3.
+- **A load's gate column blocked a switch's gate.** With the loads at 60 um from the axis,
+  `make layout` stopped with "no free gate column for g1p (VSS)": g1p's 0.5 um gate at
+  x = -60 has room for one column only, and the load's gate column held that x. Fix: the
+  loads stay at 63 um.
+
 ## Simulation set-up
 
 - **No operating point of the amplifier with ngspice's defaults.** gmin 1e-12 S across
