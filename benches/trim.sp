@@ -26,6 +26,7 @@
 .param tb0=0
 .param hf=0
 .param tm=1
+.param ns_vbnc=0.89
 .include $ROOT/benches/include/chain.spice
 
 Vdd VDD 0 {vdd}
@@ -57,10 +58,11 @@ xls VDD VDDD 0 CKL VGOOD CMPCK lvlshift
 xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
 + T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
-* Operating-point hints, the levels of the powered-up chain at tt in the mode that tm sets:
+* Operating-point hints, the levels of the powered-up chain in the mode that tm sets:
 * without them the detector's diode stack and the shifter's latch left ngspice with no
-* solution, and with trim-mode hints one sample found none with TRIMM low.
-.nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
+* solution, and with trim-mode hints one sample found none with TRIMM low. At ss_0C_2v9 the
+* operating point also depends on the VBNC hint, so each step retries a few (ns_vbnc).
+.nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(FB)={0.005+0.025*tm}
 .nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm}
 .nodeset v(xvg.a1)={vdd-(vdd-vddd)/3} v(xvg.a2)={vdd-2*(vdd-vddd)/3} v(xvg.d)=0
@@ -69,98 +71,114 @@ xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
 
 .control
 set num_threads=1
-save v(OUT) v(VZ) v(xa.q) v(VDDD)
-* Vectors that live across the runs are kept in the const plot.
+save v(OUT) v(VZ) v(xa.q) v(VDDD) v(xa.vbn)
+* Vectors that live across the runs are kept in the const plot: code (the search's bits),
+* res (0, 1: the two pretrim errors; 2: residue; 3: code; 4: trials run), st (0: step,
+* 1: powered-up runs found).
 setplot const
 let code = vector(6)*0
 let res = vector(5)*0
-let kk = vector(2)*0
+let st = vector(2)*0
 
-* Amplifier's own offset: code 32 with HALF low, code 31 with HALF high.
-alterparam tb5=1
-alterparam tb4=0
-alterparam tb3=0
-alterparam tb2=0
-alterparam tb1=0
-alterparam tb0=0
-alterparam hf=0
-alterparam tm=1
-reset
-op
-let res[0] = (v(OUT) - v(VZ))/20
-alterparam tb5=0
-alterparam tb4=1
-alterparam tb3=1
-alterparam tb2=1
-alterparam tb1=1
-alterparam tb0=1
-alterparam hf=1
-alterparam tm=1
-reset
-op
-let res[1] = (v(OUT) - v(VZ))/20
-let res[0] = 1000*(res[0] + res[1])/2
-
-* The search, MSB first, as the logic runs it.
-let kk[0] = 5
-while kk[0] >= 0
-  let k = kk[0]
-  let code[k] = 1
-  let c5 = code[5]
-  alterparam tb5=$&c5
-  let c4 = code[4]
-  alterparam tb4=$&c4
-  let c3 = code[3]
-  alterparam tb3=$&c3
-  let c2 = code[2]
-  alterparam tb2=$&c2
-  let c1 = code[1]
-  alterparam tb1=$&c1
-  let c0 = code[0]
-  alterparam tb0=$&c0
-  alterparam hf=0
-  alterparam tm=1
-  reset
-  tran 1u 111u
-  let k = kk[0]
-  let cmp_at = v(xa.q)[length(v(xa.q))-1]/v(VDDD)[0]
-  let before_mv = 1000*(v(OUT)[0] - v(VZ)[0])
-  if cmp_at > 0.5
-    let code[k] = 0
+* Steps: 0 and 1 the amplifier's own offset (code 32 with HALF low, code 31 with HALF
+* high), 2 to 7 the search (bit 5 first), 8 the residue with TRIMM low and HALF high.
+* Each step is a transient from its operating point: CMPCK rises at 20 us, CMP is read
+* at 111 us; the operating point is the transient's first point.
+while st[0] <= 8
+  let n = st[0]
+  if n = 0
+    let tbits = vector(6)*0
+    let tbits[5] = 1
+    let hfv = 0
+    let tmv = 1
   end
-  let kept = code[k]
-  echo trial of bit $&k: OUT - VZ = $&before_mv mV, CMP at $&cmp_at of VDDD, bit kept $&kept
-  destroy
-  let kk[0] = kk[0] - 1
-  let res[4] = res[4] + 1
-end
-let res[3] = code[0] + 2*code[1] + 4*code[2] + 8*code[3] + 16*code[4] + 32*code[5]
+  if n = 1
+    let tbits = vector(6)*0 + 1
+    let tbits[5] = 0
+    let hfv = 1
+    let tmv = 1
+  end
+  if n >= 2
+    let k = 7 - n
+    if n <= 7
+      let code[k] = 1
+    end
+    let tbits = code
+    let hfv = 0
+    let tmv = 1
+  end
+  if n = 8
+    let hfv = 1
+    let tmv = 0
+  end
+  let c5 = tbits[5]
+  let c4 = tbits[4]
+  let c3 = tbits[3]
+  let c2 = tbits[2]
+  let c1 = tbits[1]
+  let c0 = tbits[0]
+  alterparam tb5=$&c5
+  alterparam tb4=$&c4
+  alterparam tb3=$&c3
+  alterparam tb2=$&c2
+  alterparam tb1=$&c1
+  alterparam tb0=$&c0
+  alterparam hf=$&hfv
+  alterparam tm=$&tmv
 
-* Residue as the zero is read: TRIMM low, HALF high.
-let c5 = code[5]
-alterparam tb5=$&c5
-let c4 = code[4]
-alterparam tb4=$&c4
-let c3 = code[3]
-alterparam tb3=$&c3
-let c2 = code[2]
-alterparam tb2=$&c2
-let c1 = code[1]
-alterparam tb1=$&c1
-let c0 = code[0]
-alterparam tb0=$&c0
-alterparam hf=1
-alterparam tm=0
-reset
-op
-let res[2] = 1000*(v(OUT) - v(VZ))/20
+  * Retry the VBNC hint until the chain is powered up (VBN up, OUT off the rails).
+  let st[1] = 0
+  foreach level 0.89 0.93 0.97 0.85 1.0 0.82 1.05
+    if st[1] = 0
+      alterparam ns_vbnc = $level
+      reset
+      tran 1u 111u
+      let up = (v(xa.vbn)[0] gt 0.4) * (v(OUT)[0] gt 0.02) * (v(OUT)[0] lt 1.4)
+      if up
+        let st[1] = 1
+      else
+        destroy
+      end
+    end
+  end
+  if st[1] = 0
+    echo trim: no powered-up operating point at step $&n
+    quit 1
+  end
+
+  let err_mv = 1000*(v(OUT)[0] - v(VZ)[0])/20
+  let cmp_at = v(xa.q)[length(v(xa.q))-1]/v(VDDD)[0]
+  if n = 0
+    let res[0] = err_mv
+  end
+  if n = 1
+    let res[1] = err_mv
+  end
+  if n >= 2
+    if n <= 7
+      if cmp_at > 0.5
+        let code[k] = 0
+      end
+      let kept = code[k]
+      let ovz = 20*err_mv
+      echo trial of bit $&k: OUT - VZ = $&ovz mV, CMP at $&cmp_at of VDDD, bit kept $&kept
+      let res[4] = res[4] + 1
+    end
+  end
+  if n = 8
+    let res[2] = err_mv
+  end
+  destroy
+  let st[0] = st[0] + 1
+end
+
 * Stop with an error unless all six trials ran.
 if res[4] <> 6
   echo trim: $&res[4] trials ran, not 6
   quit 1
 end
-let pretrim_mv = res[0]
-let trim_code = res[3]
+let pretrim_mv = (res[0] + res[1])/2
+let trim_code = code[0] + 2*code[1] + 4*code[2] + 8*code[3] + 16*code[4] + 32*code[5]
 let offset_signed_mv = res[2]
 let offset_mv = abs(res[2])
 print pretrim_mv trim_code offset_signed_mv offset_mv
