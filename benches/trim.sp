@@ -64,7 +64,7 @@ xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
 * operating point also depends on the VBNC hint, so each step retries a few (ns_vbnc).
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(FB)={0.005+0.025*tm}
-.nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm}
+.nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm} v(VR)=0.26 v(T1)=0.26 v(T2)=0.26
 .nodeset v(xvg.a1)={vdd-(vdd-vddd)/3} v(xvg.a2)={vdd-2*(vdd-vddd)/3} v(xvg.d)=0
 .nodeset v(xvg.x)={vdd-0.6} v(xvg.b1)={vdd-0.6} v(xvg.y)=0 v(VGOOD)={vdd}
 .nodeset v(CMPCK)=0 v(xls.n2)=0 v(xls.n1)={vdd} v(xls.a)={vdd}
