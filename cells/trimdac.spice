@@ -8,18 +8,20 @@
 *   8 NMOS units (w=1u l=20u) in series at VBN, cascoded at VBNC: 25 nA / 8 = 3.125 nA
 *   (drawn as one gate w=1u l=158u, which carries what 8 series units do, trimmed so; see
 *   gmc_core on series stacks in ngspice),
-*   into a PMOS diode VDAC of 47 parallel units:                   3.125 nA / 47 = 66 pA,
-*   so Iu = IBIAS / (4 x 8 x 47) = 100 nA / 1504 = 66 pA.
+*   into a PMOS diode VDAC of 46 parallel units:                   3.125 nA / 46 = 68 pA,
+*   so Iu = IBIAS / (4 x 8 x 46) = 100 nA / 1472 = 68 pA.
 * Derived from VBN in one mirror stage rather than from VBP (VBP is itself VBN mirrored
 * once): one mirror less and 7.6 nA in all instead of ~30 nA. Both lines are clamped in
 * power-down, and VDAC is clamped to VDD as well, so the DAC is off with PD_N = 0.
 * LSB at Gm1's input: one code moves the difference by 2 Iu, and a current into one pair
 * drain is referred to the input by one pair device's gm (4 Gm = 250 nS at tt):
-*   LSB = 2 x 66 pA / 250 nS = 0.53 mV by hand. The dac bench (no mismatch) gives 0.551,
-*   0.521 and 0.591 mV at tt_37C_3v1, ss_0C_2v9 and ff_70C_3v3, range +-17.4, +-16.4 and
-*   +-18.7 mV. The window is narrow (LSB <= 0.6 mV with 31.5 LSB >= 16 mV: 0.508..0.6 mV)
-*   and the pair's gm/Id moves 13 % from ss_0C to ff_70C, so 47 units it is: 46 gave
-*   0.604 mV at ff_70C_3v3 (dac bench), 48 put ss at 15.8 mV.
+*   LSB = 2 x 68 pA / 250 nS = 0.54 mV by hand. The window is narrow (LSB <= 0.6 mV with
+*   31.5 LSB >= 16 mV: 0.508..0.6 mV) and the pair's gm/Id moves 13 % from ss_0C to
+*   ff_70C. On the schematic core 47 units fitted (dac bench: 0.551, 0.521, 0.591 mV at tt,
+*   ss, ff; 46 gave 0.604 mV at ff). The drawn core's pair (halves of w=0.5u) has a
+*   slightly higher gm: with 47 units the dac bench on the extracted core gave 0.538,
+*   0.507 and 0.578 mV, range 15.99 mV at ss_0C_2v9, so 46 units it is: 0.550, 0.518 and
+*   0.590 mV, range 17.3, 16.3 and 18.6 mV (dac bench, extracted core).
 * Unit PMOS w=2u l=20u (weak inversion, if ~ 0.03): sigma(Vt) = 4.5 mV um / sqrt(40 um^2)
 * = 0.71 mV, 1.9 % a unit, so the code-31/32 step has sigma ~ 0.15 LSB (DR-5).
 * Each bit is one instance of 2^k fingers (one mismatch draw a bit, by its area); HALF is
@@ -29,7 +31,7 @@
 * reference: 3.125 nA into the VDAC diode
 XMrc VDAC VBNC R8 VSS sg13_hv_nmos w=1u l=4u       ; cascode
 XMr R8 VBN VSS VSS sg13_hv_nmos w=1u l=158u        ; 8 units in series (see above)
-XMd VDAC VDAC VDD VDD sg13_hv_pmos w=94u l=20u ng=47  ; 47 units w=2u l=20u, 3.125 nA: LSB window
+XMd VDAC VDAC VDD VDD sg13_hv_pmos w=92u l=20u ng=46  ; 46 units w=2u l=20u, 3.125 nA: LSB window
 XMpd VDAC PD_N VDD VDD sg13_hv_pmos w=1u l=0.5u      ; VDAC to VDD in power-down
 * bit 5: 32 units, 2128 pA
 XMi5p TRIM5B TRIM5 VDD VDD sg13_hv_pmos w=1u l=0.5u
