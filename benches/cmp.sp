@@ -4,7 +4,7 @@
 * CMPCK comes from a VDDD-level source (1 kohm, 20 ns edges) through the IP's level
 * shifter. Each trial starts from the op with CK low (sampling, every node settled, as
 * after 60 ms of a trim bit), raises CK at 1 us and reads Q at 3 us. The trial difference
-* OUT - VZ is bisected between -50 and +50 mV to 12 uV; both ends are checked first.
+* OUT - VZ is bisected between -20 and +20 mV to 78 uV; both ends are checked first.
 * cmp_offset_mv is the difference at which Q turns to 1, positive when OUT must sit above
 * VZ for Q = 1.
 .param vdd=3.1 vddd=1.2
@@ -37,8 +37,8 @@ xcmp VDD VDDD 0 OUT VZ CMPCK Q comparator
 
 .control
 set failed = 0
-set lo = -0.05
-set hi = 0.05
+set lo = -0.02
+set hi = 0.02
 
 * Check both ends: Q = 0 at lo, Q = 1 at hi
 alterparam vd = $lo
@@ -56,9 +56,9 @@ if q_end lt 0.5*v(VDDD)[0]
   set failed = 1
 end
 
-* Bisect: 13 halvings of 100 mV
+* Bisect: 9 halvings of 40 mV (78 uV, against a sigma near 2 mV)
 if $failed = 0
-  foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13
+  foreach step 1 2 3 4 5 6 7 8 9
     let middle = ($lo + $hi) / 2
     set mid = "$&middle"
     alterparam vd = $mid
@@ -74,7 +74,7 @@ if $failed = 0
   let cmp_offset_mv = 1000 * ($lo + $hi) / 2
   print cmp_offset_mv
 else
-  echo cmp: Q is not 0 at -50 mV and 1 at +50 mV; no offset printed
+  echo cmp: Q is not 0 at -20 mV and 1 at +20 mV; no offset printed
 end
 .endc
 .end

@@ -82,8 +82,9 @@ let st = vector(2)*0
 
 * Steps: 0 and 1 the amplifier's own offset (code 32 with HALF low, code 31 with HALF
 * high), 2 to 7 the search (bit 5 first), 8 the residue with TRIMM low and HALF high.
-* Each step is a transient from its operating point: CMPCK rises at 20 us, CMP is read
-* at 111 us; the operating point is the transient's first point.
+* Each step is a transient from its operating point, whose first point is that operating
+* point; in a trial CMPCK rises at 20 us and CMP is read at 111 us, the other steps stop
+* at 2 us.
 while st[0] <= 8
   let n = st[0]
   if n = 0
@@ -132,7 +133,15 @@ while st[0] <= 8
     if st[1] = 0
       alterparam ns_vbnc = $level
       reset
-      tran 1u 111u
+      if n >= 2
+        if n <= 7
+          tran 1u 111u
+        else
+          tran 1u 2u
+        end
+      else
+        tran 1u 2u
+      end
       let up = (v(xa.vbn)[0] gt 0.4) * (v(OUT)[0] gt 0.02) * (v(OUT)[0] lt 1.4)
       if up
         let st[1] = 1
