@@ -9,7 +9,8 @@ cabimon hold: loss of the held drop and injection offset, sh and mux with Gm1's 
 * Each cycle from t0: T1R off, B1C off, STEP on; T2R off at t0 + 100 ms, then STEP off and
 * B1C on (hold starts at th = t0 + 100 ms); READY at th + 97.9 ms; T nodes reset at
 * t0 + 199.5 ms; the cell moves at t0 + 200 ms, 12 tau before the next cycle. The loss is
-* taken from th + 0.5 ms to READY.
+* taken from th + 0.5 ms to READY; hold_loss_pct is the larger of the two cycles' changes,
+* either sign (a held drop that grows is as wrong as one that leaks).
 * Note that the kit's cap_cmim has 55 mohm in series with each unit: with 7 units on a T
 * node, ngspice's rounding leaves some 30 fA of error current on the node (a hand run with
 * plain capacitors held T1 and T2 within 0.03 mV where these drooped 0.13 mV in 28 ms at
@@ -85,7 +86,7 @@ Cwb NB1 0 5f
 .meas tran d0c find par('v(T2)-v(T1)') at=800.5m
 .meas tran loss_lo_pct param='100*(1-d1a/d0a)'
 .meas tran loss_hi_pct param='100*(1-d1b/d0b)'
-.meas tran hold_loss_pct param='max(loss_lo_pct,loss_hi_pct)'
+.meas tran hold_loss_pct param='max(abs(loss_lo_pct),abs(loss_hi_pct))'
 .meas tran drop_lo_mv param='1000*d0a'
 .meas tran drop_hi_mv param='1000*d0b'
 .meas tran hold_offset_mv param='1000*d0c'
