@@ -187,3 +187,76 @@ fix. Figures name the run that showed them.
   clock (XSPICE d_osc into d_cosim) would cost one event an edge, but Icarus stopped with
   'time reversal in Icarus Shim VPI' at the first edge, since ngspice rejects analog steps
   after d_cosim has advanced. The cycle bench now uses tmax 15 us and chgtol 1e-16.
+
+## Second cut: sampling switches, step, core matching, the drawn core, simulator
+
+- **Held drop leaked away at ff 70 C (fixed).** Every off NMOS on a T node had its gate
+  and one end at VSS, so each leaked about 1.2 pA at 50 mV and the loss depended on the
+  drop: 79 % of the held drop lost in 97.9 ms at ff_70C_3v3 (hold bench on the first-cut
+  cells). Fix: the T nodes, Cx and the mux's middle node rest at VR (about 0.27 V, a
+  follower at VBNC over 6.25 nA with 1 pF, cells/vrst.spice), so every off switch has its
+  gate 0.27 V below both of its ends, which cuts its leakage about 1e4 times. Loss 0.05,
+  0.06 and 0.09 % at tt, ss and ff (hold bench, schematic of sh and mux).
+- **Unequal C_T in hold.** The cell's 50 mV recovery moved T1 and T2 unequally because
+  only T1 carries the mux. Fix: a copy of the mux's on switch and 2 fF on T2. The loss at
+  ss went from 0.197 % to 0.057 % (hold bench).
+- **R-7, the voltage path's offset at ff.** T2's reset, off with its source at VSS, leaked
+  about 1 pA from T2 (0.7 to 1 V) onto Cx and C2 during the 30 ms of the reading: -11.5 mV
+  and -0.77 % at ff_70C_3v3. Fix: T2's reset level R2 is VSS only while CX and T2R are
+  both on, and a delayed, skewed gate returns it to VR once the switch is off: -1.9 mV and
+  -0.30 % at ff (vpath bench). What remains is C_T on T2 and TX (about 45 fF).
+- **The kit's MIM model on floating nodes.** Each cap_cmim unit has 55 mohm in series; with
+  seven units on a T node ngspice's rounding leaves about 30 fA of error current there, so
+  a floating T node droops by tenths of a millivolt. The hold bench's 0.6 to 0.8 mV offset
+  is mostly this (plain capacitors: -0.03 mV, hand run of the hold deck at tt); expect the
+  same in the transfer and cycle benches' zero.
+- **Step current 0.8 to 1.0 % high.** The mirror units sat at Vds 0.6 V against 0.25 V in
+  the IBIAS diode. Fix: stepgen's local cascode gate is a diode at the density of the VBNC
+  generator (w=1u l=160u): 4.998, 4.998 and 4.997 uA at tt, ss and ff (step bench). Its
+  spread over mismatch, about 1.2 % sigma, comes almost all from the bias cell's four
+  diode units.
+- **stepgen's timer was not the ss crawl.** With the timer capacitor turned round (top
+  plate on VDD, 60 fF estimated on CT) the step bench ran in about 17 s at ss_0C_2v9, as
+  before the change; the whole-circuit crawl had another cause (below).
+- **Whole-circuit runs crawled at ss_0C_2v9 (fixed).** The supply deck reached 4 us in
+  105 s. It was not the time step: over the first 3.3 us ss took 1939 Newton iterations
+  against 2903 at tt, but 42 ms each against 2.9 ms. At t = 0 every rail is at 0 V, and at
+  ss 0 C about 230 nodes have pivots below ngspice's pivtol of 1e-13 S (vgood's D at 2 fS;
+  3 such nodes at tt 37 C). The solver then ordered the matrix by pivot size and kept it all
+  run: 55682 fill-ins against 3627. gmin does not change it. Fix: pivtol 1e-18 for every
+  run (signoff/cabimon.toml). The supply deck at ss_0C_2v9 then ran 930 ms in 187 s, and
+  the figures at tt did not move (hand runs of the supply deck).
+- **Operating points at ss_0C_2v9 depend on the VBNC hint.** The stab bench found none
+  there with hints at tt levels; with PMOS hints taken from VDD it converged for some VBNC
+  hints (0.93, 1.0 V) and not for others (0.89, 0.91, 0.95 V), and the fallback transient
+  op left the bias dead. Fix: the chain benches retry a list of VBNC hints until the bias
+  lines are up; the trim bench also hints VR and the T nodes.
+- **Gm1/Gm2 matching over budget at four times the area (R-2).** core_dc gave sigma 0.92 %
+  (30 samples, tt) with the loads at 2u/40u and the 1/4 units at 2u/160u: the NMOS 4:1
+  mirrors at gm/Id of about 13 /V dominate. Fix: loads and 1/4 units at twice the length
+  (2u/80u, 2u/320u, inversion level about 20): 0.654 %; pre-trim sigma 2.77 mV.
+- **Divider ratio.** 1u/706u rhigh units gave a ratio sigma of 0.196 % (div_dc, 30 samples).
+  Fix: 1.4u/1000u, the same 1 Mohm: 0.138 %.
+- **The drawn core's LSB.** The layout draws the input pair as two halves of w=0.5u; their
+  gm is slightly higher than the schematic's w=1u device, so the trim DAC's LSB at the
+  input fell by 2 % and the range at ss_0C_2v9 to 15.99 mV (dac bench, extracted core).
+  Fix: the DAC's reference diode at 46 units instead of 47: range 16.3 mV at ss, LSB
+  0.590 mV at ff.
+- **core_dc at VZT = 5 mV clipped OUT** for offsets below -5 mV (a bench error). Fix: the
+  amplifier's own offset is taken at the trim level, VZT = 30 mV.
+- **dcgain lost its operating point with TRIMM low** in 2 of 30 samples. Fix: a nested DC
+  sweep brings TRIMM from VDD to 0 by continuation from the trim-mode point.
+- **The comparator bench's operating point** needed gmin stepping to fail and 20 s of
+  source stepping. Fix: hints for the latch nodes; about 2.5 s a trial.
+- **Layout: the Magic generator clamps cap_cmim to 30 um.** Fix: wmax 60 lmax 60 in the
+  generator call.
+- **Layout: no free column while wiring.** The gate columns of the long devices sat at the
+  middle of the gate and blocked the small cascodes' columns. Fix: gate columns start near
+  the inner end, and pins of one net may share a column.
+- **Layout: first DRC run (M1.d, M2.c1, M2.d, M3.b, V3.b).** Narrow contacts with too
+  little Metal1, a short Metal2 end over the ring tap's Via1, too little Metal2 on tied
+  and dummy contacts, same-net columns closer than 0.6 um. Fix: pads on each, and
+  same-net columns identical or 0.6 um apart. A later M1.b notch came from a pad that ended
+  0.02 um short of the guard ring.
+- **LVS refused ideal elements.** The schematic's estimated wire loads (cparasitic) have no
+  layout counterpart. Fix: removed once every bench simulates the extracted core.
