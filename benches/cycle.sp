@@ -69,8 +69,8 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran ivolt_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=832m to=850m
 .meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from=860m to=880m
 * Average over a whole 1.5 s cycle: the active part as simulated (1 to 851 ms), the sleep
-* that fills the cycle at ipd_na; the step's charge from CELL is shown apart, averaged over
-* the cycle too.
+* that fills the cycle at ipd_na; the charge the cell's source delivers during the step is
+* shown apart, averaged over the cycle too.
 .meas tran q_active integ par('-(i(Vdd)+i(Vddd))') from=1m to=851m
 .meas tran q_step integ par('-i(Vbat)') from=632m to=732m
 .meas tran icycle_ua param='1e6*(q_active + 1e-9*ipd_na*(1.5-0.85))/1.5'
