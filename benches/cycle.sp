@@ -43,10 +43,19 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 * of this deck, design notes).
 .options reltol=1e-3 chgtol=1e-16
 .save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
+.save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
 * The trim seen from the cycle (DR-4, DR-5): offset at mid code before the search, and at the zero's reading.
 .meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at=150m
 .meas tran offset_zero_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') when v(READY)='vddd/2' rise=1
 .meas tran out_zero_v find v(OUT) when v(READY)='vddd/2' rise=1
+* The code the logic's search chose, read at the zero's READY.
+.meas tran tb0 find v(TRIM0) when v(READY)='vddd/2' rise=1
+.meas tran tb1 find v(TRIM1) when v(READY)='vddd/2' rise=1
+.meas tran tb2 find v(TRIM2) when v(READY)='vddd/2' rise=1
+.meas tran tb3 find v(TRIM3) when v(READY)='vddd/2' rise=1
+.meas tran tb4 find v(TRIM4) when v(READY)='vddd/2' rise=1
+.meas tran tb5 find v(TRIM5) when v(READY)='vddd/2' rise=1
+.meas tran trim_code param='(tb0>vddd/2 ? 1 : 0)+2*(tb1>vddd/2 ? 1 : 0)+4*(tb2>vddd/2 ? 1 : 0)+8*(tb3>vddd/2 ? 1 : 0)+16*(tb4>vddd/2 ? 1 : 0)+32*(tb5>vddd/2 ? 1 : 0)'
 .meas tran res_zero find v(RES0) when v(READY)='vddd/2' rise=1
 .meas tran out_imp_v find v(OUT) when v(READY)='vddd/2' rise=2
 .meas tran res_imp find v(RES0) when v(READY)='vddd/2' rise=2
