@@ -2,6 +2,7 @@
 #   make            the top-level netlist from xschem, the logic for d_cosim, the core's GDS
 #   make test       the project's own tests (measurement scripts, logic, views)
 #   make check      make, make test, then `signoff run` on each configuration in signoff/
+#   make crossings  the short benches at the crossing corners, once, outside CI
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 PYTHON ?= python3
@@ -14,6 +15,7 @@ all: xschem rtl layout
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include crossings/Makefile.inc
 
 # The top level, netlisted from its xschem schematic (the benches .include it).
 xschem: build/xschem/cabimon.spice
