@@ -78,11 +78,8 @@ foreach corner $corners {
                         dict set figures $name $value
                     }
                 }
-            } elseif {[regexp {^row (\w+), ([^:]+?)(?:: (.*))?$} $line -> row status detail]} {
-                regsub { on the schematic$} $status "" status
-                regexp {^(-?[0-9.eE+-]+ \S+)} $detail -> detail
-                if {![string match met* $status] && ![string match missed* $status]} { set detail "" }
-                lappend rows "$row: $status[expr {$detail eq "" ? "" : " ($detail)"}]"
+            } elseif {[regexp {^row (\w+), ([^:]+?)(?: on the schematic)?(?::|$)} $line -> row status]} {
+                lappend rows "$row $status"
             }
         }
 
@@ -90,15 +87,18 @@ foreach corner $corners {
         set names [expr {[dict exists $shown $bench] ? [dict get $shown $bench] : [dict keys $figures]}]
         set cells {}
         foreach name $names {
-            if {[dict exists $figures $name]} { lappend cells "$name=[dict get $figures $name]" }
+            if {![dict exists $figures $name]} continue
+            set value [dict get $figures $name]
+            if {[string is double -strict $value]} { set value [format %.5g $value] }
+            lappend cells "$name $value"
         }
         if {$problem ne ""} { lappend cells "run failed: $problem" }
         if {$failed && $problem eq "" && [dict size $figures] == 0} {
             lappend cells "run failed: [lindex [split [string trim $text] \n] end]"
         }
         if {[llength $rows] == 0} { lappend rows "no row" }
-        regsub -all {\|} [join $cells "<br>"] {\\|} cells
-        puts $table "| $corner | $bench | $cells | [join $rows {<br>}] |"
+        regsub -all {\|} [join $cells "; "] {\\|} cells
+        puts $table "| $corner | $bench | $cells | [join $rows {; }] |"
         flush $table
         puts "crossings: $bench at $corner done in $seconds s: [join $rows {; }]"
     }
