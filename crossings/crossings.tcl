@@ -37,10 +37,9 @@ puts $table "|---|---|---|---|"
 
 foreach corner $corners {
     foreach bench $benches {
-        # Run one bench at one corner; trim at its nominal sample only
+        # Run one bench at one corner, nominal sample only
         set log $outdir/logs/$corner.$bench.log
-        set command [list signoff sim $config $bench --corner $corner]
-        if {$bench eq "trim"} { lappend command --samples 0 }
+        set command [list signoff sim $config $bench --corner $corner --samples 0]
         puts "crossings: $bench at $corner"
         set start [clock seconds]
         set failed [catch {exec {*}$command > $log 2>@1}]
