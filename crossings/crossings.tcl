@@ -1,6 +1,7 @@
 # Crossings: each short bench at each crossing corner
 # Usage: tclsh crossings/crossings.tcl CONFIG OUTDIR ?BENCHES? ?CORNERS?
 # Runs `signoff sim` one bench at one corner at a time and writes OUTDIR/table.md.
+# With CROSSINGS_TABLE_ONLY=1 it writes the table from the logs already in OUTDIR.
 
 lassign $argv config outdir only_benches only_corners
 file mkdir $outdir/logs
@@ -12,6 +13,12 @@ set shown {
     noise         {vn_uv}
     lvlshift_safe {safe_max_v follow_ok collapse_max_v}
     trim          {pretrim_mv trim_code offset_mv}
+    core_dc       {gm_ratio_pct pretrim_mv out_v}
+    div_dc        {ratio_error_pct}
+    dac           {trim_lsb_mv trim_range_mv gain_in}
+    cmp           {cmp_offset_mv}
+    step          {step_ua timeout_ms off_na}
+    hold          {hold_loss_pct hold_offset_mv vr_v}
 }
 
 # Read corner and bench names from the configuration
@@ -40,17 +47,22 @@ foreach corner $corners {
         # Run one bench at one corner, nominal sample only
         set log $outdir/logs/$corner.$bench.log
         set command [list signoff sim $config $bench --corner $corner --samples 0]
-        puts "crossings: $bench at $corner"
-        set start [clock seconds]
-        set failed [catch {exec {*}$command > $log 2>@1}]
-        set seconds [expr {[clock seconds] - $start}]
-
-        # Keep ngspice's own log beside signoff's
         set runlog build/signoff/[file rootname [file tail $config]].sim.$bench/spec/$bench/$corner/run.log
+        set failed 0
+        set seconds 0
+        if {![info exists env(CROSSINGS_TABLE_ONLY)]} {
+            puts "crossings: $bench at $corner"
+            set start [clock seconds]
+            set failed [catch {exec {*}$command > $log 2>@1}]
+            set seconds [expr {[clock seconds] - $start}]
+
+            # Keep ngspice's own log beside signoff's
+            if {[file exists $runlog]} { file copy -force $runlog $outdir/logs/$corner.$bench.run.log }
+        }
+        if {![file exists $log]} continue
         set spice ""
-        if {[file exists $runlog]} {
-            file copy -force $runlog $outdir/logs/$corner.$bench.run.log
-            set f [open $runlog]
+        if {[file exists $outdir/logs/$corner.$bench.run.log]} {
+            set f [open $outdir/logs/$corner.$bench.run.log]
             set spice [read $f]
             close $f
         }
