@@ -35,7 +35,7 @@ xa VDD 0 VDDD PD_N HI HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB F
 * Operating-point hints; the VBNC hint is retried below (see benches/stab.sp)
 .param ns_vbnc=0.89
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
-.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.3 v(FB)=0.03 v(VZ)=0.6 v(VZT)=0.03
+.nodeset v(OUT)=0.6 v(xa.xgm.x)=1.3 v(FB)=0.03 v(VZ)=0.6 v(VZT)=0.03 v(VR)=0.26
 
 .control
 set failed = 0

@@ -41,7 +41,7 @@ xa VDD 0 VDDD PD_N TRIMM HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 F
 .param ns_vbnc=0.89
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.8+0.5*tm} v(FB)={0.005+0.025*tm}
-.nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm}
+.nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm} v(VR)=0.26
 
 .control
 set failed = 0

@@ -36,6 +36,9 @@ Cadc_b OUTb 0 2p
 .nodeset v(xb.vbn)=0.65 v(xb.vbnc)={ns_vbnc} v(xb.vbp)={vdd-0.82} v(xb.vbpc)={vdd-0.93}
 .nodeset v(OUTa)=0.6 v(xa.xgm.x)=1.3 v(FBa)=0.03 v(INN2a)=0.03 v(VZa)=0.1 v(VZTa)=0.005
 .nodeset v(OUTb)=0.84 v(xb.xgm.x)=1.6 v(INN1b)=0.84 v(MUXOb)=0.84 v(VZb)=0.1 v(VZTb)=0.005
+* The reset level: without this hint the op at ss_0C_2v9 fell to VBNC = 0 for every
+* VBNC hint (sign-off rehearsal with pivtol 1e-18).
+.nodeset v(VRa)=0.26 v(VRb)=0.26
 
 * a: impedance path. Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
 xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa VRa chain
