@@ -83,8 +83,10 @@ let st = vector(2)*0
 * Steps: 0 and 1 the amplifier's own offset (code 32 with HALF low, code 31 with HALF
 * high), 2 to 7 the search (bit 5 first), 8 the residue with TRIMM low and HALF high.
 * Each step is a transient from its operating point, whose first point is that operating
-* point; in a trial CMPCK rises at 20 us and CMP is read at 111 us, the other steps stop
-* at 2 us.
+* point; in a trial CMPCK rises at 20 us and CMP is read at 111 us, the pretrim steps stop
+* at 2 us. The residue's step starts from the trim-mode point with HALF high and sweeps
+* TRIMM down to 0 (DC continuation): a fresh operating point with TRIMM low failed in one
+* sample of 30 (sign-off rehearsal, tt).
 while st[0] <= 8
   let n = st[0]
   if n = 0
@@ -110,7 +112,7 @@ while st[0] <= 8
   end
   if n = 8
     let hfv = 1
-    let tmv = 0
+    let tmv = 1
   end
   let c5 = tbits[5]
   let c4 = tbits[4]
@@ -137,12 +139,19 @@ while st[0] <= 8
         if n <= 7
           tran 1u 111u
         else
-          tran 1u 2u
+          let vddv = @vdd[dc]
+          let dstep = -vddv/20
+          dc vtm $&vddv 0 $&dstep
         end
       else
         tran 1u 2u
       end
-      let up = (v(xa.vbn)[0] gt 0.4) * (v(OUT)[0] gt 0.02) * (v(OUT)[0] lt 1.4)
+      let last = length(v(OUT)) - 1
+      let at = 0
+      if n = 8
+        let at = last
+      end
+      let up = (v(xa.vbn)[at] gt 0.4) * (v(OUT)[at] gt 0.02) * (v(OUT)[at] lt 1.4)
       if up
         let st[1] = 1
       else
@@ -155,7 +164,7 @@ while st[0] <= 8
     quit 1
   end
 
-  let err_mv = 1000*(v(OUT)[0] - v(VZ)[0])/20
+  let err_mv = 1000*(v(OUT)[at] - v(VZ)[at])/20
   let cmp_at = v(xa.q)[length(v(xa.q))-1]/v(VDDD)[0]
   if n = 0
     let res[0] = err_mv
