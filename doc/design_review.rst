@@ -1,38 +1,213 @@
-Second review of the cabimon plan: cases and what became of them
-================================================================
+Cabimon review table
+====================
 
-The cases below came from a second reading of the plan and the specification; nothing was
-simulated in that reading. Each is stated in the project's words, with what the project
-did. Figures name the run that made them.
+This is the one record of every finding made in the reviews of cabimon: the design review
+of the plan (DR-1 to DR-15), the second reading of the plan (cases 1 and 2) and the review
+of the first cut (R-1 to R-7). Each row gives the failing case, its severity, the fix (or
+the reason for none), the bench, test or run that would fail if the fault came back, and
+its latest figure with the run that made it.
 
-Case 1: the zero was read while both plates of C1 floated
-----------------------------------------------------------
+Runs named below:
 
-Held for the plan. The plan opened T1 and then B1 at the end of a 20 ms settle and read
-the zero 95 ms into the step, with Gm1's INN on T1. T1 then has only its own parasitic
-(tens of fF) and B1's: a femtocoulomb from B1's switch, or leakage over 95 ms, moves it by
-millivolts, which OUT_zero carries (times 20) and the impedance reading, taken with B1
-back on CELL, does not. The error is small against a 5 kohm cell's 25 mV drop and large
-against a 500 ohm cell's 2.5 mV.
+- *CI run*: ``.ci/run`` on a clean clone (``signoff run`` on signoff/cabimon.toml and
+  signoff/gmc_core.toml, with ``make test``), named by its commit in the README's results.
+- *rehearsal*: ``signoff run signoff/cabimon.toml`` on commit 8c8ce9f (2026-12-24), on the
+  extracted Gm-C core and the schematic of every other block.
+- *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
+- *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
-Fixed in the logic: settle lasts 120 ms with both T nodes switched to VSS and both
-capacitors tracking the cell, and the zero is read at its end (READY, RESULT = zero);
-only then T1 opens, B1 one clock later, and the step starts. Shown by the logic bench
-tests/logic/tb_cycle.sv (the zero is read while T1R = T2R = 1, 119.8 ms after the last trim
-step) and by the project's row ``output_zero`` on the cycle bench (OUT_zero within
-0.1 V +-15 %, which a zero clipped at VSS fails): 0.0914 V at tt (CI run of commit
-a2b6b0f); at ff the row is missed (0.0833 V) for another cause, hold leakage, listed.
+Severity: serious findings could make a part fail its specification; lesser findings cost
+margin or bookkeeping.
 
-Case 2: the powered-down row left out IBIAS and the VDDD current of every sleep phase
--------------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 24 20 19
 
-Held for the plan. In sleep the logic powers the IP down, but no pin told the chip's
-reference, which kept pushing 100 nA into the clamped bias input; the supply bench
-switched IBIAS off on its own knowledge. The VDDD current was reported apart.
-
-Fixed in the IP and the benches: the new output pin IREF_EN (VDD level, its own level
-shifter from the logic's PD_N) is high exactly while the IP needs IBIAS; every bench's model
-of the chip's reference is switched by that pin only. ``ipd_na`` is now
-I(VDD) + I(VDDD) + I(CELL) in sleep and ``iactive_ua`` is I(VDD) + I(VDDD) in hold. Still
-open and listed (``logic_vddd_leakage`` in signoff/pending): the logic's own VDDD leakage,
-since the logic runs in d_cosim, which draws no current; it needs the flow's netlist.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - latest figure (run)
+   * - DR-1
+     - Gm2 wired for positive feedback: the loop latches to a rail.
+     - serious
+     - Gm2 INP = VZT, INN = FB.
+     - bench stab: the loop gain's sign in both modes and its phase margin (printed as
+       -180 where the sign is wrong).
+     - loop sign +1 in both modes; pm_imp_deg 89.55, 89.56, 89.56 and pm_volt_deg 83.2,
+       83.8, 82.5 at tt, ss, ff (block sim, b77065a)
+   * - DR-2
+     - Matched compression cancels only when both pairs sit at one point of their tanh: with
+       a 4 mV offset, gain 18.7 and 1.2 % FS.
+     - serious
+     - Each OTA linear over the signal (compression under 2 % at +-60 mV); rows over
+       mismatch samples with each sample trimmed first.
+     - rows linearity (transfer) and linearity_mc, gain_mc (dcgain, 10 samples, each
+       trimmed by the logic's search in the deck).
+     - inl_pct 0.063, 0.048, 0.083 % at tt, ss, ff; linearity_mc at most 0.067 %, gain_mc
+       19.64 to 20.26 over 10 samples (rehearsal)
+   * - DR-3
+     - The follower's gain was left out of the pole: 15.5 Hz at tt, 13 Hz at 70 C with wcs.
+     - serious
+     - Pole f = A_SF Gm2 / (2 pi 20 C_X); Gm near 65 nS.
+     - bench ac (the chain with the follower and 2 pF); bench core (extracted core alone,
+       signoff/gmc_core.toml).
+     - f3db_hz 21.13, 20.29, 22.42 at tt, ss, ff (rehearsal); core_bandwidth 21.13, 20.28,
+       22.44 Hz (``signoff run signoff/gmc_core.toml``, 55a0510)
+   * - DR-4
+     - Trim trials clipped OUT at its floor and the loop wound down; wake too short.
+     - serious
+     - Trim at mid-range (TRIMM: VZ = 0.6 V), wake 150 ms, 60 ms a bit.
+     - logic tests (tb_cycle); bench trim runs the search on the chain in trim mode; bench
+       cycle runs the logic's own search.
+     - logic tests 39 passed; offset after trim within 0.34 mV on all 30 samples
+       (rehearsal, tt)
+   * - DR-5
+     - Offset-after-trim stack 1.4 mV, not 1.0.
+     - serious
+     - Half-LSB element, DAC LSB and range rows, comparator sigma 3 mV at most.
+     - rows offset (trim, 30 samples), trim_lsb, trim_range (dac), cmp_offset (cmp, 30
+       samples).
+     - worst offset 0.34 mV of 30; LSB 0.550, 0.518, 0.590 mV and range 17.3, 16.3,
+       18.6 mV at tt, ss, ff; comparator sigma 1.86 mV (rehearsal)
+   * - DR-6
+     - The zero was read before the last trim step settled.
+     - serious
+     - The zero is read at the end of a 120 ms settle, both T nodes reset.
+     - logic tests (tb_cycle: zero read 119.8 ms after the last trim step); row output_zero
+       (cycle).
+     - see the README's results (CI run)
+   * - DR-7
+     - Matching terms did not fit the area: sigma(Gm1/Gm2) about 2.6 %.
+     - serious
+     - Units in strong inversion with long L and the area for 0.9 %; rhigh units at least
+       1 um wide.
+     - rows gm_ratio and pretrim_sigma (core_dc, 30 samples), divider_ratio (div_dc, 30
+       samples), gain_mc.
+     - sigma(Gm1/Gm2) 0.55 %, pre-trim sigma 3.5 mV (core_dc), divider sigma 0.136 %, over
+       30 samples on the extracted core (rehearsal)
+   * - DR-8
+     - Control not fail-safe without the clock or VDDD.
+     - serious
+     - Asynchronous clear of STEP and PD_N; VDDD-good detector; analog non-overlap; stepgen
+       time-out.
+     - bench lvlshift_safe; logic tests (tb_dr8); rows step_timeout (step).
+     - safe_max_v 5.0, 6.3, 3.8 mV; time-out 175, 212, 144 ms at tt, ss, ff (rehearsal)
+   * - DR-9
+     - The output zero moved +-35 % with rhigh.
+     - serious
+     - vref string of rppd; zero and full scale printed at every corner.
+     - rows output_zero (cycle), output_full_scale (transfer).
+     - transfer: zero 0.101, 0.109, 0.093 V and full scale 1.088, 1.097, 1.075 V at tt, ss,
+       ff (rehearsal)
+   * - DR-10
+     - kT/C of two 5 pF at 310 K is 41.4 uV, not 40.6.
+     - lesser
+     - Noise budget corrected.
+     - bench noise adds 2 kT/C from the measured C and the run's temperature.
+     - vn_uv 48.4, 44.1, 52.7 at tt, ss, ff (rehearsal; stretch row, limit 60)
+   * - DR-11
+     - Cx kept its charge after its phase; the phase order could drive T2 below VSS.
+     - lesser
+     - Cx held at VR outside its phase; T2's reset closes before B2 leaves CELL.
+     - bench vpath in the logic's order; logic tests check the order.
+     - scale_error_pct -0.45, -0.40, -0.50 % at tt, ss, ff (rehearsal)
+   * - DR-12
+     - gmc_core had no port for Gm2's output switch.
+     - lesser
+     - The switch sits inside gmc_core under EN2.
+     - bench stab's voltage-path copy runs with Gm2 off; LVS of the drawn core.
+     - as DR-1; LVS match (``signoff run signoff/gmc_core.toml``, 55a0510)
+   * - DR-13
+     - The divider's 55 nA was not in the current budget.
+     - lesser
+     - Counted.
+     - bench supply: iactive_ua is the highest phase average, divider included.
+     - iactive_ua 0.360 uA at tt (rehearsal)
+   * - DR-14
+     - Gm2's share of the trimmed offset stays in the voltage path.
+     - lesser
+     - Printed in the scale error.
+     - bench vpath prints scale_error_pct and vpath_offset_mv.
+     - vpath_offset_mv -3.0, -2.7, -3.3 at tt, ss, ff (rehearsal)
+   * - DR-15
+     - The 33 uF cell of the dissertation reaches 26 % of the drop in 100 ms.
+     - lesser
+     - Shown by the real-number model as an apparent resistance.
+     - the model's record of the 33 uF cell.
+     - not built (pending: model)
+   * - case 1
+     - The zero was read while both plates of C1 floated.
+     - serious
+     - Settle 120 ms with both T nodes reset; the zero read at its end, then T1, then B1.
+     - logic tests (tb_cycle); row output_zero (cycle).
+     - see the README's results (CI run)
+   * - case 2
+     - The powered-down row left out IBIAS and the VDDD current of the sleep state.
+     - serious
+     - Pin IREF_EN gates the chip's reference; ipd_na counts I(VDD) + I(VDDD) + I(CELL).
+     - bench supply (the logic's sleep state set bit by bit); bench cycle prints the same
+       currents from the logic's states.
+     - ipd_na 3.3 nA at ff (rehearsal); the logic's own VDDD leakage is still missing
+       (pending: logic_vddd_leakage)
+   * - R-1
+     - The half-LSB unit raised OUT during the search and was removed after it: residue in
+       [-1.5, -0.5) LSB (-0.37 mV at tt).
+     - serious
+     - HALF low during the search, high after it (rtl/cabimon_ctrl.sv).
+     - tests/logic/tb_residue.sv (nine offsets; all nine fail on the old logic); row
+       trim_residue (cycle, within half the smallest LSB at every corner).
+     - logic tests 39 passed; trim bench residue -0.115, -0.127, -0.057 mV at tt, ss, ff
+       (block sim, f417441); cycle: see the README's results (CI run)
+   * - R-2
+     - The core's mirrors were too small for the matching budget: sigma(Gm1/Gm2) about
+       1.4 %.
+     - serious
+     - Tails at 2u/40u, loads at 2u/80u, 1/4 units at 2u/320u, PMOS mirror at 2u/160u,
+       drawn in common-centroid arrays with dummies.
+     - rows gm_ratio, pretrim_sigma (core_dc, 30 samples), gain_mc (10 samples).
+     - 0.92 % at four times the first area (block sim, schematic); 0.55 % on the drawn
+       core at the final sizes (rehearsal)
+   * - R-3
+     - transfer read OUT 59.5 ms into hold; READY comes 97.9 ms in.
+     - serious
+     - transfer reads at 97.9 ms.
+     - bench transfer (reads at t0 + 103.4 ms, 97.9 ms after the hold starts).
+     - gain 19.72, 19.76, 19.63 at tt, ss, ff (rehearsal)
+   * - R-4
+     - iactive_ua averaged the hold only.
+     - lesser
+     - The highest of the six phase averages, without the step's 5 uA.
+     - bench supply prints every phase average.
+     - iactive_ua 0.360 uA at tt, from the trim phase (rehearsal)
+   * - R-5
+     - pretrim_mv held the DAC's own mid-code +0.75 LSB.
+     - lesser
+     - The amplifier's own offset: the mean of code 32 with HALF low and code 31 with HALF
+       high, where the DAC's differential current averages to zero.
+     - bench trim (pretrim_mv); bench core_dc (DAC off its drains).
+     - pre-trim sigma 2.87 mV over 30 samples (rehearsal, tt)
+   * - R-6
+     - The record blamed hold leakage for output_zero at ff, which is read with both T
+       nodes reset.
+     - lesser
+     - Record corrected: the zero's causes were R-1 (a residue of -0.34 mV at ff moves OUT by
+       -7 mV) and VZ's spread at bcs, not the hold leakage. The hold leakage itself is fixed
+       (below).
+     - row output_zero (cycle) at every corner; bench hold for the leakage.
+     - hold_loss_pct 0.044, 0.060, 0.095 % at tt, ss, ff (rehearsal; limit 0.2)
+   * - R-7
+     - The voltage path's offset was -11.5 mV at ff with no mismatch.
+     - lesser
+     - Cause: T2's reset, off with its source at VSS, leaked about 1 pA from T2 onto Cx and
+       C2. Its reset level now returns to VR once the switch is off.
+     - bench vpath (scale_error_pct, vpath_offset_mv).
+     - -3.3 mV and -0.50 % at ff (rehearsal)
+   * - hold
+     - (issue of the corners) The held drop leaked away at ff 70 C: gain 9.95.
+     - serious
+     - T nodes, Cx and the mux's middle node rest at VR (cells/vrst.spice).
+     - row hold_loss (hold); planted fault tests/faults/sh_t2_reset_to_vss.patch must fail
+       it.
+     - 79 % lost on the first-cut cells at ff; 0.095 % now (rehearsal)
