@@ -191,6 +191,31 @@ Also note:
   ss_0C_2v9_bcs and tt_0C_3v1_bcs (run on commit 9c84ccf). The new VBNC hints fixed
   tt_0C_3v1_bcs; ss_0C_3v3_wcs now fails with the merged chain.
 
+## Second run at the cold crossings, after the fixes
+
+The misses above led to four changes: pivtol 1e-18 for every run (signoff/cabimon.toml,
+and the same line in crossings/cabimon_crossings.toml), operating-point hints for the reset
+level VR in stab, trim, dac and dcgain, the residue of the trim bench by DC continuation,
+and the trim DAC's reference diode at 46 units instead of 47 (cells/trimdac.spice). The
+benches that missed or failed were run again at the four cold crossings:
+
+```
+make crossings BENCHES="dac stab trim" CORNERS="ss_0C_3v3_wcs ss_0C_2v9_bcs tt_0C_3v1_bcs tt_0C_3v1_wcs" CROSSINGS_OUT=build/crossings.rerun   # commit c7589ce
+make crossings BENCHES="stab trim" CORNERS="(the same four)" CROSSINGS_OUT=build/crossings.rerun2   # commit b77065a (VR hint in stab)
+```
+
+| crossing | dac: LSB, range (mV) | trim: offset after trim (mV) | stab: phase margins (deg), second run |
+|---|---|---|---|
+| ss_0C_3v3_wcs | 0.521, 16.44, met | 0.084, met | not measured: no powered-up operating point (met in the first run: 89.6, 83.8) |
+| ss_0C_2v9_bcs | 0.517, 16.34, met | 0.126, met | 89.5, 82.5, met |
+| tt_0C_3v1_bcs | 0.510, 16.07, met | 0.108, met | met (the first run of this pair voided by an operating-point error) |
+| tt_0C_3v1_wcs | 0.509, 16.07, met | 0.108, met | 89.5, 83.6, met |
+
+Still listed: the stab bench's operating point at ss_0C_3v3_wcs. Its search through the
+VBNC hints is not robust: the VR hint that made it start at the locked ss_0C_2v9 corner
+stopped it starting at this crossing, where it had started before. The chain itself starts
+there (hand transient above). The trim range at 0 C is now 16.07 mV, 0.4 % over its limit.
+
 ## Not run
 
 - The longer benches (transfer, vpath, supply, cycle) and dcgain are not part of the
