@@ -201,7 +201,7 @@ benches that missed or failed were run again at the four cold crossings:
 
 ```
 make crossings BENCHES="dac stab trim" CORNERS="ss_0C_3v3_wcs ss_0C_2v9_bcs tt_0C_3v1_bcs tt_0C_3v1_wcs" CROSSINGS_OUT=build/crossings.rerun   # commit c7589ce
-make crossings BENCHES="stab trim" CORNERS="(the same four)" CROSSINGS_OUT=build/crossings.rerun2   # commit b77065a (VR hint in stab)
+make crossings BENCHES="stab trim" CORNERS="(the same four)" CROSSINGS_OUT=build/crossings.rerun2   # commit 4d0ca44 (VR hint in stab)
 ```
 
 | crossing | dac: LSB, range (mV) | trim: offset after trim (mV) | stab: phase margins (deg), second run |
