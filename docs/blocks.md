@@ -17,10 +17,10 @@ force 0, which powers the IP down, stops the step and opens or grounds every swi
 | TRIM5..TRIM0 | DAC bit steered to TRIMP | steered to TRIMN |
 | EN2 | Gm2 on, its output switch closed | Gm2's tail cut, output switch open |
 | STEP | 5 uA sink on CELL | off |
-| T1R, T2R | T1 (T2) reset switch to VSS closed | open |
+| T1R, T2R | T1 (T2) reset switch to VR closed (T2 to VSS while CX = 1) | open |
 | B1C | B1 switch to CELL closed | open (B1 floats) |
 | B2C | B2 on CELL | B2 on VSS (one bit, analog non-overlap inside sh) |
-| CX | Cx top plate on T2 | Cx top plate on VSS (one bit, analog non-overlap inside sh) |
+| CX | Cx top plate on T2 | Cx top plate on VR (one bit, analog non-overlap inside sh) |
 | MUXV | Gm1 INN from OUT (voltage path, unity follower) | Gm1 INN from T1 |
 | CMPCK | comparator evaluates | comparator resets |
 
@@ -40,10 +40,11 @@ In power-down VBN and VBNC are clamped to VSS and VBP and VBPC to VDD.
 | bias | VDD VSS IBIAS PD_N VBN VBNC VBP VBPC |
 | vref | VDD VSS PD_N TRIMM VZ VZT VBN VBNC VBP VBPC |
 | stepgen | VDD VSS CELL STEP PD_N VBN VBNC |
-| sh | VDD VSS CELL T1 T2 T1R T2R B1C B2C CX |
+| vrst | VDD VSS VBN VBNC VR (VR, about 0.27 V: the reset level of the T nodes, Cx and the mux's middle node) |
+| sh | VDD VSS CELL T1 T2 T1R T2R B1C B2C CX VR |
 | gmc_core | VDD VSS INP1 INN1 INP2 INN2 OUT TRIMP TRIMN EN2 PD_N VBN VBNC VBP VBPC |
 | divider | OUT FB VSS |
-| mux | VDD VSS T1 OUT INN1 MUXV |
+| mux | VDD VSS T1 OUT INN1 MUXV VR |
 | trimdac | VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF TRIMP TRIMN PD_N VBN VBNC VBP VBPC |
 | comparator | VDD VDDD VSS INP INN CK Q (Q = 1 when INP > INN; Q swings VSS to VDDD) |
 | vgood | VDD VDDD VSS VGOOD (VGOOD = VDD when VDDD is up, VSS when it is low) |
