@@ -260,3 +260,16 @@ fix. Figures name the run that showed them.
   0.02 um short of the guard ring.
 - **LVS refused ideal elements.** The schematic's estimated wire loads (cparasitic) have no
   layout counterpart. Fix: removed once every bench simulates the extracted core.
+- **Operating points that fall to VBNC = 0.** With pivtol 1e-18, the sign-off rehearsal
+  (signoff run on commit 8c8ce9f) found no powered-up operating point of the stab bench at
+  ss_0C_2v9 for any VBNC hint: each landed with VBNC near 5 mV. A hint for the reset level
+  VR (0.26 V) made it start (hand runs; the trim bench had shown the same: without the VR
+  hint its op failed, with it VBNC came to 0.966 V). Fix: VR hints in stab, trim, dac and
+  dcgain. Not robust yet: at the crossing ss_0C_3v3_wcs the stab bench now finds no
+  powered-up point, where it did before the VR hint (docs/crossings.md).
+- **A wrong operating point that passed the powered-up check.** In the rehearsal, sample 26
+  of the trim bench found its residue's operating point (TRIMM low) only at the third VBNC
+  hint, +0.335 mV, after two failed attempts that voided the run. The same sample by DC
+  continuation (TRIMM swept from VDD to 0 from the trim-mode point) gives -0.329 mV, which
+  agrees with its trials (code 34, the last trial 0.26 mV below VZ at OUT, half an LSB added
+  by HALF). Fix: the residue is taken by that continuation; no error line, no retry needed.
