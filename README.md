@@ -51,35 +51,51 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Every figure is from one run: `.ci/run` (which runs `signoff run signoff/cabimon.toml`)
-on a clean clone of commit a2b6b0f, 2026-12-23 (later commits on main change only docs and
-the pending list, not the design); all on the schematic
-(SPICE cells, estimated wire loads, no layout). tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs
-passives, ff is ff_70C_3v3 with bcs passives. "timed out": the run did not end within its
-bench's limit (design notes). Rows not met are listed, with their reasons, in
-signoff/pending.
+Every figure is from one run: `.ci/run` on a clean clone of commit 20b7d88, 2026-12-24
+(`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml). The Gm-C core is the
+extraction of its layout (C only) in every bench; every other block is its schematic with
+estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is
+ff_70C_3v3 with bcs passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt.
+Later commits change only the docs, the crossings' record and the pending list.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| gain (transfer) | 19 to 21 | 19.64 | timed out | 9.95 | missed at ff (hold leakage), open |
-| linearity (transfer), % FS | <= 0.5 | 0.088 | timed out | 5.26 | missed at ff, open |
-| bandwidth (ac), Hz | 15 to 30 | 21.45 | 20.60 | 23.17 | met |
-| active current (supply), uA | <= 1.2 at tt | 0.337 | | (0.333) | met |
-| powered-down current (supply), nA | <= 50 at ff | (0.098) | | 3.32 | met |
-| whole cycle, reading at tt (cycle), % | <= 5 | 1.89 | | | met |
-| whole cycle, reading (cycle), % | <= 8 | 1.89 | timed out | 80.7 | missed at ff, open |
-| stability, impedance path (stab), deg | >= 60 | 89.9 | no operating point | 89.9 | open at ss |
-| stability, voltage path (stab), deg | >= 60 | 88.9 | no operating point | 88.8 | open at ss |
-| offset after trim, 30 samples (trim), mV | <= 1.0 | not run in CI | | | open |
-| offset after trim, nominal, seen by the cycle, mV | | -0.37 | timed out | -0.34 | printed |
-| offset before trim, nominal, seen by the cycle, mV | | 0.42 | timed out | 0.51 | printed |
-| voltage path scale error (vpath), % | printed | -0.26 | timed out | -0.77 | printed |
-| voltage reading error (cycle), % | | -0.33 | timed out | -1.08 | printed |
-| noise 1 to 21 Hz (noise, estimate from .noise plus kT/C), uV | <= 60 (stretch) | 55.2 | 50.9 | 60.1 | printed |
-| output zero (cycle), V | 0.085 to 0.115 | 0.0914 | timed out | 0.0833 | open |
-| output full scale (transfer), V | <= 1.1 | 1.084 | timed out | 0.596 | open at ss |
+| gain (transfer), V/V | 19 to 21 | 19.72 | 19.76 | 19.63 | met |
+| linearity (transfer), % FS | <= 0.5 | 0.063 | 0.048 | 0.083 | met |
+| bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
+| core bandwidth, core alone (signoff/gmc_core.toml), Hz | 15 to 30 | 21.13 | 20.28 | 22.44 | met; DRC clean, LVS match |
+| offset after trim, worst of 30 samples (trim), mV | <= 1.0 | 0.329 | | | met |
+| offset before trim, sigma of 30 (trim), mV | printed | 2.92 | | | printed |
+| active current, highest phase average (supply), uA | <= 1.2 at tt | 0.360 | | (0.374) | met |
+| powered-down current (supply), nA | <= 50 at ff | (0.097) | | 3.31 | met |
+| whole cycle, reading at tt (cycle), % | <= 5 | 1.76 | | | met |
+| whole cycle, reading (cycle), % | <= 8 | 1.76 | 1.78 | 2.21 | met |
+| stability, impedance path (stab), deg | >= 60 | 89.6 | 89.6 | 89.6 | met |
+| stability, voltage path (stab), deg | >= 60 | 83.2 | 83.8 | 82.5 | met |
+| voltage path scale error (vpath), % | printed | -0.45 | -0.40 | -0.50 | printed |
+| noise 1 to 21 Hz (noise, an estimate from .noise plus kT/C), uV | <= 60 (stretch) | 48.4 | 44.1 | 52.7 | met |
+| output zero (cycle), V | 0.085 to 0.115 | 0.0965 | 0.1049 | 0.0888 | met |
+| output full scale (transfer), V | <= 1.1 | 1.088 | 1.097 | 1.075 | met |
+| offset left by the trim, no mismatch (cycle), mV | +-0.26 | -0.116 | -0.127 | -0.060 | met |
+| sigma(Gm1/Gm2), 30 samples (core_dc), % | <= 0.9 | 0.555 | | | met |
+| amplifier's own offset, sigma of 30 (core_dc), mV | <= 4 | 3.57 | | | met |
+| gain and linearity, 10 samples (dcgain), V/V and % | 19 to 21, <= 0.5 | 19.64 to 20.26, 0.067 | | | met |
+| divider ratio, sigma of 30 (div_dc), % | <= 0.15 | 0.138 | | | met |
+| trim LSB and range at the input (dac), mV | <= 0.6, >= 16 | 0.550, 17.3 | 0.518, 16.3 | 0.590, 18.6 | met |
+| comparator offset, sigma of 30 (cmp), mV | <= 3 | 1.89 | | | met |
+| step current (step), uA; 10 samples | 4.9 to 5.1 | 4.998; 4.912 to 5.090 | 4.998 | 4.997 | met |
+| step time-out (step), ms | 120 to 250 | 175 | 212 | 144 | met |
+| held drop's change, start of hold to READY (hold), % | <= 0.2 | 0.044 | 0.060 | 0.095 | met |
 | level shifters with VDDD off (lvlshift_safe), V | <= 0.3 | 0.005 | 0.006 | 0.004 | met |
-| model, logic bench, reset test, flow rows | | not built | | | open |
+| average current of a 1.5 s cycle (cycle), uA; the step's charge apart | printed | 0.196; 0.319 | 0.192; 0.319 | 0.203; 0.319 | printed |
+| model, logic bench, reset test, flow rows | | not built | | | open (signoff/pending) |
+
+Figures in brackets are printed at a corner that the row does not judge. The core's area
+is 71 240 um^2 (902.9 x 78.9 um). That run took 2651 s on 8 cores and 200.6 core-minutes
+of CPU, over the aim of 30 minutes and at the aim of 200 core-minutes: the three whole-cycle
+runs with the logic in d_cosim took 1878, 1854 and 1987 s (tt, ss, ff). The crossings (run
+once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
+the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout of the repository
 
@@ -108,9 +124,9 @@ runs everything.
 
     make check
 
-It takes about 70 minutes on 8 cores (69 in the run of the results above). It builds
-the top-level netlist and the logic, runs the project's own tests (measurement
-scripts, logic benches, generated views) and then `signoff run` on each configuration in
+It took 44 minutes on 8 cores in the run of the results above. It builds
+the top-level netlist, the logic and the core's layout, runs the project's own tests
+(measurement scripts, logic benches, generated views, the layout rule script) and then `signoff run` on each configuration in
 signoff/, and prints the open items of `signoff/pending`. The last line of `signoff run` is
 the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list; it is not a sign-off.

@@ -273,3 +273,14 @@ fix. Figures name the run that showed them.
   continuation (TRIMM swept from VDD to 0 from the trim-mode point) gives -0.329 mV, which
   agrees with its trials (code 34, the last trial 0.26 mV below VZ at OUT, half an LSB added
   by HALF). Fix: the residue is taken by that continuation; no error line, no retry needed.
+
+## CI of the second cut
+
+- **CI time.** `.ci/run` on a clean clone of commit 20b7d88 (2026-12-24) took 2651 s on 8
+  cores and 200.6 core-minutes of CPU: over the aim of 30 minutes, at the aim of 200
+  core-minutes. The three whole-cycle runs with the logic in d_cosim set the wall time: 1878,
+  1854 and 1987 s at tt, ss and ff, against an aim of 15 minutes each. The clock's
+  threshold crossings cost about 4.6 timepoints a period (above); tmax 15 us and chgtol
+  1e-16 took a quarter of the iterations off, not the half that the aim needs. On a 2-core
+  machine the same CPU time is about 100 minutes, inside CI's two hours. Open: a cheaper
+  clock into d_cosim (a digital clock stopped Icarus with 'time reversal').
