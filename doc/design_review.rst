@@ -9,8 +9,9 @@ its latest figure with the run that made it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone (``signoff run`` on signoff/cabimon.toml and
-  signoff/gmc_core.toml, with ``make test``), named by its commit in the README's results.
+- *CI run*: ``.ci/run`` on a clean clone of commit 20b7d88 (``signoff run`` on
+  signoff/cabimon.toml and signoff/gmc_core.toml, with ``make test``); the README's results
+  table holds all its figures.
 - *rehearsal*: ``signoff run signoff/cabimon.toml`` on commit 8c8ce9f (2026-12-24), on the
   extracted Gm-C core and the schematic of every other block.
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
@@ -77,7 +78,7 @@ margin or bookkeeping.
      - The zero is read at the end of a 120 ms settle, both T nodes reset.
      - logic tests (tb_cycle: zero read 119.8 ms after the last trim step); row output_zero
        (cycle).
-     - see the README's results (CI run)
+     - out_zero_v 0.0965, 0.1049, 0.0888 V at tt, ss, ff (CI run of 20b7d88)
    * - DR-7
      - Matching terms did not fit the area: sigma(Gm1/Gm2) about 2.6 %.
      - serious
@@ -142,7 +143,7 @@ margin or bookkeeping.
      - serious
      - Settle 120 ms with both T nodes reset; the zero read at its end, then T1, then B1.
      - logic tests (tb_cycle); row output_zero (cycle).
-     - see the README's results (CI run)
+     - out_zero_v 0.0965, 0.1049, 0.0888 V at tt, ss, ff (CI run of 20b7d88)
    * - case 2
      - The powered-down row left out IBIAS and the VDDD current of the sleep state.
      - serious
@@ -158,8 +159,8 @@ margin or bookkeeping.
      - HALF low during the search, high after it (rtl/cabimon_ctrl.sv).
      - tests/logic/tb_residue.sv (nine offsets; all nine fail on the old logic); row
        trim_residue (cycle, within half the smallest LSB at every corner).
-     - logic tests 39 passed; trim bench residue -0.115, -0.127, -0.057 mV at tt, ss, ff
-       (block sim, f417441); cycle: see the README's results (CI run)
+     - logic tests 39 passed; the cycle's residue -0.116, -0.127, -0.060 mV at tt, ss, ff
+       (CI run of 20b7d88; -0.37 and -0.34 mV at tt and ff in the first cut)
    * - R-2
      - The core's mirrors were too small for the matching budget: sigma(Gm1/Gm2) about
        1.4 %.
