@@ -284,3 +284,14 @@ fix. Figures name the run that showed them.
   1e-16 took a quarter of the iterations off, not the half that the aim needs. On a 2-core
   machine the same CPU time is about 100 minutes, inside CI's two hours. Open: a cheaper
   clock into d_cosim (a digital clock stopped Icarus with 'time reversal').
+- **The logic's search against the trim bench's (make trim-seeds, not like for like).**
+  `make trim-seeds` on commit 259fafb (2026-12-24) ran the whole cycle with the logic in
+  d_cosim and the trim bench on samples 1 to 3 at tt. The cycle's logic chose codes 38, 42
+  and 26 and left 0.358, 0.234 and 0.031 mV at the zero; the trim bench chose 22, 32 and 32
+  (residues 0.180, 0.327, -0.233 mV). The codes cannot be compared: ngspice draws each
+  device's mismatch in netlist order from the sample's seed, and the trim bench's chain has
+  other devices than the whole top level, so the same seed is another die (the pre-trim
+  offsets differ as well). Open: a trim search on the whole top level (it has no operating
+  point, above) or the chain's draws pinned to the top level's, before the two searches can
+  be shown to choose the same code. What the run does show: the logic's own search on three
+  mismatch samples of the whole circuit leaves at most 0.36 mV.
