@@ -93,7 +93,11 @@ Later commits change only the docs, the crossings' record and the pending list.
 Figures in brackets are printed at a corner that the row does not judge. The core's area
 is 71 240 um^2 (902.9 x 78.9 um). That run took 2651 s on 8 cores and 200.6 core-minutes
 of CPU, over the aim of 30 minutes and at the aim of 200 core-minutes: the three whole-cycle
-runs with the logic in d_cosim took 1878, 1854 and 1987 s (tt, ss, ff). The crossings (run
+runs with the logic in d_cosim took 1878, 1854 and 1987 s (tt, ss, ff). A second
+`.ci/run` on a clean clone of commit 2215cdf (the same design; docs, the crossings' record
+and signoff/pending changed) ended the same way (SIGNOFF OPEN on cabimon with 26 of 32 spec
+items passed, SIGNOFF PASS on gmc_core, 76 tests passed) in 2661 s and 203.5 core-minutes,
+over both aims. The crossings (run
 once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 

@@ -282,8 +282,10 @@ fix. Figures name the run that showed them.
   1854 and 1987 s at tt, ss and ff, against an aim of 15 minutes each. The clock's
   threshold crossings cost about 4.6 timepoints a period (above); tmax 15 us and chgtol
   1e-16 took a quarter of the iterations off, not the half that the aim needs. On a 2-core
-  machine the same CPU time is about 100 minutes, inside CI's two hours. Open: a cheaper
-  clock into d_cosim (a digital clock stopped Icarus with 'time reversal').
+  machine the same CPU time is about 100 minutes, inside CI's two hours. A second run on a
+  clean clone of commit 2215cdf, with the machine otherwise idle, took 2661 s and 203.5
+  core-minutes. Open: a cheaper clock into d_cosim (a digital clock stopped Icarus with
+  'time reversal').
 - **The logic's search against the trim bench's (make trim-seeds, not like for like).**
   `make trim-seeds` on commit 259fafb (2026-12-24) ran the whole cycle with the logic in
   d_cosim and the trim bench on samples 1 to 3 at tt. The cycle's logic chose codes 38, 42
