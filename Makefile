@@ -46,13 +46,14 @@ clean:
 	rm -rf build
 
 # The logic's search against the trim bench's, on the same mismatch samples (tt, seeds 1-3):
-# three whole cycles with the logic in d_cosim and the trim bench's deck loop. Outside CI
-# (about 25 core-minutes a cycle); the codes are recorded in docs/design-notes.md.
+# the whole cycle with the logic in d_cosim, and the trim bench's search in its deck loop on
+# the top level's blocks in the top level's order (the same die for the same seed). Outside
+# CI; the codes are recorded in docs/design-notes.md.
 SEED_SAMPLES ?= 3
 .PHONY: trim-seeds
 trim-seeds: all
 	signoff sim signoff/cabimon.toml cycle --corner tt_37C_3v1 --samples $(SEED_SAMPLES)
 	signoff sim signoff/cabimon.toml trim --corner tt_37C_3v1 --samples $(SEED_SAMPLES)
 	@for bench in cycle trim; do for run in build/signoff/cabimon.sim.$$bench/spec/$$bench/tt_37C_3v1_sample_*; do \
-	  echo "$$bench $$(basename $$run): $$(grep -h -E '^(trim_code|offset_zero_mv|offset_signed_mv) ' $$run/run.log | tr -s ' ' | tr '\n' ' ')"; \
+	  echo "$$bench $$(basename $$run): $$(grep -h -E '^(pretrim_mv|out32_mv|trim_code|offset_zero_mv|offset_signed_mv) ' $$run/run.log | tr -s ' ' | tr '\n' ' ')"; \
 	done; done

@@ -1,21 +1,24 @@
 * cabimon trim: offset before and after the start-up trim (one mismatch sample)
-* The IP's signal chain (benches/include/chain.spice: bias, vref, gmc_core, divider, mux,
-* trim DAC, comparator) in the trim state the logic sets: both T nodes shorted through
-* 10 kohm (sh's closed reset switches) at the reset level VR, Gm2 on, the mux on T1, TRIMM = 1 (VZ = 0.6 V,
-* VZT = 30 mV). The comparator's clock comes through the IP's level shifter and VDDD-good
-* detector from a VDDD-level source behind 1 kohm with 20 ns edges; the trim bits, HALF and
-* TRIMM are static, at the VDD levels that their shifters deliver.
+* The top level's analog blocks in the top level's instance order (benches/include/
+* trimtop.spice), so that a sample is the same die as the cycle bench's sample of the
+* same seed, in the trim state the logic sets: both T nodes on VR through sh's closed reset
+* switches, both capacitors on the cell (2.4 V behind 5 kohm), Gm2 on, the mux on T1,
+* TRIMM = 1 (VZ = 0.6 V, VZT = 30 mV), the step off. The comparator's clock comes through
+* the IP's level shifter and VDDD-good detector from a VDDD-level source behind 1 kohm with
+* 20 ns edges; every other bit is static, at the VDD level that its shifter delivers.
 * The deck's control loop runs the logic's search (rtl/cabimon_ctrl.sv): HALF low (the
 * half unit lowers OUT), bits MSB first, each trial set and settled (the operating point
 * of the closed loop with that code), then the comparator clocked (CMPCK rises 20 us into
 * a transient, Q is read 91 us later, as the logic samples CMP) and the bit cleared when
 * Q = 1 (OUT > VZ). Then TRIMM falls and HALF rises, as after the logic's search, and the
-* residue is read. (The whole top level has no operating point in ngspice from its
-* level shifters' and detector's leakage-level nodes; a transient search of the whole
-* circuit is the cycle bench's.)
+* residue is read. (The whole top level, logic and 19 shifters, has no operating point in
+* ngspice from the shifters' and detector's leakage-level nodes; a transient search of the
+* whole circuit is the cycle bench's.)
 * pretrim_mv, the amplifier's own offset (R-5): the mean of (OUT - VZ)/20 at code 32 with
 * HALF low (+0.5 Iu) and code 31 with HALF high (-0.5 Iu), where the DAC's differential
 * current averages to zero; taken in trim mode, so that OUT cannot clip at VSS.
+* out32_mv: (OUT - VZ)/20 at code 32 with HALF low, the cycle bench's pretrim_mv (its offset
+* at 150 ms, before the search), printed to compare the two benches' dies.
 * offset_mv: |OUT - VZ|/20 after the search with TRIMM low, as the zero is read.
 .param vdd=3.1 vddd=1.2
 .param tb5=1
@@ -27,7 +30,7 @@
 .param hf=0
 .param tm=1
 .param ns_vbnc=0.89
-.include $ROOT/benches/include/chain.spice
+.include $ROOT/benches/include/trimtop.spice
 
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
@@ -35,6 +38,12 @@ Vddd VDDD 0 {vddd}
 Iref VDD IBIAS 100n
 Vpd PD_N 0 {vdd}
 Ven2 EN2 0 {vdd}
+Vstep STEP 0 0
+Vt1r T1R 0 {vdd}
+Vt2r T2R 0 {vdd}
+Vb1c B1C 0 {vdd}
+Vb2c B2C 0 {vdd}
+Vcx CX 0 0
 Vmx MUXV 0 0
 Vtm TRIMM 0 {tm*vdd}
 Vhf HALF 0 {hf*vdd}
@@ -44,34 +53,33 @@ Vt3 TR3 0 {tb3*vdd}
 Vt2 TR2 0 {tb2*vdd}
 Vt1 TR1 0 {tb1*vdd}
 Vt0 TR0 0 {tb0*vdd}
-* Inputs shorted to VSS through the reset switches.
-Rt2 T2 VR 10k
-Rt1 T1 VR 10k
+* Bench cell, as in the cycle bench: 2.4 V behind 5 kohm with 1 uF.
+Vbat bat 0 2.4
+Rcell bat CELL 5k
+Ccell CELL 0 1u
 Cadc OUT 0 2p
 * Comparator clock: the logic's output (0 at the operating point, high from 20 us) into
 * the IP's level shifter.
 Vck sck 0 pulse(0 {vddd} 20u 20n 20n 200u 400u)
 Rck sck CKL 1k
-xvg VDD VDDD 0 VGOOD vgood
-xls VDD VDDD 0 CKL VGOOD CMPCK lvlshift
 
-xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
-+ T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
+xa VDD 0 VDDD CELL IBIAS PD_N TRIMM EN2 STEP T1R T2R B1C B2C CX MUXV HALF
++ TR5 TR4 TR3 TR2 TR1 TR0 CKL OUT VZ VZT T1 T2 VR Q trimtop
 
 * Operating-point hints, the levels of the powered-up chain in the mode that tm sets:
 * without them the detector's diode stack and the shifter's latch left ngspice with no
 * solution, and with trim-mode hints one sample found none with TRIMM low. At ss_0C_2v9 the
 * operating point also depends on the VBNC hint, so each step retries a few (ns_vbnc).
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
-.nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(FB)={0.005+0.025*tm}
+.nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(xa.fb)={0.005+0.025*tm}
 .nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm} v(VR)=0.26 v(T1)=0.26 v(T2)=0.26
-.nodeset v(xvg.a1)={vdd-(vdd-vddd)/3} v(xvg.a2)={vdd-2*(vdd-vddd)/3} v(xvg.d)=0
-.nodeset v(xvg.x)={vdd-0.6} v(xvg.b1)={vdd-0.6} v(xvg.y)=0 v(VGOOD)={vdd}
-.nodeset v(CMPCK)=0 v(xls.n2)=0 v(xls.n1)={vdd} v(xls.a)={vdd}
+.nodeset v(xa.xvg.a1)={vdd-(vdd-vddd)/3} v(xa.xvg.a2)={vdd-2*(vdd-vddd)/3} v(xa.xvg.d)=0
+.nodeset v(xa.xvg.x)={vdd-0.6} v(xa.xvg.b1)={vdd-0.6} v(xa.xvg.y)=0 v(xa.vgood)={vdd}
+.nodeset v(xa.cmpck)=0 v(xa.xls.n2)=0 v(xa.xls.n1)={vdd} v(xa.xls.a)={vdd}
 
 .control
 set num_threads=1
-save v(OUT) v(VZ) v(xa.q) v(VDDD) v(xa.vbn)
+save v(OUT) v(VZ) v(Q) v(VDDD) v(xa.vbn)
 * Vectors that live across the runs are kept in the const plot: code (the search's bits),
 * res (0, 1: the two pretrim errors; 2: residue; 3: code; 4: trials run), st (0: step,
 * 1: powered-up runs found).
@@ -165,7 +173,7 @@ while st[0] <= 8
   end
 
   let err_mv = 1000*(v(OUT)[at] - v(VZ)[at])/20
-  let cmp_at = v(xa.q)[length(v(xa.q))-1]/v(VDDD)[0]
+  let cmp_at = v(Q)[length(v(Q))-1]/v(VDDD)[0]
   if n = 0
     let res[0] = err_mv
   end
@@ -196,9 +204,10 @@ if res[4] <> 6
   quit 1
 end
 let pretrim_mv = (res[0] + res[1])/2
+let out32_mv = res[0]
 let trim_code = code[0] + 2*code[1] + 4*code[2] + 8*code[3] + 16*code[4] + 32*code[5]
 let offset_signed_mv = res[2]
 let offset_mv = abs(res[2])
-print pretrim_mv trim_code offset_signed_mv offset_mv
+print pretrim_mv out32_mv trim_code offset_signed_mv offset_mv
 .endc
 .end
