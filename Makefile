@@ -48,7 +48,7 @@ clean:
 # The logic's search against the trim bench's, on the same mismatch samples (tt, seeds 1-3):
 # the whole cycle with the logic in d_cosim, and the trim bench's search in its deck loop on
 # the top level's blocks in the top level's order (the same die for the same seed). Outside
-# CI; the codes are recorded in docs/design-notes.md.
+# CI (about 25 core-minutes a cycle); the codes are recorded in docs/design-notes.md.
 SEED_SAMPLES ?= 3
 .PHONY: trim-seeds
 trim-seeds: all

@@ -1,37 +1,26 @@
 * cabimon cycle: the whole circuit with its logic, one measurement cycle (5 kohm, 2.4 V)
-* The top level cabimon with cabimon_ctrl in d_cosim (Verilator), every analog block as
+* The top level cabimon with cabimon_ctrl in d_cosim (Icarus), every analog block as
 * transistors: it wakes from power-down, trims, settles and reads the zero (both T nodes
 * on VSS), steps, holds and reads the impedance, then reads the voltage. OUT is taken on
 * each READY's rising edge, as the chip's ADC would; RESULT says which reading it is.
 * r_error_pct = |(OUT_impedance - OUT_zero)/(20 * 5 uA)/R - 1| * 100, both from this run.
-* d_cosim notes 'XSPICE time is behind vtime' a few times a cycle, where the logic changed
-* an output inside an analog step and the step that ngspice retried up to that output
-* was cut shorter again: the logic had already taken the clock edge. The model keeps no
-* time of its own, so nothing is replayed twice; the same deck with the Icarus model gave
-* every figure to all printed digits (hand runs at tt, design notes).
 .param vdd=3.1 vddd=1.2
 .param rcell=5k vbat=2.4
 .include $ROOT/build/xschem/cabimon.spice
 .include $ROOT/rtl/cabimon_ctrl_cosim.spice
 
-* Supplies rise in 100 us. (With the clock below, a 10 us rise stopped the run with
-* 'timestep too small' at 3.8 us, with VDDD at 0.46 V; design notes.)
-Vdd vdds 0 pwl(0 0 100u {vdd})
+Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
-Vddd vddds 0 pwl(0 0 100u {vddd})
+Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
-* 32.768 kHz clock: a digital oscillator (XSPICE d_osc, its frequency set by the control
-* voltage fclk) on the logic's digital CLK node, 50 % duty. Its first rising edge comes
-* 85 ns in (init_phase 179 degrees), while the supplies are still near 0 V, so that the
-* logic's reset state is set before they rise. Its edges cost no analog timepoints (the
-* cycle ran in 417 s instead of 1854 s with the crystal's sine into a threshold; design
-* notes). Reset released at 1 ms.
-Vfclk fclk 0 1
-aclk %v(fclk) CLK xtal
-.model xtal d_osc cntl_array=[0 2] freq_array=[32.768k 32.768k] duty_cycle=0.5
-+ init_phase=179 rise_delay=1e-10 fall_delay=1e-10
+* 32.768 kHz clock: the crystal oscillator's sine at VDDD levels through a 1 kohm source
+* resistance; the logic's input squares it at VDDD/2. (A pulse source's four breakpoints a
+* period cost ngspice twice the run time, with no figure of this bench depending on the
+* clock's edge rate.) Reset released at 1 ms.
+Vclk clks 0 sin({vddd/2} {vddd/2} 32.768k)
+Rclk clks CLK 1k
 Vrst rsts 0 pwl(0 0 1m 0 1.00002m {vddd})
 Rrst rsts RST_N 1k
 Ven ens 0 {vddd}
@@ -48,11 +37,10 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .tran 20u 880m 0 15u
 * reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
 * costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
-* tmax 15 us: the sampled readings need it (at tt, OUT at the impedance's READY moved by
-* +1.0 mV with tmax 100 us and +7.2 mV with 30 us; hand runs, design notes).
-* chgtol 1e-16 C (the project's 1e-18 elsewhere): over the first 40 ms at tt it took the
-* Newton iterations from 37366 to 32872 and the timepoints from 8626 to 6707 (hand runs of
-* the deck with the sine clock, design notes).
+* tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed;
+* chgtol 1e-16 C (the project's 1e-18 elsewhere): over the first 40 ms at tt the two took
+* the Newton iterations from 37366 to 28728 and the timepoints from 8626 to 6030 (hand runs
+* of this deck, design notes).
 .options reltol=1e-3 chgtol=1e-16
 .save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)

@@ -1,35 +1,30 @@
 * cabimon_ctrl_cosim: the logic of cabimon (rtl/cabimon_ctrl.sv) as a SPICE subcircuit, for
-* the cycle bench, the one deck that runs the real sequencer. The logic, compiled by
-* Verilator through ngspice's vlnggen script (`make rtl`), runs inside XSPICE d_cosim. The
-* sign-off tool replaces $ROOT below with the project root; a hand run substitutes it itself.
+* decks that need the real sequencer (trim, cycle). The compiled Icarus model runs inside
+* XSPICE d_cosim (simulation="ivlng"); build it first with `make rtl`. The sign-off tool
+* replaces $ROOT below with the project root; a hand run substitutes it itself.
 *
 * Ports: VDDD VSS, the four inputs, then the outputs in the order of the module's ports
 * (d_cosim maps bits by port order, a vector's MSB first: TRIM5..TRIM0, RES1 RES0).
-* CLK is a digital (event) node: the deck drives it from a digital clock (XSPICE d_osc).
-* The clock's edges then fall inside the analog steps and cost no timepoints of their own:
-* d_cosim replays them when a step is accepted, and shortens the step only where the logic
-* changes an output. An analog clock into an adc_bridge needed a timepoint near every edge
-* (about 4.6 a period, a quarter of the run time of the whole cycle; design notes).
-* RST_N, EN and CMP are analog and cross at vddd/2.
 * The deck sets `.param vddd` (the corner's VDDD); thresholds and output levels follow it.
 * VDDD and VSS are here for the interface: the digital model draws no current from VDDD
 * (its outputs are ideal sources behind 1 kohm), so no VDDD current is measured through it.
-* One instance per deck: the Verilator model keeps its state in one library.
+* One instance per deck: Icarus runs as one library inside ngspice.
+* d_cosim costs a timepoint per clock edge and per output change; keep the saved nodes few.
 
 .subckt cabimon_ctrl VDDD VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0
 
-* Analog inputs, measured against VSS. One threshold at vddd/2 (in_low = in_high): a
-* standard cell's switching point, and no unknown band, so a slow edge can never reach the
-* logic as 0 -> x -> 1.
-ain [%vd(RST_N VSS) %vd(EN VSS) %vd(CMP VSS)] [d_rst_n d_en d_cmp] ctrl_in
+* Inputs, measured against VSS. One threshold at vddd/2 (in_low = in_high): a standard
+* cell's switching point, and no unknown band, so a slow clock edge can never reach Icarus
+* as 0 -> x -> 1, which Verilog counts as two rising edges.
+ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(CMP VSS)] [d_clk d_rst_n d_en d_cmp] ctrl_in
 .model ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1e-10 fall_delay=1e-10
 
-* The logic; delay is the clock-to-output of a kit flop.
-actl [CLK d_rst_n d_en d_cmp]
+* The logic: one module, timescale 1ns/1ps; delay is the clock-to-output of a kit flop.
+actl [d_clk d_rst_n d_en d_cmp]
 + [d_pd_n d_trimm d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_en2 d_step
-+  d_t1r d_t2r d_b1c d_b2c d_cx d_muxv d_cmpck d_ready d_res1 d_res0] ctrl_logic
-.model ctrl_logic d_cosim simulation="$ROOT/build/rtl/cabimon_ctrl_vl.so"
++  d_t1r d_t2r d_b1c d_b2c d_cx d_muxv d_cmpck d_ready d_res1 d_res0] ctrl_vvp
+.model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cabimon_ctrl.vvp"]
 + delay=3e-10
 
 * Outputs: 0 .. vddd against VSS, 0.2 ns edges (a kit inverter at 1.2 V with a few fF),

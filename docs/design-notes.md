@@ -296,4 +296,65 @@ fix. Figures name the run that showed them.
   offsets differ as well). Open: a trim search on the whole top level (it has no operating
   point, above) or the chain's draws pinned to the top level's, before the two searches can
   be shown to choose the same code. What the run does show: the logic's own search on three
-  mismatch samples of the whole circuit leaves at most 0.36 mV.
+  mismatch samples of the whole circuit leaves at most 0.36 mV. (Closed in the third cut,
+  below: the trim bench now draws the top level's die.)
+
+## Third cut: the cycle's clock (three attempts, not met), the trim on the same die
+
+- **The cycle bench still takes about 31 minutes a corner; the aim is 15.** The first
+  attempt (tmax 15 us, chgtol 1e-16, second cut above) took a quarter of the iterations
+  off. The second and third, on a digital clock, are below; both were dropped, and the
+  bench keeps the crystal's sine into the logic's threshold, the only form that ran every
+  corner and sample to the end. The aim stays unmet.
+- **Where the time goes.** Hand runs of the cycle deck at tt with `.option acct` (first
+  40 ms, the logic in d_cosim): the sine clock and tmax 15 us took 6270 timepoints and
+  29558 Newton iterations (71 s), about 4.8 timepoints a clock period, since ngspice needs
+  a timepoint at every crossing of the logic's input threshold. The 19 level shifters
+  (228 of the transistors): the same deck with each shifter an ideal behavioural source
+  (a hand run, which stopped at 269 ms with 'timestep too small' at a behavioural edge)
+  took 3.9 ms of ngspice a timepoint against 5.6 ms with the transistors, about 30 % of
+  the run. They stay transistors: the cycle is the one run of the real shifters with the
+  real logic.
+- **Second attempt: a digital clock (Icarus).** XSPICE d_osc on the logic's CLK node costs
+  no timepoints: d_cosim queues the edges that fall inside an analog step, replays them
+  when the step is accepted, and cuts a step back only where the logic changes an output.
+  The whole cycle at tt took 417 s of analysis instead of 1854 s (75571 timepoints,
+  171771 iterations), every printed figure within 0.01 % of the sine clock's run but the
+  reading (r_error_pct 1.749 against 1.757 %). tmax stays 15 us for the readings: with
+  30 us OUT at the impedance's READY read 7.2 mV higher, with 100 us 1.0 mV higher, with
+  500 us 2.1 mV lower. But in 6 places a cycle (the first trim bit's comparator sample at
+  209 ms, T1 and B1 opening at 631 ms, the end of the cycle at 831 ms) ngspice cut the
+  retried step shorter than the output's time, after the logic had taken the clock edge,
+  and Icarus's shim printed 'Error: time reversal in Icarus Shim VPI' (19 lines at tt),
+  which voids a run. Also tried: set xtrtol=7 (13 such lines, 682 s); maxord 1 (more than
+  5 times slower); 2 ns bridge edges ('timestep too small' 44 us into the supplies'
+  rise); a d_cosim output delay at or above tmax, 16 and 20 us, so that no output lies in
+  a step's past ('timestep too small' at clock edges in the trim phase, 209 to 329 ms).
+  With the 10 us supply rise of the other benches every digital-clock variant stopped at
+  3.8 us (VDDD 0.46 V), the sine clock did not; cause not found (100 us rise in the
+  attempts).
+- **Third attempt: a digital clock with the logic compiled by Verilator** (ngspice's
+  vlnggen), which keeps no time of its own, so d_cosim only notes 'XSPICE time is behind
+  vtime' where Icarus printed errors; same timepoints, iterations and figures as Icarus to
+  all digits. signoff sim at tt passed (682 s with other runs on the machine; ss 752 s,
+  ff 707 s). But mismatch sample 2 stopped with 'timestep too small' 46 us into the
+  supplies' rise, where the logic's ideal 1.2 V outputs drove the shifters with VDDD at
+  0.55 V; with the outputs scaled by V(VDDD), as a CMOS output on VDDD, the first 3 ms of
+  every corner and sample passed, but the whole cycle then stopped with 'timestep too
+  small' at 851 ms at tt and at 209 ms on sample 3: at the places where d_cosim cuts steps
+  back. The logic on samples 1 and 2 still chose codes 38 and 42. Dropped as not robust
+  (runs of commit be46121 and its follow-up, 2026-12-24).
+- **The trim bench and the logic on the same die.** ngspice draws each device's mismatch
+  from the sample's seed in netlist order, so the trim bench's chain (another set of
+  devices in another order) was another die than the cycle's top level for the same seed.
+  The trim bench now instantiates the top level's blocks in the top level's own order
+  (benches/include/trimtop.spice: bias, vref, stepgen, vrst, sh, mux, gmc_core, divider,
+  trimdac, comparator, vgood, then the comparator clock's shifter), with sh's switches and
+  the bench cell as the logic leaves them in trim. Its offset at code 32 then equals the
+  cycle's offset before the search, and its search chose the logic's codes. Seeds 1 to 3
+  at tt: the trim bench (signoff sim trim --samples 3, 2026-12-24, this circuit) gave
+  out32_mv -3.2187, -5.6161, +2.9694 mV, codes 38, 42, 26 and residues 0.358, 0.235,
+  0.031 mV; the whole cycle with the logic in d_cosim (make trim-seeds on commit 259fafb,
+  the same circuit and deck) gave pretrim_mv -3.2188, -5.6166, +2.9689 mV, codes 38, 42,
+  26 and offset_zero_mv 0.358, 0.234, 0.031 mV. The same codes and residues are a run
+  each, not a statistic: three samples.
