@@ -9,7 +9,7 @@ its latest figure with the run that made it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone of commit 20b7d88 (``signoff run`` on
+- *CI run*: ``.ci/run`` on a clean clone of commit bb0105f (``signoff run`` on
   signoff/cabimon.toml and signoff/gmc_core.toml, with ``make test``); the README's results
   table holds all its figures.
 - *rehearsal*: ``signoff run signoff/cabimon.toml`` on commit 8c8ce9f (2026-12-24), on the
@@ -60,10 +60,11 @@ margin or bookkeeping.
      - Trim trials clipped OUT at its floor and the loop wound down; wake too short.
      - serious
      - Trim at mid-range (TRIMM: VZ = 0.6 V), wake 150 ms, 60 ms a bit.
-     - logic tests (tb_cycle); bench trim runs the search on the chain in trim mode; bench
-       cycle runs the logic's own search.
-     - logic tests 39 passed; offset after trim within 0.34 mV on all 30 samples
-       (rehearsal, tt)
+     - logic tests (tb_cycle); bench trim runs the search in trim mode on the top level's
+       blocks in the top level's order (the cycle's die for the same seed); bench cycle runs
+       the logic's own search; make trim-seeds compares the two on three seeds.
+     - logic tests 39 passed; offset after trim within 0.367 mV on all 30 samples (CI
+       run, tt)
    * - DR-5
      - Offset-after-trim stack 1.4 mV, not 1.0.
      - serious
@@ -188,7 +189,7 @@ margin or bookkeeping.
      - The amplifier's own offset: the mean of code 32 with HALF low and code 31 with HALF
        high, where the DAC's differential current averages to zero.
      - bench trim (pretrim_mv); bench core_dc (DAC off its drains).
-     - pre-trim sigma 2.87 mV over 30 samples (rehearsal, tt)
+     - pre-trim sigma 3.69 mV over 30 samples of the top level's die (CI run, tt)
    * - R-6
      - The record blamed hold leakage for output_zero at ff, which is read with both T
        nodes reset.

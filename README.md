@@ -51,12 +51,12 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Every figure is from one run: `.ci/run` on a clean clone of commit 20b7d88, 2026-12-24
+Every figure is from one run: `.ci/run` on a clean clone of commit bb0105f, 2026-12-24
 (`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml). The Gm-C core is the
 extraction of its layout (C only) in every bench; every other block is its schematic with
 estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is
 ff_70C_3v3 with bcs passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt.
-Later commits change only the docs, the crossings' record and the pending list.
+Later commits change only the docs.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ Later commits change only the docs, the crossings' record and the pending list.
 | linearity (transfer), % FS | <= 0.5 | 0.063 | 0.048 | 0.083 | met |
 | bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
 | core bandwidth, core alone (signoff/gmc_core.toml), Hz | 15 to 30 | 21.13 | 20.28 | 22.44 | met; DRC clean, LVS match |
-| offset after trim, worst of 30 samples (trim), mV | <= 1.0 | 0.329 | | | met |
-| offset before trim, sigma of 30 (trim), mV | printed | 2.92 | | | printed |
+| offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.367 | | | met |
+| offset before trim, sigma of 30 (trim), mV | printed | 3.69 | | | printed |
 | active current, highest phase average (supply), uA | <= 1.2 at tt | 0.360 | | (0.374) | met |
 | powered-down current (supply), nA | <= 50 at ff | (0.097) | | 3.31 | met |
 | whole cycle, reading at tt (cycle), % | <= 5 | 1.76 | | | met |
@@ -91,14 +91,14 @@ Later commits change only the docs, the crossings' record and the pending list.
 | model, logic bench, reset test, flow rows | | not built | | | open (signoff/pending) |
 
 Figures in brackets are printed at a corner that the row does not judge. The core's area
-is 71 240 um^2 (902.9 x 78.9 um). That run took 2651 s on 8 cores and 200.6 core-minutes
-of CPU, over the aim of 30 minutes and at the aim of 200 core-minutes: the three whole-cycle
-runs with the logic in d_cosim took 1878, 1854 and 1987 s (tt, ss, ff). A second
-`.ci/run` on a clean clone of commit 2215cdf (the same design; docs, the crossings' record
-and signoff/pending changed) ended the same way (SIGNOFF OPEN on cabimon with 26 of 32 spec
-items passed, SIGNOFF PASS on gmc_core, 76 tests passed) in 2661 s and 203.5 core-minutes,
-over both aims. The crossings (run
-once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
+is 71 201 um^2 (signoff's figure; the drawing is 902.9 x 78.9 um). That run took 2537 s on 8 cores and 202.3 core-minutes
+of CPU, over both aims (30 minutes, 200 core-minutes): the three whole-cycle runs with the
+logic in d_cosim took 1770, 1739 and 1826 s (tt, ss, ff) against an aim of 15 minutes.
+Three attempts to cut them are in the design notes (the last two, a digital clock, cut
+the cycle to 7 to 13 minutes in hand runs, but printed Icarus's time-reversal errors or
+stopped some runs with 'timestep too small', and were dropped). In this run the trim bench
+draws the same die as the whole cycle for the same seed: on three seeds its search chose
+the logic's codes (design notes, `make trim-seeds`). The crossings (run once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout of the repository

@@ -358,3 +358,9 @@ fix. Figures name the run that showed them.
   the same circuit and deck) gave pretrim_mv -3.2188, -5.6166, +2.9689 mV, codes 38, 42,
   26 and offset_zero_mv 0.358, 0.234, 0.031 mV. The same codes and residues are a run
   each, not a statistic: three samples.
+- **CI of the third cut.** `.ci/run` on a clean clone of commit bb0105f (2026-12-24, the
+  sine clock kept): exit 0, 76 tests passed, SIGNOFF OPEN on cabimon (26 of 32 spec items,
+  the six open ones the model, logic and flow rows in signoff/pending), SIGNOFF PASS on
+  gmc_core; 2537 s on 8 cores and 202.3 core-minutes, both over their aims. The cycle runs
+  took 1770, 1739 and 1826 s; the trim bench's 30 samples on the top level's die about 35
+  core-minutes (worst offset 0.367 mV, pre-trim sigma 3.69 mV).
