@@ -1,0 +1,155 @@
+# cabimon datasheet
+
+Cabimon monitors the state of charge of an implantable device's Li/I2 cell. Once in each
+1.5 s cycle it sinks a 5 uA step of 100 ms from the cell, amplifies the cell's 0 to 50 mV
+drop by 20 onto 0.1 to 1.1 V for your ADC, and then presents the cell voltage scaled by
+0.35. The IP draws well under 1.2 uA while it measures and a few nanoamperes between
+cycles. It is built on IHP SG13G2 with the 3.3 V MOS devices, rhigh and rppd resistors and
+MIM capacitors, and its logic runs on the kit's 1.2 V standard cells.
+
+The amplifier is a first-order Gm-C loop of two matched OTAs. Its gain is set by a 1:20
+resistor divider and the ratio of the two OTAs, not by absolute device values. A bottom-plate
+sample-and-hold takes the cell voltage before the step and at its end, so the amplifier
+sees only the drop. A 6-bit offset trim runs at every wake-up.
+
+![Top level](../docs/img/cabimon_top.png)
+
+*The top level as drawn in xschem (xschem/cabimon.sch): the logic on the left, its control
+bus into the 19 level shifters, and the analog signal path on the right (make top-png).*
+
+## Pins
+
+| Pin | Direction | Domain | Use |
+|---|---|---|---|
+| VDD, VSS | supply | VDD | 2.9 to 3.3 V |
+| VDDD | supply | VDDD | 1.08 to 1.32 V for the logic and the level shifters' low side |
+| CELL | inout | VDD | Li/I2 cell terminal, 2.0 to 2.8 V; the step sinks 5 uA from it |
+| IBIAS | in | VDD | 100 nA from the chip's current reference |
+| IREF_EN | out | VDD | High while the IP needs IBIAS; use it to switch the reference off in sleep |
+| CLK | in | VDDD | 32.768 kHz |
+| RST_N | in | VDDD | Power-on reset, active low, asynchronous |
+| EN | in | VDDD | Cycles run back to back while EN is high |
+| OUT | out | VDD | 0.1 to 1.1 V into the ADC's 2 pF; VSS in power-down |
+| READY | out | VDDD | High for 2 ms while OUT holds a valid reading |
+| RES1, RES0 | out | VDDD | Which reading: 0 zero, 1 impedance, 2 voltage |
+| TRIM5..TRIM0 | out | VDDD | The trim code found at wake-up |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 2.9 | 3.1 | 3.3 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 37 | 70 | C |
+| Cell voltage | 2.0 | | 2.8 | V |
+| Cell series resistance | 0.1 | | 10 | kohm |
+| IBIAS | | 100 | | nA |
+| CLK | | 32.768 | | kHz |
+| Load on OUT | | 2 | | pF |
+
+The three corners that every figure below is taken at are tt_37C_3v1 (typical process,
+37 C, VDD 3.1 V, VDDD 1.2 V), ss_0C_2v9 (slow, 0 C, 2.9 V, 1.08 V, worst-case passives)
+and ff_70C_3v3 (fast, 70 C, 3.3 V, 1.32 V, best-case passives).
+
+## Operation
+
+While EN is high the logic runs one cycle of 49152 clocks (1.5 s) after another. Each
+cycle has these phases.
+
+| Phase | Length | What happens | Output |
+|---|---|---|---|
+| wake | 150 ms | Bias, references and the amplifier power up in trim mode (VZ = 0.6 V), inputs shorted | |
+| trim | 6 x 60 ms | Successive-approximation search of the 6-bit trim code, MSB first, one comparison at the end of each bit | TRIM5..TRIM0 |
+| settle | 120 ms | The zero reference returns to 0.1 V, the half-LSB element moves to centre the residue | zero reading (RES = 0), READY at the end |
+| step | 100 ms | C1 holds the cell voltage before the step, the 5 uA step runs, C2 tracks the cell | |
+| hold | 100 ms | Both bottom plates return to CELL, so T2 - T1 equals the drop; the loop settles | impedance reading (RES = 1), READY at the end |
+| voltage | 20 ms | Gm1 becomes a unity follower of 0.35 x VCELL | voltage reading (RES = 2), READY at the end |
+| sleep | 650 ms | Everything is powered down and IREF_EN is low | OUT at VSS |
+
+Sample OUT while READY is high. Take the cell's series resistance as
+
+    R = (OUT_impedance - OUT_zero) / (20 x 5 uA)
+
+from the same cycle, and the cell voltage as OUT_voltage / 0.35. The zero reading carries
+the residual offset and the zero reference, so subtracting it removes both.
+
+![One cycle](../docs/img/cycle.png)
+
+*One cycle of the whole circuit at tt_37C_3v1 with a 2.4 V, 5 kohm bench cell: OUT and
+READY (transistors, the logic in d_cosim, the extracted core). Drawn by make plots from the
+cycle deck of the CI run named below, run again with its vectors written out.*
+
+If EN or RST_N falls during a cycle, the step and the power-down signal drop at once without
+a clock edge, the sampling nodes are returned to their reset level and the next cycle
+starts from wake. With VDDD absent the level shifters force every control bit to its safe
+level, which powers the IP down and opens every switch.
+
+## Characteristics
+
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit bb0105f
+(2026-12-24). Min and max span the three corners and, where a row runs mismatch, its
+fixed-seed samples at tt_37C_3v1; typ is the value at tt_37C_3v1 (the median of the
+samples for mismatch rows). Source "schematic, extracted core" means that the bench
+simulates the drawn Gm-C core's extraction (capacitance only) with every other block as its
+schematic and estimated wire loads. The table is printed by `tclsh doc/plots/table.tcl
+values.csv` from that run's spec/values.csv.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| Gain from the cell's drop to OUT, impedance path, on the extracted Gm-C core | 19.63 | 19.72 | 19.76 | V/V | min 19, max 21 | schematic, extracted core |
+| Input-referred offset after the start-up trim, worst of 30 mismatch samples (absolute) | 0.01702 | 0.1666 | 0.3669 | mV | max 1.0 | schematic, extracted core |
+| Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.0479 | 0.06301 | 0.08297 | % | max 0.5 | schematic, extracted core |
+| -3 dB frequency, on the extracted Gm-C core | 20.29 | 21.13 | 22.42 | Hz | min 15, max 30 | schematic, extracted core |
+| Active supply current, excluding the forced step | 0.36 | 0.36 | 0.36 | uA | max 1.2 | schematic, extracted core |
+| Powered-down current | 3.312 |  | 3.312 | nA | max 50 | schematic, extracted core |
+| Model's gain against the transistors' (absolute error) | | | | % | max 2 | not measured in this run |
+| Input-referred offset before the trim, sigma of 30 mismatch samples (printed) | 3.689 | 3.689 | 3.689 | mV | printed | schematic, extracted core |
+| Voltage path: error of the 0.35 scale (printed) | -0.4988 | -0.4497 | -0.4024 | % | printed | schematic, extracted core |
+| Input-referred noise 1 to 21 Hz rms, both samples' kT/C included; an estimate from .noise | 44.07 | 48.39 | 52.7 | uV | max 60 | schematic, extracted core |
+| Whole cycle: error of the cell resistance read from OUT (absolute), typical corner | 1.757 | 1.757 | 1.757 | % | max 5 | schematic, extracted core |
+| Whole cycle: error of the cell resistance read from OUT (absolute), every corner | 1.757 | 1.757 | 2.211 | % | max 8 | schematic, extracted core |
+| Phase margin of the Gm-C loop, impedance path | 89.55 | 89.55 | 89.56 | deg | min 60 | schematic, extracted core |
+| Phase margin of Gm1 as a unity follower, voltage path | 82.48 | 83.2 | 83.76 | deg | min 60 | schematic, extracted core |
+| Failed checks of the logic's self-checking bench around the model | | | | count | max 0 | not measured in this run |
+| Unknown output bits after reset, Icarus | | | | count | max 0 | not measured in this run |
+| Routing and antenna violations of the logic's stock flow | | | | count | max 0 | not measured in this run |
+| Worst setup slack at the slow corner, 5% derate | | | | ns | min 0 | not measured in this run |
+| Worst hold slack at the fast corner, 5% derate | | | | ns | min 0 | not measured in this run |
+| Highest level-shifter output while VDD is up and VDDD is 0 (safe level is 0) | 0.003806 | 0.004962 | 0.006329 | V | max 0.3 | schematic |
+| Output zero read by the whole cycle (0.1 V +-15 %) | 0.08885 | 0.09654 | 0.1049 | V | min 0.085, max 0.115 | schematic, extracted core |
+| OUT at the 50 mV drop, within the ADC's 0.1-1.1 V | 1.075 | 1.088 | 1.097 | V | max 1.1 | schematic, extracted core |
+| Gm1/Gm2 - 1, sigma of 30 mismatch samples (core with the real bias, loop closed by the divider; slopes from +-5 mV steps on each OTA) | 0.5553 | 0.5553 | 0.5553 | % | max 0.9 | schematic, extracted core |
+| The amplifier's own input-referred offset at VZT = 30 mV, trim DAC off its drains, sigma of 30 mismatch samples (3 sigma inside the +-16 mV trim range) | 3.568 | 3.568 | 3.568 | mV | max 4 | schematic, extracted core |
+| Gain of the trimmed chain from the held difference T2 - T1 to OUT, every one of 10 mismatch samples (sh's k_sh, about 0.99, is not in it: the transfer bench shows it at every corner) | 19.64 | 20.08 | 20.26 | V/V | min 19, max 21 | schematic, extracted core |
+| Deviation from the best-fit line over the held 0 to 50 mV, in % of full scale, every one of 10 mismatch samples, each trimmed first so that Gm1's pair sits at its offset | 0.005429 | 0.0204 | 0.06714 | % | max 0.5 | schematic, extracted core |
+| Error of FB/OUT against 1/20, sigma of 30 mismatch samples | 0.138 | 0.138 | 0.138 | % | max 0.15 | schematic |
+| The trim DAC's code 31 to 32 step, referred to the input by the chain's measured gain (trim mode) | 0.5182 | 0.5494 | 0.5903 | mV | max 0.6 | schematic, extracted core |
+| The trim DAC's reach at the input, the smaller of codes 63 and 0 from the middle of codes 31 and 32 | 16.34 | 17.34 | 18.62 | mV | min 16 | schematic, extracted core |
+| The load step's current into CELL, 50 ms into a 100 ms step (5 uA +-2 %) | 4.997 | 4.998 | 4.998 | uA | min 4.9, max 5.1 | schematic |
+| The load step's current over 10 mismatch samples (5 uA +-2 %) | 4.912 | 4.982 | 5.09 | uA | min 4.9, max 5.1 | schematic |
+| With STEP held on, the step ends by itself within 120 to 250 ms | 143.9 | 175 | 212.2 | ms | min 120, max 250 | schematic |
+| Change of the held drop T2 - T1 from the start of hold to READY (97.9 ms), either sign, worse of CELL 2.0 and 2.8 V | 0.0443 | 0.0443 | 0.09481 | % | max 0.2 | schematic |
+| The comparator's input offset at VZ = 0.6 V with the IP's source impedances, kickback included (bisection of the trip point), sigma of 30 mismatch samples | 1.889 | 1.889 | 1.889 | mV | max 3 | schematic |
+| Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | -0.1266 | -0.1157 | -0.06036 | mV | min -0.26, max 0.26 | schematic, extracted core |
+
+## Curves
+
+![Transfer and linearity](../docs/img/transfer.png)
+
+*OUT at READY against the cell's drop at the three corners, and each corner's deviation from
+its best-fit line (transfer bench, CI run of bb0105f).*
+
+![Frequency response](../docs/img/ac.png)
+
+*Small-signal response from the held difference to OUT at tt_37C_3v1 with 2 pF on OUT
+(ac deck of the CI run of bb0105f, run again with its curve written out).*
+
+![Offset before and after trim](../docs/img/trim_residue.png)
+
+*The amplifier's own offset before the trim and the offset left after the search, 30
+mismatch samples at tt_37C_3v1 (trim bench, CI run of bb0105f).*
+
+![Gm-C core layout](../docs/img/gmc_core_layout.png)
+
+*The drawn Gm-C core (layout/gmc_core.tcl): both OTAs' input pairs and mirrors in
+common-centroid arrays with dummies, the 20 pF MIM capacitor beside them.*
