@@ -3,6 +3,8 @@
 #   make test       the project's own tests (measurement scripts, logic, views)
 #   make check      make, make test, then `signoff run` on each configuration in signoff/
 #   make crossings  the short benches at the crossing corners, once, outside CI
+#   make cycle      one measurement cycle of the whole circuit at tt, printing the readings
+#   make plots      the datasheet's plots from a finished sign-off run (PLOT_RUN)
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 PYTHON ?= python3
@@ -55,6 +57,14 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# One measurement cycle of the whole circuit at tt (about 30 minutes on one core): the
+# readings of a 2.4 V, 5 kohm bench cell as the logic's READY strobes them.
+.PHONY: cycle
+cycle: all
+	signoff sim signoff/cabimon.toml cycle --corner tt_37C_3v1
+	@grep -h -E '^(trim_code|out_zero_v|out_imp_v|out_volt_v|r_read_ohm|r_error_pct|vread_v|vread_error_pct) ' \
+	  build/signoff/cabimon.sim.cycle/spec/cycle/tt_37C_3v1/run.log
 
 # The logic's search against the trim bench's, on the same mismatch samples (tt, seeds 1-3):
 # the whole cycle with the logic in d_cosim, and the trim bench's search in its deck loop on
