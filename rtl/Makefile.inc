@@ -3,7 +3,7 @@
 
 RTL_SRC      := rtl/cabimon_ctrl.sv
 RTL_VVP      := build/rtl/cabimon_ctrl.vvp
-LOGIC_TESTS  := $(wildcard tests/logic/*.sv tests/logic/*.svh) tests/logic/run.sh
+LOGIC_TESTS  := $(wildcard tests/logic/*.sv tests/logic/*.svh) tests/logic/run.tcl
 
 .PHONY: rtl logic-test
 
@@ -14,6 +14,6 @@ $(RTL_VVP): $(RTL_SRC)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cabimon_ctrl -o $@ $(RTL_SRC)
 
-# Self-checking Icarus benches: whole cycles at the real clock, SAR, DR-8 fail-safe.
+# Self-checking Icarus benches and the reset test (the logic bench's command)
 logic-test: $(RTL_VVP) $(LOGIC_TESTS)
-	bash tests/logic/run.sh
+	tclsh tests/logic/run.tcl

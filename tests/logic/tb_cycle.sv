@@ -198,7 +198,7 @@ module tb_cycle;
         end
         #(30000.0*TCK);
         finish_checks();
-        $finish;
+        finish_bench();
     end
 
     task automatic finish_checks();

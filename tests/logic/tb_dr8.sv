@@ -178,13 +178,13 @@ module tb_dr8;
 
         check(async_rise == 0, "tb_dr8.pd_step_rise_only_on_clock_edges",
               $sformatf("%0d rises between edges", async_rise));
-        $finish;
+        finish_bench();
     end
 
     // Watchdog
     initial begin
         #(TCK*500000);
         check(1'b0, "tb_dr8.watchdog", "bench did not finish");
-        $finish;
+        finish_bench();
     end
 endmodule

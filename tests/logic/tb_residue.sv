@@ -66,6 +66,6 @@ module tb_residue;
         check(n_bad == 0, "tb_residue.residue_within_half_lsb",
               $sformatf("%0d outside +-1 Iu:%s", n_bad, msg));
         $display("INFO worst residue %0.2f Iu (+-1 Iu is +-LSB/2)", worst);
-        $finish;
+        finish_bench();
     end
 endmodule
