@@ -6,7 +6,7 @@
 * OUT > VZ; then HALF = 1 and the reference back at VZ = 0.1 V. The decisions come from an
 * op of OUT against VZ (the comparator's own offset is the cmp bench's). Gm1's pair then
 * sits at its own offset, as in the IP (DR-2). Last, a DC sweep of the held difference
-* T2 - T1 = 0, 10 ... 50 mV (T1 at VSS) prints drop_K and out_K for scripts/transfer_fit.py.
+* T2 - T1 = 0, 10 ... 50 mV (T1 at VSS) prints drop_K and out_K for scripts/transfer_fit.tcl.
 * The held difference is applied as a level: sh's k_sh (C / (C + C_T), about 0.99) is not
 * in this gain; the transfer bench has it.
 .param vdd=3.1 vddd=1.2
