@@ -7,8 +7,8 @@ namespace eval logic {
     variable rtl rtl/cabimon_ctrl.sv
 
     # Extra sources and plusargs per bench
-    variable sources {tb_model {model/cabimon_model.sv}}
-    variable plusargs {tb_model {+model_params=model/params_tt.txt}}
+    variable sources {tb_channel {model/cabimon_model.sv}}
+    variable plusargs {tb_channel {+model_params=model/params_tt.txt}}
 }
 
 # ---- Log parsers ----
