@@ -208,10 +208,11 @@ proc logic::main {argv} {
             }
             incr total_pass [dict get $counts pass]
             incr total_fail [dict get $counts fail]
-            puts "$top: [dict get $counts pass] passed, [dict get $counts fail] failed"
+            set checks [expr {[dict get $counts pass] + [dict get $counts fail]}]
+            puts "$top: [dict get $counts pass] of $checks checks passed"
             flush stdout
         }
-        puts "benches: $total_pass checks passed, $total_fail failed"
+        puts "$total_pass passed, $total_fail failed"
         puts "failures = $total_fail"
     }
 

@@ -119,10 +119,10 @@ the runs that show each fixed are in [doc/design_review.rst](doc/design_review.r
 ## Tools
 
 The project needs, on the machine: `signoff` (the project's sign-off), ngspice 45 with
-d_cosim and Icarus (ivlng), Icarus Verilog, xschem, Magic, Python 3 with pytest and
-KLayout's module, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks for
-each, installs pytest and the klayout module from PyPI where they are missing, builds and
-runs everything.
+d_cosim and Icarus (ivlng), Icarus Verilog, xschem, Magic, Tcl 8.6 with tcltest, Python 3
+with pytest and KLayout's module, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`.ci/run` checks for each, installs pytest and the klayout module from PyPI where they are
+missing, builds and runs everything.
 
 ## Test command
 

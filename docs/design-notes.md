@@ -13,6 +13,15 @@ fix. Figures name the run that showed them.
   bit known (Icarus 13). Fix: the benches test `(^v) !== 1'bx`.
 - **Icarus 13 refuses `@(x iff cond)` and use before declaration** in the benches. Fix:
   those lines rewritten.
+- **Reset test blind to a missing reset.** The first reset test toggled the clock for three
+  periods with RST_N, EN and CMP unknown before asserting reset. It counted 0 unknown
+  outputs on a copy of the logic whose HALF had no reset. Cause: with RST_N unknown,
+  `if (!RST_N)` takes the else branch, so the synchroniser released the internal reset,
+  a cycle started and HALF was set by the sequence before reset came. Fix: the inputs stay
+  unknown with no clock edge until RST_N falls, so every flop is still unknown then
+  (tests/logic/reset_unknowns.sv). The same copy now counts 1.
+- **Icarus 13 has no unpacked structs** ("sorry: Unpacked structs not supported"). Fix:
+  tb_channel keeps its cases in parallel arrays.
 - **d_cosim costs far more timepoints than planned.** The plan budgeted one timepoint per
   clock edge (65 k per simulated second); ngspice takes about 1.17 M timepoints and 45 s of
   wall time per simulated second for the logic alone (hand deck of the wrapper, 0.9 s
