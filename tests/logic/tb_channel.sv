@@ -5,7 +5,7 @@ module tb_channel;
 
     // ---- Limits of the readings ----
     localparam real VZ         = 0.1;     // V, zero of OUT
-    localparam real RESIDUE_MV = 0.5;     // trim residue at the input: LSB/2 plus the comparator
+    localparam real RESIDUE_MV = 0.5;     // zero read against VZ, at the input: LSB/2, comparator, VZ
     localparam real GAIN_MIN   = 19.0;
     localparam real GAIN_MAX   = 21.0;
     localparam real ISTEP      = 5.0e-6;  // A, nominal step
