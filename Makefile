@@ -1,6 +1,7 @@
 # cabimon: builds the views that the benches use, runs the project's own tests and the sign-off.
 #   make            the top-level netlist from xschem, the logic for d_cosim, the core's GDS
 #   make test       the project's own tests (measurement scripts, logic, views)
+#   make tcltest    the Tcl tests of the scripts (tests/scripts/*.test)
 #   make check      make, make test, then `signoff run` on each configuration in signoff/
 #   make crossings  the short benches at the crossing corners, once, outside CI
 SHELL := /bin/bash
@@ -9,13 +10,14 @@ PYTHON ?= python3
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views xschem test pytest check signoff clean
+.PHONY: all views xschem test pytest tcltest check signoff clean
 
 all: xschem rtl layout
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
 include crossings/Makefile.inc
+include model/Makefile.inc
 
 # The top level, netlisted from its xschem schematic (the benches .include it).
 xschem: build/xschem/cabimon.spice
@@ -33,7 +35,11 @@ views:
 pytest:
 	$(PYTHON) -m pytest -q tests/scripts
 
-test: all views pytest logic-test layout-rules
+# Every tests/scripts/*.test, each in its own tclsh
+tcltest:
+	tclsh tests/scripts/all.tcl
+
+test: all views pytest tcltest logic-test layout-rules
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

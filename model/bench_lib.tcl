@@ -137,7 +137,7 @@ proc bench::slope {xs ys} {
 
 # tb_model's cycle lines as a list of dicts; any other line starting with 'cycle' is garbled
 proc bench::model_cycles {text} {
-    set keys {cycle cell_v cell_r cell_c trim drop_mv out_zero out_imp out_volt}
+    set keys {cycle cell_v cell_r cell_c offset_mv trim drop_mv residue_mv out_zero out_imp out_volt}
     set cycles {}
     foreach line [split $text "\n"] {
         if {![string match "cycle *" $line]} continue
@@ -166,4 +166,44 @@ proc bench::model_gain {cycles} {
         lappend readings [expr {[dict get $cycle out_imp] - [dict get $cycle out_zero]}]
     }
     return [bench::slope $drops $readings]
+}
+
+# Least-squares line: {gain intercept inl_pct}, inl_pct the largest residue in % of
+# gain * span (the output's full scale over an input span)
+proc bench::line_fit {xs ys span} {
+    set gain [bench::slope $xs $ys]
+    set n [llength $xs]
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set intercept [expr {$my - $gain * $mx}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $intercept - $gain * $x))}]
+    }
+    return [list $gain $intercept [expr {100.0 * $worst / abs($gain * $span)}]]
+}
+
+# Mean and sample standard deviation
+proc bench::mean_sigma {values} {
+    set n [llength $values]
+    if {$n < 2} {
+        error "mean_sigma: need two or more values (got $n)"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($n - 1))}]]
+}
+
+# Counts in bins of width starting at low (values outside go to the end bins)
+proc bench::histogram {values low width bins} {
+    set counts [lrepeat $bins 0]
+    foreach value $values {
+        set k [expr {int(floor(($value - $low) / $width))}]
+        set k [expr {min(max($k, 0), $bins - 1)}]
+        lset counts $k [expr {[lindex $counts $k] + 1}]
+    }
+    return $counts
 }

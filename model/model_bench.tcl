@@ -221,9 +221,15 @@ if {[catch {exec iverilog -g2012 -o $vvp_file [file join $here tb_model.sv] \
         [file join $here cabimon_model.sv] [file join $root rtl cabimon_ctrl.sv] 2>@1} message]} {
     fail "iverilog: $message"
 }
+set cycles_file [file join $work cycles.txt]
+set handle [open $cycles_file w]
+puts $handle "# cell_v cell_r cell_c offset_mv: 2.4 V, 0 to 10 kohm, 1 uF"
+foreach r {0 2000 4000 6000 8000 10000} {
+    puts $handle "2.4 $r 1e-6 0"
+}
+close $handle
 set start [clock milliseconds]
-if {[catch {exec vvp -n $vvp_file +model_params=$params_file +cycles=6 +noise=0 \
-        +cell_v=2.4 +cell_c=1e-6 +sweep=r +from=0 +to=10000 2>@1} output]} {
+if {[catch {exec vvp -n $vvp_file +model_params=$params_file +cycles_file=$cycles_file +noise=0 2>@1} output]} {
     fail "model run: $output"
 }
 set handle [open [file join $work model.log] w]

@@ -5,6 +5,7 @@ module tb_model;
 
     // 32.768 kHz
     localparam real CLK_HALF = 1.0e9 / 32768.0 / 2.0;
+    localparam int MAX_CYCLES = 100000;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -26,16 +27,45 @@ module tb_model;
 
     always #(CLK_HALF) CLK = ~CLK;
 
-    // Run settings
-    integer cycles = 1;
-    real    cell_v = 2.4, cell_r = 5.0e3, cell_c = 1.0e-6, offset_mv = 0.0;
+    // Cycle settings: one line a cycle, 'cell_v cell_r cell_c offset_mv'
+    real    set_v [MAX_CYCLES], set_r [MAX_CYCLES], set_c [MAX_CYCLES], set_offset [MAX_CYCLES];
+    integer cycles = 0;
     integer seed = 1, noise = 1;
-    string  sweep = "";    // "", "r" or "v": step cell_r or cell_v from cycle to cycle
-    real    sweep_from, sweep_to;
 
     // Per cycle
-    real v1, v2, out_zero, out_imp, out_volt;
+    real v1, v2, residue_mv, out_zero, out_imp;
     integer cycle_no = 0;
+
+    task automatic read_cycles(input string file);
+        int fd, count, line_no;
+        string line, extra;
+        real v, r, c, offset;
+        fd = $fopen(file, "r");
+        if (fd == 0) $fatal(1, "tb_model: cannot open %s", file);
+        line_no = 0;
+        while ($fgets(line, fd)) begin
+            line_no++;
+            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+            extra = "";
+            count = $sscanf(line, "%f %f %f %f %s", v, r, c, offset, extra);
+            if (count != 4 || cycles >= MAX_CYCLES)
+                $fatal(1, "tb_model: %s:%0d: want 'cell_v cell_r cell_c offset_mv': %s", file, line_no, line);
+            set_v[cycles] = v;
+            set_r[cycles] = r;
+            set_c[cycles] = c;
+            set_offset[cycles] = offset;
+            cycles++;
+        end
+        $fclose(fd);
+        if (cycles == 0) $fatal(1, "tb_model: %s holds no cycle", file);
+    endtask
+
+    task automatic set_cycle(input integer k);
+        channel.cell_v = set_v[k];
+        channel.cell_r = set_r[k];
+        channel.cell_c = set_c[k];
+        channel.offset_mv = set_offset[k];
+    endtask
 
     // Sampled cell levels: V1 as T1 opens, V2 as T2 opens in the step phase
     always @(negedge T1R) v1 = channel.vcell;
@@ -44,60 +74,43 @@ module tb_model;
     // Readings: OUT at READY's fall, as the ADC samples it
     always @(negedge READY) begin
         case (RESULT)
-            2'd0: out_zero = channel.out_v;
+            2'd0: begin
+                out_zero = channel.out_v;
+                residue_mv = channel.residue_mv();
+            end
             2'd1: out_imp = channel.out_v;
             2'd2: begin
-                out_volt = channel.out_v;
-                $display("cycle %0d cell_v %.6f cell_r %.3f cell_c %.3e trim %0d drop_mv %.6f out_zero %.7f out_imp %.7f out_volt %.7f",
-                         cycle_no, channel.cell_v, channel.cell_r, channel.cell_c, TRIM,
-                         1.0e3 * (v1 - v2), out_zero, out_imp, out_volt);
+                $display("cycle %0d cell_v %.6f cell_r %.3f cell_c %.4e offset_mv %.5f trim %0d drop_mv %.6f residue_mv %.6f out_zero %.7f out_imp %.7f out_volt %.7f",
+                         cycle_no, channel.cell_v, channel.cell_r, channel.cell_c, channel.offset_mv,
+                         TRIM, 1.0e3 * (v1 - v2), residue_mv, out_zero, out_imp, channel.out_v);
                 cycle_no++;
                 if (cycle_no >= cycles) $finish;
-                set_cell(cycle_no);
+                set_cycle(cycle_no);
             end
             default: $fatal(1, "tb_model: RESULT %0d", RESULT);
         endcase
     end
 
-    task automatic set_cell(input integer k);
-        real value;
-        if (sweep == "") return;
-        value = (cycles > 1) ? sweep_from + (sweep_to - sweep_from) * k / (cycles - 1) : sweep_from;
-        if (sweep == "r") channel.cell_r = value;
-        else if (sweep == "v") channel.cell_v = value;
-        else $fatal(1, "tb_model: +sweep=%s (want r or v)", sweep);
-    endtask
-
     initial begin
-        void'($value$plusargs("cycles=%d", cycles));
-        void'($value$plusargs("cell_v=%f", cell_v));
-        void'($value$plusargs("cell_r=%f", cell_r));
-        void'($value$plusargs("cell_c=%f", cell_c));
-        void'($value$plusargs("offset_mv=%f", offset_mv));
+        string file;
+        if (!$value$plusargs("cycles_file=%s", file)) $fatal(1, "tb_model: no +cycles_file=FILE");
+        read_cycles(file);
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("noise=%d", noise));
-        if ($value$plusargs("sweep=%s", sweep)) begin
-            if (!$value$plusargs("from=%f", sweep_from) || !$value$plusargs("to=%f", sweep_to))
-                $fatal(1, "tb_model: +sweep needs +from= and +to=");
-        end
-        channel.cell_v = cell_v;
-        channel.cell_r = cell_r;
-        channel.cell_c = cell_c;
-        channel.offset_mv = offset_mv;
         channel.seed = seed;
         channel.noise_on = (noise != 0);
-        set_cell(0);
+        set_cycle(0);
 
         // Reset, then cycles back to back
         #(100.0e3) RST_N = 1'b1;
         #(100.0e3) EN = 1'b1;
     end
 
-    // Stop a run that never reads out
+    // Stop a run that stops reading out
     initial begin
         #1;
         #(1.0e9 * 1.6 * (cycles + 1));
-        $fatal(1, "tb_model: no reading after %0d cycles", cycle_no);
+        $fatal(1, "tb_model: %0d readings of %0d", cycle_no, cycles);
     end
 
 endmodule

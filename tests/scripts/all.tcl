@@ -1,0 +1,14 @@
+# Tcl tests of the project's scripts
+# Runs every tests/scripts/*.test, each in its own tclsh; exits 1 when a test fails or a
+# file errors, and when there is no test file.
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+if {[llength [glob -nocomplain -directory $here *.test]] == 0} {
+    puts stderr "all.tcl: no *.test file in $here"
+    exit 1
+}
+set tmp [file join [file dirname [file dirname $here]] build tcltest]
+file mkdir $tmp
+tcltest::configure -testdir $here -tmpdir $tmp -file *.test {*}$argv
+exit [tcltest::runAllTests]
