@@ -65,12 +65,15 @@ folder and runs six cycles of `cabimon_ctrl` on the model, with the cell's drop 
 after the logic's search, as in dcgain) times k_sh. `gain_error_pct` is their difference
 in % of the transistors' gain.
 
-| figure (tt_37C_3v1) | value |
-|---|---|
-| gain (model) | 19.686 |
-| transistor_gain | 19.711 |
-| gain_error_pct | 0.126 |
-| run time, one core | 73 s |
+| figure | tt_37C_3v1 | ss_0C_2v9 | ff_70C_3v3 |
+|---|---|---|---|
+| gain (model) | 19.686 | 19.734 | 19.632 |
+| transistor_gain | 19.711 | 19.756 | 19.639 |
+| gain_error_pct | 0.126 | 0.111 | 0.034 |
+| run time, one core | 73 s | 90 s | 86 s |
+
+Only tt_37C_3v1 is judged (rows `model_gain` and `model_gain_range`). The ss and ff
+columns come from single hand runs (`signoff sim ... --corner`).
 
 A planted fault (`tests/faults/divider_tap_one_unit_up.patch`) moves the divider's tap one
 unit up. The model follows the transistors, so the project row `model_gain_range` (the
