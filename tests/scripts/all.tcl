@@ -11,4 +11,13 @@ if {[llength [glob -nocomplain -directory $here *.test]] == 0} {
 set tmp [file join [file dirname [file dirname $here]] build tcltest]
 file mkdir $tmp
 tcltest::configure -testdir $here -tmpdir $tmp -file *.test {*}$argv
-exit [tcltest::runAllTests]
+
+# Keep the totals, which cleanupTests clears after printing them
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::totals [list $numTests(Passed) $numTests(Failed)]
+}
+
+set status [tcltest::runAllTests]
+puts "[lindex $::totals 0] passed, [lindex $::totals 1] failed"
+exit $status
