@@ -79,6 +79,21 @@ A planted fault (`tests/faults/divider_tap_one_unit_up.patch`) moves the divider
 unit up. The model follows the transistors, so the project row `model_gain_range` (the
 model's gain within 19 to 21) is the row that catches it.
 
+## Notes from the bench's first runs
+
+- k_sh read 0.943 in the first sh deck, which opened T2 0.2 ms after the cell's step.
+  The cause is the reset level VR, a follower of 6.25 nA, which needs about 0.5 ms to take
+  back C2's charge after the cell moves, so T2 sampled VR 2 mV low. T2 now opens 0.8 ms
+  after the step, and k_sh reads 0.982 (transfer bench's gain 19.72 over the chain's 20.08).
+- With Gm1's inputs at VSS (as in core_dc), Gm1/Gm2 read 0.9995, and the model's gain was
+  0.4 % under the chain's. The T nodes hold Gm1's inputs at VR (0.26 V), where Gm1/Gm2 is
+  1.0040, so the core deck now puts Gm1's inputs at VR, taken from the sh deck.
+- The OTAs' mirrors take about 150 us to carry a large input step, so the slew is read
+  from 200 to 300 us after the step, and I2 is taken back from FB's move in that window.
+- Under the planted divider fault the trim runs to code 63, because OUT (VZT over 0.1)
+  can't reach VZ in trim mode. The model and the chain then work 17 mV off balance, where
+  the tanh OTAs bend more than the transistors, and gain_error_pct reads 2.18 %.
+
 ## Records
 
 `make model-records` (or `make model-linearity`, `model-noise`, `model-cap33`,
