@@ -20,6 +20,7 @@ include rtl/Makefile.inc
 include layout/Makefile.inc
 include crossings/Makefile.inc
 include doc/plots/Makefile.inc
+include model/Makefile.inc
 
 # The top level, netlisted from its xschem schematic (the benches .include it).
 xschem: build/xschem/cabimon.spice
