@@ -1,6 +1,7 @@
 # doc/plots/Makefile.inc: the datasheet's plots, drawn from a finished sign-off run.
 # PLOT_RUN is that run's folder. The ac and cycle decks of its typical corner are run
-# again by hand with their curves written out (ac about 10 s, cycle about 30 minutes).
+# again by hand with their curves written out (ac about 10 s, cycle about 30 minutes;
+# ngspice makes no measures when it writes a raw file, so the cycle's figures stay the run's).
 
 PLOT_RUN ?= build/signoff/cabimon
 PLOT_TT  := tt_37C_3v1
@@ -30,7 +31,7 @@ build/plots/cycle/cycle.raw:
 	rm -rf build/plots/cycle && mkdir -p build/plots && cp -r $(PLOT_RUN)/spec/cycle/$(PLOT_TT) build/plots/cycle
 	cp $(SPICEINIT) build/plots/cycle/.spiceinit && echo "set num_threads=1" >> build/plots/cycle/.spiceinit
 	cd build/plots/cycle && $(PLOT_ENV) ngspice -b -r cycle.raw run.sp > rerun.log 2>&1
-	grep -h '^r_error_pct' build/plots/cycle/rerun.log build/plots/cycle/run.log
+	grep -h 'No. of Data Rows' build/plots/cycle/rerun.log
 
 docs/img/cycle.png: build/plots/cycle/cycle.raw doc/plots/cycle.tcl doc/plots/chart.tcl doc/plots/raw.tcl
 	tclsh doc/plots/cycle.tcl $< $@

@@ -49,7 +49,7 @@ proc chart::emit {line} {
     lappend page $line
 }
 
-# Draw one panel: options are a dict (title xlabel ylabel xmin xmax ymin ymax xlog),
+# Draw one panel: options are a dict (title xlabel ylabel xmin xmax ymin ymax xlog legend_left),
 # series a list of dicts (label points style colour), points a flat x y list
 proc chart::panel {left top width height options series} {
     variable colours
@@ -153,7 +153,7 @@ proc chart::panel {left top width height options series} {
 
         # Legend entry
         set ly [expr {$plot_top + 18 + 18 * $index}]
-        set lx [expr {$plot_left + $plot_width - 250}]
+        set lx [expr {[dict exists $options legend_left] ? $plot_left + 10 : $plot_left + $plot_width - 250}]
         emit "<rect x=\"$lx\" y=\"[expr {$ly - 9}]\" width=\"14\" height=\"10\" fill=\"$colour\"/>"
         emit "<text x=\"[expr {$lx + 20}]\" y=\"$ly\" font-size=\"13\">[escape [dict get $one label]]</text>"
         incr index

@@ -23,6 +23,6 @@ puts "cycle: [expr {[llength $out] / 2}] points kept"
 chart::begin 1000 420
 chart::panel 0 0 1000 420 {
     title "One measurement cycle at tt_37C_3v1 (2.4 V, 5 kohm): wake, trim, zero, step, hold, voltage"
-    xlabel "time (ms)" ylabel "V" xmin 0 xmax 880 ymin 0 ymax 1.3
+    xlabel "time (ms)" ylabel "V" xmin 0 xmax 880 ymin 0 ymax 1.3 legend_left 1
 } [list [dict create label "OUT" points $out] [dict create label "READY (VDDD level)" points $ready]]
 chart::finish $png
