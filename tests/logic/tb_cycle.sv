@@ -15,7 +15,7 @@ module tb_cycle;
     localparam int STEP_AT    = 20643;   // wake + 6 trim bits + settle, after PD_N rises
     localparam int STEP_LEN   = 3277;    // 100 ms
     localparam int RDY_LEN    = 66;      // 2 ms
-    localparam int TAU6       = 1495;    // 6 x 7.6 ms loop tau, in clocks (DR-6)
+    localparam int TAU6       = 1495;    // 6 x 7.6 ms loop tau, in clocks
     localparam int NCYC       = 10;
 
     logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0;
@@ -141,7 +141,7 @@ module tb_cycle;
             else res_seen[n_ready] = edge_n;
             n_ready++;
             if (cur.result == 2'd0) begin
-                // DR-6: zero read >= 6 tau after the last trim step and Iz's return
+                // Zero read >= 6 tau after the last trim step and Iz's return
                 if (edge_n - last_trim_edge < TAU6 || edge_n - trimm_fall_edge < TAU6) dr6_bad++;
                 if (edge_n - last_trim_edge < min_zero_wait) min_zero_wait = edge_n - last_trim_edge;
                 if (n_cmpck != 6) cnt_bad++;

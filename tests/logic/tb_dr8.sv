@@ -1,5 +1,6 @@
 `timescale 1ns/1ps
-// tb_dr8: fail-safe control (design review DR-8).
+// Fail-safe control of cabimon_ctrl
+//
 // STEP and PD_N must fall as soon as EN or RST_N falls, with the clock running and with
 // the clock stopped (held low, held high); the release must wait for two clock edges, and
 // the FSM must go back to sleep, closing the T resets one clock before the B switches
