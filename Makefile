@@ -16,6 +16,7 @@ all: xschem rtl layout
 include rtl/Makefile.inc
 include layout/Makefile.inc
 include crossings/Makefile.inc
+include flow/Makefile.inc
 
 # The top level, netlisted from its xschem schematic (the benches .include it).
 xschem: build/xschem/cabimon.spice
