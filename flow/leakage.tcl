@@ -74,8 +74,8 @@ proc leakage::read_liberty {path} {
     } elseif {$depth == 3 && [lindex $stack end] eq "leakage_power"} {
       if {[regexp {^value\s*:\s*(\S+?)\s*;} $line -> number]} {
         set value [leakage::number $number "$path:$lineno"]
-      } elseif {[regexp {^when\s*:\s*"([^"]*)"\s*;} $line -> when]} {
       }
+      regexp {^when\s*:\s*"([^"]*)"\s*;} $line -> when
     }
   }
   if {[llength $stack] != 0} {
@@ -93,7 +93,7 @@ proc leakage::read_liberty {path} {
 
 # A number, or an error naming where it stood
 proc leakage::number {text where} {
-  if {![string is double -strict $text] || [string match -nocase "*n*" $text]} {
+  if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
     error "$where: unparsed number '$text'"
   }
   return $text
@@ -224,8 +224,8 @@ proc leakage::read_netlist {path} {
       error "$path: unparsed statement '[string range $statement 0 80]'"
     }
     set connections {}
-    foreach {all pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $body] {
-      dict set connections $pin $net
+    foreach {all pin net} [regexp -all -inline {\.(\w+)\s*\(([^()]*)\)} $body] {
+      dict set connections $pin [string trim $net]
     }
     lappend instances [list $name $cell $connections]
   }
@@ -260,9 +260,13 @@ proc leakage::read_snapshots {path scope names} {
         set local [string range $full [string length $scope.] end]
         dict set where $local [list $code $width -1]
         if {$width > 1} {
-          if {![regexp {^\[(\d+):(\d+)\]$} $range -> msb lsb]} {
+          # Number an integer without a range from width-1 down to 0
+          if {$range eq {$end}} {
+            set msb [expr {$width - 1}]
+            set lsb 0
+          } elseif {![regexp {^\[(\d+):(\d+)\]$} $range -> msb lsb]} {
             close $fh
-            error "$path: vector $full without a range"
+            error "$path: unparsed range '$range' of $full"
           }
           for {set i 0} {$i < $width} {incr i} {
             set index [expr {$msb > $lsb ? $msb - $i : $msb + $i}]
@@ -438,7 +442,7 @@ proc leakage::check_currents {output} {
       error "check deck: no single figure $name"
     }
     set value [lindex $found 1]
-    if {![string is double -strict $value] || [string match -nocase "*n*" $value]} {
+    if {[catch {leakage::number $value check} message]} {
       error "check deck: unparsed $name '$value'"
     }
     # Take the supply's current out of the cell

@@ -6,5 +6,5 @@ if {[llength [glob -nocomplain -directory $here *.test]] == 0} {
   puts stderr "tcltest: no *.test files in $here"
   exit 1
 }
-tcltest::configure -testdir $here -file *.test -singleproc 0 {*}$argv
+tcltest::configure -testdir $here -file *.test -notfile {} -singleproc 0 {*}$argv
 exit [tcltest::runAllTests]

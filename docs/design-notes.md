@@ -364,3 +364,33 @@ fix. Figures name the run that showed them.
   gmc_core; 2537 s on 8 cores and 202.3 core-minutes, both over their aims. The cycle runs
   took 1770, 1739 and 1826 s; the trim bench's 30 samples on the top level's die about 35
   core-minutes (worst offset 0.367 mV, pre-trim sigma 3.69 mV).
+
+## The logic's stock flow and VDDD leakage (flow/)
+
+- **The logic leaks far more than the powered-down budget.** The synthesised cabimon_ctrl
+  (389 cells, 47 flops, 5437 um2 of cells) leaks 78 nA in sleep at tt_37C_3v1 and about
+  1.8 uA at ff_70C_3v3, against 50 nA for the whole IP powered down at ff_70C_3v3 (make
+  logic, build/logic/leakage.spice, 2026-12-24). Cause: the kit's 1.2 V cells leak about
+  0.5 nW a flop at 25 C and about 20 times that at ff and 70 C, and VDDD stays up in sleep,
+  where the counter runs. Not fixed: the fix is outside the logic's netlist (VDDD switched
+  off in power-down, with the level shifters' safe state holding the outputs), or the
+  powered-down row excludes VDDD. The routed layout has 581 cells and about 37 % more
+  leakage than the synthesised netlist (cell_leakage_power sums, typ_1p20V_25C).
+- **No kit Liberty is as leaky as ff at 70 C.** ngspice on the kit's cell netlists (inv_1,
+  nand2_1, nor2_1, dfrbpq_1 in seven states) gave 4.8 to 5.7 times the current of
+  slow_1p35V_125C, the leakiest library near 1.32 V; the fast libraries are at -40 C and
+  read lower still, and typ_1p20V_25C reads 1.2 to 1.5 times low for tt at 37 C. Fix:
+  flow/leakage.tcl runs this check at each IP corner in every build and scales the chosen
+  library by the largest ratio, never by less than 1 (slow_1p08V_125C stays as the bound
+  for ss at 0 C).
+- **Icarus 13 refuses the kit's cell models** ('sorry: ifnone with an edge-sensitive path
+  is not supported'). Fix: the build runs the gate-level bench on a copy without specify
+  blocks, in which the delayed_ copies of the pins are the pins.
+- **Liberty when conditions are not all conjunctions.** nand2_1, nor2b_1 and a221oi_1
+  write AND as * and use + for OR; the first reader refused them. Fix: the reader takes
+  sums of products of pins and !pins, and still fails on anything else.
+- **ABC's speed script sized the logic for speed at a 30 us period** in the stock flow:
+  515 cells and 6945 um2 after synthesis, with buf_8 and buf_16, and 134 s of detailed
+  routing. Fix: ABC_AREA = 1 (527 cells, 6316 um2, routing 84 to 91 s). Detailed routing
+  is still most of the 137 s run: it takes four passes to clear about 250 first-pass
+  violations.
