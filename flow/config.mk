@@ -25,7 +25,7 @@ export PLACE_DENSITY    = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Route: tracks on the cells' grid, lighter layer adjustment
+# Route: tracks on the cells' grid, layer adjustment 0.3
 export MAKE_TRACKS   = $(CABIMON_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(CABIMON_ROOT)/flow/fastroute.tcl
 

@@ -46,7 +46,7 @@ while {[gets $pipe line] >= 0} {
 }
 close $log
 if {[catch {close $pipe} message]} {
-  fail "make failed: [string range $message 0 200]"
+  fail "make failed (flow.log): [string range $message 0 200]"
 }
 puts "flow: ORFS done in [expr {[clock seconds] - $start}] s"
 

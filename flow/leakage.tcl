@@ -496,6 +496,16 @@ proc leakage::main {netlist vcd output} {
   }
   set first [dict get $libraries [lindex [dict keys $corners] 0]]
   set nets [leakage::state_nets $first $instances]
+
+  # Check that every library names the same state pins
+  foreach instance $instances {
+    set cell [lindex $instance 1]
+    dict for {corner library} $libraries {
+      if {[leakage::state_pins $library $cell] ne [leakage::state_pins $first $cell]} {
+        error "$cell: the libraries' when conditions name different pins"
+      }
+    }
+  }
   set names [list phase]
   foreach net $nets {
     lappend names dut.[lindex $net 2]

@@ -11,7 +11,8 @@ module leakage_tb;
     localparam int VOLT_LEN   = 655;
     localparam int CYCLE_LEN  = 49152;
 
-    // Phase codes in the dump: 1 wake, 2 trim, 3 settle, 4 step, 5 hold, 6 voltage, 7 sleep
+    // Phase starts in clocks after PD_N rises; codes in the dump: 1 wake, 2 trim,
+    // 3 settle, 4 step, 5 hold, 6 voltage, 7 sleep
     localparam int T_TRIM   = WAKE_LEN;
     localparam int T_SETTLE = T_TRIM + TRIM_LEN;
     localparam int T_STEP   = T_SETTLE + SETTLE_LEN;
@@ -19,8 +20,8 @@ module leakage_tb;
     localparam int T_VOLT   = T_HOLD + HOLD_LEN;
     localparam int T_SLEEP  = T_VOLT + VOLT_LEN;
 
-    localparam int    STRIDE = 64;         // clocks between samples
-    localparam real   HALF_NS   = 15258.789;  // ns, 32.768 kHz
+    localparam int  STRIDE  = 64;         // clocks between samples
+    localparam real HALF_NS = 15258.789;  // ns, 32.768 kHz
 
     logic       CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, CMP;
     logic       PD_N, TRIMM, HALF_LSB, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
