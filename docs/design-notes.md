@@ -375,7 +375,12 @@ fix. Figures name the run that showed them.
   where the counter runs. Not fixed: the fix is outside the logic's netlist (VDDD switched
   off in power-down, with the level shifters' safe state holding the outputs), or the
   powered-down row excludes VDDD. The routed layout has 581 cells and about 37 % more
-  leakage than the synthesised netlist (cell_leakage_power sums, typ_1p20V_25C).
+  leakage than the synthesised netlist (cell_leakage_power sums, typ_1p20V_25C). The clock
+  adds as much again: OpenROAD's report_power on the routed layout, with activity from a
+  gate-level Icarus run of 2048 clocks in sleep (typ_1p20V_25C, hand run), gave 86 nW of
+  leakage and 123 nW of internal and switching power, mostly the 32.768 kHz clock into
+  the 47 flops: about 170 nA from VDDD in sleep at 25 C. The build's figures are leakage
+  only.
 - **No kit Liberty is as leaky as ff at 70 C.** ngspice on the kit's cell netlists (inv_1,
   nand2_1, nor2_1, dfrbpq_1 in seven states) gave 4.8 to 5.7 times the current of
   slow_1p35V_125C, the leakiest library near 1.32 V; the fast libraries are at -40 C and
