@@ -21,6 +21,7 @@ include layout/Makefile.inc
 include crossings/Makefile.inc
 include doc/plots/Makefile.inc
 include model/Makefile.inc
+include flow/Makefile.inc
 
 # The top level, netlisted from its xschem schematic (the benches .include it).
 xschem: build/xschem/cabimon.spice
