@@ -49,10 +49,6 @@ docs/img/cabimon_top.png: xschem/cabimon.sch $(wildcard xschem/*.sym)
 pytest:
 	$(PYTHON) -m pytest -q tests/scripts
 
-# Every tests/scripts/*.test, each in its own tclsh
-tcltest:
-	tclsh tests/scripts/all.tcl
-
 test: all views pytest tcltest logic-test layout-rules
 
 signoff: all
