@@ -12,7 +12,7 @@
 * CELL and is not in it. The phase averages are printed too.
 * ipd_na: the average of I(VDD) + I(VDDD) + I(CELL) from 20 to 50 ms into sleep; the
 * chip's reference is switched by the IP's IREF_EN pin only, so whatever the IP leaves on
-* is counted. The logic's own VDDD current is not in either figure.
+* is counted. The logic's own VDDD current is in both figures as its cells' leakage.
 .param vdd=3.1 vddd=1.2
 .param tck={1/32768} t0=1m
 .include $ROOT/build/xschem/cabimon.spice
@@ -88,6 +88,15 @@ Cdd VDD 0 10n
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 Cddd VDDD 0 10n
+* The logic's VDDD current: the Liberty leakage of its synthesised cells in the logic's
+* active and sleep states, which make builds (build/logic/leakage.spice, one value a corner).
+* Take the corner's value by its VDDD, which differs at each corner. The clock's switching
+* current is not in it.
+.include $ROOT/build/logic/leakage.spice
+.param ilog_act={vddd > 1.25 ? ilogic_active_ff : (vddd < 1.15 ? ilogic_active_ss : ilogic_active_tt)}
+.param ilog_pd={vddd > 1.25 ? ilogic_pd_ff : (vddd < 1.15 ? ilogic_pd_ss : ilogic_pd_tt)}
+Ilogic VDDD 0 pwl(0 0 10u {ilog_pd} {t0} {ilog_pd} {t0+1u} {ilog_act} {t0+27852*tck} {ilog_act}
++ {t0+27852*tck+1u} {ilog_pd})
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 Vclk CLK 0 0
@@ -124,4 +133,6 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran ivolt_ua param='1e6*i_volt'
 .meas tran iactive_ua param='max(max(max(iwake_ua,itrim_ua),max(isettle_ua,istep_ua)),max(ihold_ua,ivolt_ua))'
 .meas tran ipd_na param='1e9*i_pd'
+.meas tran ilogic_active_na param='1e9*ilog_act'
+.meas tran ilogic_pd_na param='1e9*ilog_pd'
 .end

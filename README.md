@@ -14,6 +14,20 @@ extraction. The logic is SystemVerilog, run inside ngspice by d_cosim (Icarus) i
 whole-cycle bench. The whole circuit with its logic wakes, trims, reads the zero, steps,
 holds and reads a 5 kohm, 2.4 V bench cell at the three locked corners.
 
+## Two commands
+
+Run one measurement cycle of the whole circuit at the typical corner (the logic in d_cosim,
+a 2.4 V, 5 kohm bench cell; about 30 minutes on one core). It prints the trim code, the
+three readings of OUT and the resistance and voltage read from them:
+
+    make cycle
+
+Pass the tests and the sign-off (about 45 minutes on 8 cores):
+
+    make check
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
+
 ![gmc_core layout](docs/img/gmc_core_layout.png)
 
 ## Block diagram
@@ -119,8 +133,10 @@ the runs that show each fixed are in [doc/design_review.rst](doc/design_review.r
 ## Tools
 
 The project needs, on the machine: `signoff` (the project's sign-off), ngspice 45 with
-d_cosim and Icarus (ivlng), Icarus Verilog, xschem, Magic, Tcl 8.6 with tcltest, Python 3
-with pytest and KLayout's module, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`.
+d_cosim and Icarus (ivlng), Icarus Verilog, xschem, Magic, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, Python 3 with pytest and
+KLayout's module, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also
+needs rsvg-convert and ImageMagick's convert.
 `.ci/run` checks for each, installs pytest and the klayout module from PyPI where they are
 missing, builds and runs everything.
 
