@@ -408,3 +408,28 @@ fix. Figures name the run that showed them.
   routing. Fix: ABC_AREA = 1 (527 cells, 6316 um2, routing 84 to 91 s). Detailed routing
   is still most of the 137 s run: it takes four passes to clear about 250 first-pass
   violations.
+
+## Fourth cut: the logic's current, the drawn top level, the datasheet's plots
+
+- **The powered-down row fails once the logic's leakage is in it.** With the logic's VDDD
+  leakage from the build in the supply bench (build/logic/leakage.spice), ipd_na at
+  ff_70C_3v3 is 1818.5 nA against 50 nA, and iactive_ua at tt_37C_3v1 is 0.440 uA
+  (0.360 without it; `signoff sim signoff/cabimon.toml supply --corner
+  tt_37C_3v1,ff_70C_3v3`, 2026-12-24). Cause: the logic stays powered in sleep, where its
+  counter keeps the 1.5 s cycle, and one dfrbpq_1 alone leaks about 16 nA at ff and 70 C
+  (3.78 nW in slow_1p35V_125C, times the 5.7 that ngspice measured on the cells at ff
+  70 C, over 1.32 V). A 16-bit count of 49152 clocks therefore needs at least about
+  260 nA whatever the rest of the logic is. Not fixed: the row stays in signoff/pending
+  with its figure. The next attempt is architectural: the logic's VDDD behind a header
+  switch that is off in sleep, with the sleep time kept by a VDD-domain timer like the
+  step's time-out, and the level shifters' safe state holding the control bits.
+- **Wires of the drawn top level did not name their nets.** The first netlist of the
+  hand-drawn xschem/cabimon.sch had net1 to net5 where T1, T2, INN1, TRIMP and TRIMN were
+  meant, because a wire's lab attribute is only a cache that xschem recomputes. Fix: a
+  lab_wire label on each of those wires; the netlist then equals the generated one's line
+  for line, instance order included (the mismatch draw follows it).
+- **ImageMagick's SVG renderer** drew xschem's SVG export black and without wires ('vector
+  graphics nested too deeply'). Fix: rsvg-convert (Debian's librsvg2-bin) renders the
+  schematic and the datasheet's plots.
+- **Histogram bars of zero height** in the first residue plot: the axis limits were Tcl
+  integers, so the counts were divided as integers. Fix: the chart maps with double().
