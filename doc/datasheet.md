@@ -132,6 +132,57 @@ values.csv` from that run's spec/values.csv.
 | The comparator's input offset at VZ = 0.6 V with the IP's source impedances, kickback included (bisection of the trip point), sigma of 30 mismatch samples | 1.889 | 1.889 | 1.889 | mV | max 3 | schematic |
 | Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | -0.1266 | -0.1157 | -0.06036 | mV | min -0.26, max 0.26 | schematic, extracted core |
 
+## Current from VDDD
+
+The logic stays powered between cycles because its counter keeps the 1.5 s cycle. Its
+VDDD current is taken as the Liberty leakage of its synthesised cells in the logic's own
+states (make logic, build/logic/leakage.spice; the library is scaled to the corner by a
+transistor-level check of four cells), and the supply bench adds it to both current rows.
+
+| Corner | Logic active | Logic in sleep | Source |
+|---|---|---|---|
+| tt_37C_3v1 | 79.5 nA | 77.9 nA | typ_1p20V_25C x 1.49 |
+| ss_0C_2v9 | 258.6 nA | 250.9 nA | slow_1p08V_125C (a bound) |
+| ff_70C_3v3 | 1867 nA | 1815 nA | slow_1p35V_125C x 5.68 |
+
+Note that the powered-down current at ff_70C_3v3 is therefore 1818.5 nA, not the 50 nA
+that the specification allows: without the logic the IP draws 3.3 nA there. One flop of
+the kit leaks about 16 nA at that corner, so no logic on the kit's 1.2 V cells that keeps
+counting in sleep can meet the row. The row is open (signoff/pending). The clock's
+switching current (about 100 nA at 25 C from a hand power report of the routed logic) is
+not in these figures.
+
+## Logic
+
+The logic (rtl/cabimon_ctrl.sv) synthesises to 389 of the kit's cells with 47 flops
+(5437 um2 of cells, Yosys). The kit's stock OpenROAD flow places and routes it on a die of
+160.7 x 160.7 um with 581 cells, and the routed layout is timed at the slow and the fast
+library, one at a time, with a 5 % derate (flow bench). Its self-checking bench runs it
+against the real-number model of the channel for ten whole cycles with offsets across
++-16 mV, and an Icarus reset test counts the outputs left unknown after reset. The
+characteristics table gives the bench's failures, the unknown outputs, the flow's
+violations and its setup and hold slack.
+
+## Model
+
+A real-number SystemVerilog model of the channel (model/cabimon_model.sv, described in
+[docs/model.md](../docs/model.md)) takes its parameters from block simulations at the
+corner, and the model bench compares its gain with the transistors'. It carries the
+records that are too long for ngspice, each a make target on one core
+([docs/model-records.md](../docs/model-records.md), all at tt_37C_3v1, model figures).
+
+| Record | Command | Result |
+|---|---|---|
+| 1000-point linearity | `make model-linearity` | gain 19.687, 0.043 % of full scale |
+| 1000 cycles with kT/C noise | `make model-noise` | 42.0 uV rms at the input, 8.3 ohm rms of apparent R |
+| 33 uF across the cell | `make model-cap33` | a 10 kohm cell reads 2569 ohm (the step charges the capacitor) |
+| 100 ohm to 10 kohm against 2.0 to 2.8 V | `make model-sweep` | worst resistance error 1.63 %, worst voltage error 0.51 % |
+| trim over 1000 offset draws | `make model-trim` | residue sigma 0.158 mV, range -0.28 to +0.27 mV |
+
+With a supply capacitor across the cell (the reference dissertation's 33 uF, chapter 4), the
+100 ms step does not reach the cell's series resistance above about 1 kohm, and the
+reading becomes an apparent resistance: read it against a table of this record, not as R.
+
 ## Curves
 
 ![Transfer and linearity](../docs/img/transfer.png)
