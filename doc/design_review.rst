@@ -9,9 +9,9 @@ its latest figure with the run that made it.
 
 Runs named below:
 
-- *CI run*: ``.ci/run`` on a clean clone of commit bb0105f (``signoff run`` on
+- *CI run*: ``.ci/run`` on a clean clone of commit 3fe0506 (``signoff run`` on
   signoff/cabimon.toml and signoff/gmc_core.toml, with ``make test``); the README's results
-  table holds all its figures.
+  table holds all its figures. Its analog figures equal those of the CI run of bb0105f.
 - *rehearsal*: ``signoff run signoff/cabimon.toml`` on commit 8c8ce9f (2026-12-24), on the
   extracted Gm-C core and the schematic of every other block.
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
@@ -126,7 +126,7 @@ margin or bookkeeping.
      - lesser
      - Counted.
      - bench supply: iactive_ua is the highest phase average, divider included.
-     - iactive_ua 0.360 uA at tt (rehearsal)
+     - iactive_ua 0.440 uA at tt with the logic's leakage, 0.360 uA without (CI run)
    * - DR-14
      - Gm2's share of the trimmed offset stays in the voltage path.
      - lesser
@@ -137,8 +137,8 @@ margin or bookkeeping.
      - The 33 uF cell of the dissertation reaches 26 % of the drop in 100 ms.
      - lesser
      - Shown by the real-number model as an apparent resistance.
-     - the model's record of the 33 uF cell.
-     - not built (pending: model)
+     - the model's record of the 33 uF cell (make model-cap33, docs/model-records.md).
+     - a 10 kohm cell with 33 uF reads 2569 ohm, 0.257 of R (model, commit 3cd45b9)
    * - case 1
      - The zero was read while both plates of C1 floated.
      - serious
@@ -151,8 +151,8 @@ margin or bookkeeping.
      - Pin IREF_EN gates the chip's reference; ipd_na counts I(VDD) + I(VDDD) + I(CELL).
      - bench supply (the logic's sleep state set bit by bit); bench cycle prints the same
        currents from the logic's states.
-     - ipd_na 3.3 nA at ff (rehearsal); the logic's own VDDD leakage is still missing
-       (pending: logic_vddd_leakage)
+     - ipd_na 1818.5 nA at ff with the logic's VDDD leakage from the build, 3.3 nA without
+       it (CI run): pd_current unmet, in signoff/pending with its analysis
    * - R-1
      - The half-LSB unit raised OUT during the search and was removed after it: residue in
        [-1.5, -0.5) LSB (-0.37 mV at tt).
@@ -182,7 +182,7 @@ margin or bookkeeping.
      - lesser
      - The highest of the six phase averages, without the step's 5 uA.
      - bench supply prints every phase average.
-     - iactive_ua 0.360 uA at tt, from the trim phase (rehearsal)
+     - iactive_ua 0.440 uA at tt, from the trim phase, the logic's leakage included (CI run)
    * - R-5
      - pretrim_mv held the DAC's own mid-code +0.75 LSB.
      - lesser

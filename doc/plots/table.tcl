@@ -80,6 +80,7 @@ dict for {name row} $rows {
     }
     set sorted [lsort -real $values]
     set typical [lsort -real $typical]
-    set typ [expr {[llength $typical] ? [number [lindex $typical [expr {[llength $typical] / 2}]]] : ""}]
+    set typ ""
+    if {[llength $typical]} { set typ [number [lindex $typical [expr {[llength $typical] / 2}]]] }
     puts "| $about | [number [lindex $sorted 0]] | $typ | [number [lindex $sorted end]] | [dict get $row unit] | $limit | $source |"
 }

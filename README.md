@@ -65,7 +65,7 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Every figure is from one run: `.ci/run` on a clean clone of commit bb0105f, 2026-12-24
+Every figure is from one run: `.ci/run` on a clean clone of commit 3fe0506, 2026-12-24
 (`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml). The Gm-C core is the
 extraction of its layout (C only) in every bench; every other block is its schematic with
 estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is
@@ -80,8 +80,8 @@ Later commits change only the docs.
 | core bandwidth, core alone (signoff/gmc_core.toml), Hz | 15 to 30 | 21.13 | 20.28 | 22.44 | met; DRC clean, LVS match |
 | offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.367 | | | met |
 | offset before trim, sigma of 30 (trim), mV | printed | 3.69 | | | printed |
-| active current, highest phase average (supply), uA | <= 1.2 at tt | 0.360 | | (0.374) | met |
-| powered-down current (supply), nA | <= 50 at ff | (0.097) | | 3.31 | met |
+| active current, highest phase average, the logic's leakage included (supply), uA | <= 1.2 at tt | 0.440 | | (2.24) | met |
+| powered-down current, the logic's leakage included (supply), nA | <= 50 at ff | (78.0) | | 1818.5 | **not met** (the logic's cells leak 1815 nA; signoff/pending) |
 | whole cycle, reading at tt (cycle), % | <= 5 | 1.76 | | | met |
 | whole cycle, reading (cycle), % | <= 8 | 1.76 | 1.78 | 2.21 | met |
 | stability, impedance path (stab), deg | >= 60 | 89.6 | 89.6 | 89.6 | met |
@@ -102,17 +102,24 @@ Later commits change only the docs.
 | held drop's change, start of hold to READY (hold), % | <= 0.2 | 0.044 | 0.060 | 0.095 | met |
 | level shifters with VDDD off (lvlshift_safe), V | <= 0.3 | 0.005 | 0.006 | 0.004 | met |
 | average current of a 1.5 s cycle (cycle), uA; the step's charge apart | printed | 0.196; 0.319 | 0.192; 0.319 | 0.203; 0.319 | printed |
-| model, logic bench, reset test, flow rows | | not built | | | open (signoff/pending) |
+| model's gain against the transistors' (model), % | <= 2 at tt | 0.126 | | | met (model 19.686, transistors 19.711) |
+| model's own gain (model), V/V | 19 to 21 at tt | 19.686 | | | met |
+| logic bench failures, reset unknowns (logic, Icarus) | 0, 0 | 0, 0 | | | met |
+| flow violations, setup slack (slow), hold slack (fast), 5 % derate (flow) | 0, >= 0, >= 0 ns | 0, 24412.41, 0.099 | | | met |
+| planted faults (divider tap, SAR polarity, T2 reset to VSS; layout: cascode to VSS) | caught | 4 of 4 | | | met |
 
 Figures in brackets are printed at a corner that the row does not judge. The core's area
-is 71 201 um^2 (signoff's figure; the drawing is 902.9 x 78.9 um). That run took 2537 s on 8 cores and 202.3 core-minutes
-of CPU, over both aims (30 minutes, 200 core-minutes): the three whole-cycle runs with the
-logic in d_cosim took 1770, 1739 and 1826 s (tt, ss, ff) against an aim of 15 minutes.
-Three attempts to cut them are in the design notes (the last two, a digital clock, cut
-the cycle to 7 to 13 minutes in hand runs, but printed Icarus's time-reversal errors or
-stopped some runs with 'timestep too small', and were dropped). In this run the trim bench
-draws the same die as the whole cycle for the same seed: on three seeds its search chose
-the logic's codes (design notes, `make trim-seeds`). The crossings (run once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
+is 71 201 um^2 (signoff's figure; the drawing is 902.9 x 78.9 um). The analog figures equal
+those of the CI run of bb0105f; this run adds the model, the logic's bench and flow, and the
+logic's VDDD leakage in the supply bench, which puts the powered-down current far over its
+limit at ff (the datasheet's section on the VDDD current). That run took 2705 s on 8 cores
+and 218.0 core-minutes of CPU, over both aims (30 minutes, 200 core-minutes): the three
+whole-cycle runs with the logic in d_cosim took 1823, 1803 and 1826 s (tt, ss, ff)
+against an aim of 15 minutes. Three attempts to cut them are in the design notes (the last
+two, a digital clock, cut the cycle to 7 to 13 minutes in hand runs, but printed Icarus's
+time-reversal errors or stopped some runs with 'timestep too small', and were dropped). The
+trim bench draws the same die as the whole cycle for the same seed: on three seeds its
+search chose the logic's codes (design notes, `make trim-seeds`). The crossings (run once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout of the repository
@@ -147,7 +154,7 @@ missing, builds and runs everything.
 
     make check
 
-It took 44 minutes on 8 cores in the run of the results above. It builds
+It took 45 minutes on 8 cores in the run of the results above. It builds
 the top-level netlist, the logic and the core's layout, runs the project's own tests
 (measurement scripts, logic benches, generated views, the layout rule script) and then `signoff run` on each configuration in
 signoff/, and prints the open items of `signoff/pending`. The last line of `signoff run` is

@@ -77,7 +77,8 @@ the residual offset and the zero reference, so subtracting it removes both.
 
 *One cycle of the whole circuit at tt_37C_3v1 with a 2.4 V, 5 kohm bench cell: OUT and
 READY (transistors, the logic in d_cosim, the extracted core). Drawn by make plots from the
-cycle deck of the CI run named below, run again with its vectors written out.*
+cycle deck of the CI run of bb0105f, run again with its vectors written out; the circuit
+and the deck are unchanged since.*
 
 If EN or RST_N falls during a cycle, the step and the power-down signal drop at once without
 a clock edge, the sampling nodes are returned to their reset level and the next cycle
@@ -86,8 +87,9 @@ level, which powers the IP down and opens every switch.
 
 ## Characteristics
 
-Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit bb0105f
-(2026-12-24). Min and max span the three corners and, where a row runs mismatch, its
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 3fe0506
+(2026-12-24). Its analog circuits are those of commit bb0105f; the later commits add the
+model, the logic's bench and flow, the logic's current in the supply bench, and documents. Min and max span the three corners and, where a row runs mismatch, its
 fixed-seed samples at tt_37C_3v1; typ is the value at tt_37C_3v1 (the median of the
 samples for mismatch rows). Source "schematic, extracted core" means that the bench
 simulates the drawn Gm-C core's extraction (capacitance only) with every other block as its
@@ -100,9 +102,9 @@ values.csv` from that run's spec/values.csv.
 | Input-referred offset after the start-up trim, worst of 30 mismatch samples (absolute) | 0.01702 | 0.1666 | 0.3669 | mV | max 1.0 | schematic, extracted core |
 | Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.0479 | 0.06301 | 0.08297 | % | max 0.5 | schematic, extracted core |
 | -3 dB frequency, on the extracted Gm-C core | 20.29 | 21.13 | 22.42 | Hz | min 15, max 30 | schematic, extracted core |
-| Active supply current, excluding the forced step | 0.36 | 0.36 | 0.36 | uA | max 1.2 | schematic, extracted core |
-| Powered-down current | 3.312 |  | 3.312 | nA | max 50 | schematic, extracted core |
-| Model's gain against the transistors' (absolute error) | | | | % | max 2 | not measured in this run |
+| Active supply current, excluding the forced step | 0.4395 | 0.4395 | 0.4395 | uA | max 1.2 | schematic, extracted core |
+| Powered-down current | 1819 |  | 1819 | nA | max 50 | schematic, extracted core |
+| Model's gain against the transistors' (absolute error) | 0.126 | 0.126 | 0.126 | % | max 2 | model and block schematics |
 | Input-referred offset before the trim, sigma of 30 mismatch samples (printed) | 3.689 | 3.689 | 3.689 | mV | printed | schematic, extracted core |
 | Voltage path: error of the 0.35 scale (printed) | -0.4988 | -0.4497 | -0.4024 | % | printed | schematic, extracted core |
 | Input-referred noise 1 to 21 Hz rms, both samples' kT/C included; an estimate from .noise | 44.07 | 48.39 | 52.7 | uV | max 60 | schematic, extracted core |
@@ -110,11 +112,11 @@ values.csv` from that run's spec/values.csv.
 | Whole cycle: error of the cell resistance read from OUT (absolute), every corner | 1.757 | 1.757 | 2.211 | % | max 8 | schematic, extracted core |
 | Phase margin of the Gm-C loop, impedance path | 89.55 | 89.55 | 89.56 | deg | min 60 | schematic, extracted core |
 | Phase margin of Gm1 as a unity follower, voltage path | 82.48 | 83.2 | 83.76 | deg | min 60 | schematic, extracted core |
-| Failed checks of the logic's self-checking bench around the model | | | | count | max 0 | not measured in this run |
-| Unknown output bits after reset, Icarus | | | | count | max 0 | not measured in this run |
-| Routing and antenna violations of the logic's stock flow | | | | count | max 0 | not measured in this run |
-| Worst setup slack at the slow corner, 5% derate | | | | ns | min 0 | not measured in this run |
-| Worst hold slack at the fast corner, 5% derate | | | | ns | min 0 | not measured in this run |
+| Failed checks of the logic's self-checking bench around the model | 0 | 0 | 0 | count | max 0 | logic, Icarus |
+| Unknown output bits after reset, Icarus | 0 | 0 | 0 | count | max 0 | logic, Icarus |
+| Routing and antenna violations of the logic's stock flow | 0 | 0 | 0 | count | max 0 | logic, stock flow |
+| Worst setup slack at the slow corner, 5% derate | 2.441e+04 | 2.441e+04 | 2.441e+04 | ns | min 0 | logic, stock flow |
+| Worst hold slack at the fast corner, 5% derate | 0.099 | 0.099 | 0.099 | ns | min 0 | logic, stock flow |
 | Highest level-shifter output while VDD is up and VDDD is 0 (safe level is 0) | 0.003806 | 0.004962 | 0.006329 | V | max 0.3 | schematic |
 | Output zero read by the whole cycle (0.1 V +-15 %) | 0.08885 | 0.09654 | 0.1049 | V | min 0.085, max 0.115 | schematic, extracted core |
 | OUT at the 50 mV drop, within the ADC's 0.1-1.1 V | 1.075 | 1.088 | 1.097 | V | max 1.1 | schematic, extracted core |
@@ -131,6 +133,7 @@ values.csv` from that run's spec/values.csv.
 | Change of the held drop T2 - T1 from the start of hold to READY (97.9 ms), either sign, worse of CELL 2.0 and 2.8 V | 0.0443 | 0.0443 | 0.09481 | % | max 0.2 | schematic |
 | The comparator's input offset at VZ = 0.6 V with the IP's source impedances, kickback included (bisection of the trip point), sigma of 30 mismatch samples | 1.889 | 1.889 | 1.889 | mV | max 3 | schematic |
 | Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | -0.1266 | -0.1157 | -0.06036 | mV | min -0.26, max 0.26 | schematic, extracted core |
+| Gain of the real-number model through cycles of cabimon_ctrl, its parameters from the block simulations at the corner: a block slip moves model and transistors together, which model_gain cannot see | 19.69 | 19.69 | 19.69 | V/V | min 19, max 21 | model and block schematics |
 
 ## Current from VDDD
 
@@ -188,17 +191,17 @@ reading becomes an apparent resistance: read it against a table of this record, 
 ![Transfer and linearity](../docs/img/transfer.png)
 
 *OUT at READY against the cell's drop at the three corners, and each corner's deviation from
-its best-fit line (transfer bench, CI run of bb0105f).*
+its best-fit line (transfer bench, CI run of 3fe0506).*
 
 ![Frequency response](../docs/img/ac.png)
 
 *Small-signal response from the held difference to OUT at tt_37C_3v1 with 2 pF on OUT
-(ac deck of the CI run of bb0105f, run again with its curve written out).*
+(ac deck of the CI run of 3fe0506, run again with its curve written out).*
 
 ![Offset before and after trim](../docs/img/trim_residue.png)
 
 *The amplifier's own offset before the trim and the offset left after the search, 30
-mismatch samples at tt_37C_3v1 (trim bench, CI run of bb0105f).*
+mismatch samples at tt_37C_3v1 (trim bench, CI run of 3fe0506).*
 
 ![Gm-C core layout](../docs/img/gmc_core_layout.png)
 

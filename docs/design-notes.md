@@ -433,3 +433,10 @@ fix. Figures name the run that showed them.
   schematic and the datasheet's plots.
 - **Histogram bars of zero height** in the first residue plot: the axis limits were Tcl
   integers, so the counts were divided as integers. Fix: the chart maps with double().
+- **CI of the fourth cut.** `.ci/run` on a clean clone of commit 3fe0506 (2026-12-24):
+  exit 0, "tests: 234 passed, 0 failed", SIGNOFF OPEN on cabimon (every spec row met but
+  pd_current, which is pending), SIGNOFF PASS on gmc_core, all four planted faults caught.
+  It took 2705 s on 8 cores and 218.0 core-minutes, over both aims (1800 s, 200
+  core-minutes) and 16 core-minutes more than the third cut: the model bench (three
+  corners), the flow, the logic's benches and their two faults are new. The cycle runs took
+  1823, 1803 and 1826 s. Open (signoff/pending, ci_time).
