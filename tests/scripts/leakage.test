@@ -94,14 +94,16 @@ set names [list phase]
 foreach net $nets {
   lappend names dut.[lindex $net 2]
 }
-set snapshots [leakage::read_snapshots $cases/tiny.vcd tb $names]
+# A small dump with two $dumpon snapshots, written by the test
+set tiny_vcd [scratch "\$timescale 1ps \$end\n\$scope module tb \$end\n\$var integer 32 ! phase \$end\n\$scope module dut \$end\n\$var wire 1 \" A \$end\n\$var wire 1 # n1 \$end\n\$var wire 1 \$ Y \$end\n\$var wire 2 % Q \[1:0\] \$end\n\$upscope \$end\n\$upscope \$end\n\$enddefinitions \$end\n#0\n\$dumpvars\nbx !\nx\"\nx#\nx\$\nbx %\n\$end\n\$dumpoff\nbx !\nx\"\nx#\nx\$\nbx %\n\$end\n#10\n\$dumpon\nb1 !\n1\"\n0#\n1\$\nb10 %\n\$end\n#11\n\$dumpoff\nbx !\nx\"\nx#\nx\$\nbx %\n\$end\n#20\n\$dumpon\nb111 !\n0\"\n1#\n0\$\nb11 %\n\$end\n"]
+set snapshots [leakage::read_snapshots $tiny_vcd tb $names]
 
 test vcd-snapshots {only the $dumpon blocks, vectors split and padded} -body {
   set snapshots
 } -result {{00000000000000000000000000000001 1 0 0 1} {00000000000000000000000000000111 0 1 1 1}}
 
 test vcd-missing-net {a net that the dump lacks fails} -body {
-  leakage::read_snapshots $cases/tiny.vcd tb {dut.n9}
+  leakage::read_snapshots $tiny_vcd tb {dut.n9}
 } -returnCodes error -match glob -result "*dut.n9 is not in the dump"
 
 test vcd-garbled {an unparsed value line fails} -body {
