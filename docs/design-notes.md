@@ -440,3 +440,11 @@ fix. Figures name the run that showed them.
   core-minutes) and 16 core-minutes more than the third cut: the model bench (three
   corners), the flow, the logic's benches and their two faults are new. The cycle runs took
   1823, 1803 and 1826 s. Open (signoff/pending, ci_time).
+- **Where CI's time goes** (run folders of the CI run of 3fe0506, each run's start and end
+  from its command file and its log): cycle 90.9 core-minutes in three runs, trim 36.7
+  (30 samples), transfer 23, cmp 17.7 (30 samples), vpath 12.9, supply 6.2, hold 5.1,
+  step 4.1, flow 2.7, model 1.2, every other bench under 1.5. signoff starts the runs in
+  the order of the rows, the locked file's first, so the three cycle runs started 527 s
+  into the spec check, after transfer, trim, ac, supply, model, vpath and noise; the check
+  ended at 2408 s. Reordering the [[bench]] entries does not move them. With the cycle at
+  about 1830 s a corner, CI cannot end within 30 minutes until the cycle run is shorter.
