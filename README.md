@@ -113,7 +113,8 @@ is 71 201 um^2 (signoff's figure; the drawing is 902.9 x 78.9 um). The analog fi
 those of the CI run of bb0105f; this run adds the model, the logic's bench and flow, and the
 logic's VDDD leakage in the supply bench, which puts the powered-down current far over its
 limit at ff (the datasheet's section on the VDDD current). That run took 2705 s on 8 cores
-and 218.0 core-minutes of CPU, over both aims (30 minutes, 200 core-minutes): the three
+and 218.0 core-minutes of CPU (the last run, on fc52cf1 with the same figures, 2674 s and
+209.9 core-minutes), over both aims (30 minutes, 200 core-minutes): the three
 whole-cycle runs with the logic in d_cosim took 1823, 1803 and 1826 s (tt, ss, ff)
 against an aim of 15 minutes. Three attempts to cut them are in the design notes (the last
 two, a digital clock, cut the cycle to 7 to 13 minutes in hand runs, but printed Icarus's

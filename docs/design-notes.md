@@ -448,3 +448,8 @@ fix. Figures name the run that showed them.
   into the spec check, after transfer, trim, ac, supply, model, vpath and noise; the check
   ended at 2408 s. Reordering the [[bench]] entries does not move them. With the cycle at
   about 1830 s a corner, CI cannot end within 30 minutes until the cycle run is shorter.
+- **Last CI run of this cut.** `.ci/run` on a clean clone of commit fc52cf1 (2026-12-24,
+  the leakage test's dump written by the test instead of a committed file): exit 0, "tests:
+  234 passed, 0 failed", SIGNOFF OPEN on cabimon (pd_current pending), SIGNOFF PASS on
+  gmc_core, all four faults caught, every figure equal to the run of 3fe0506. 2674 s and
+  209.9 core-minutes, both still over their aims (ci_time in signoff/pending).
