@@ -3,11 +3,22 @@
 * transistors: it wakes from power-down, trims, settles and reads the zero (both T nodes
 * on VSS), steps, holds and reads the impedance, then reads the voltage. OUT is taken on
 * each READY's rising edge, as the chip's ADC would; RESULT says which reading it is.
+* The run starts with EN and RST_N low (sleep, VDDL down) and releases both at 1 ms: the
+* wake-up block closes the header at once and the first cycle starts. It ends 10 ms after
+* the logic's SLP, with the header open, VDDL collapsed and the counter counting the sine.
 * r_error_pct = |(OUT_impedance - OUT_zero)/(20 * 5 uA)/R - 1| * 100, both from this run.
 .param vdd=3.1 vddd=1.2
 .param rcell=5k vbat=2.4
 .include $ROOT/build/xschem/cabimon.spice
 .include $ROOT/rtl/cabimon_ctrl_cosim.spice
+
+* Phase lengths in clocks, as the logic counts them. The logic starts its wake phase four
+* clock edges after the release (its reset and EN synchronisers), about t_c0.
+.param tck={1/32768} t_rel=1m t_c0={t_rel+4*tck}
+.param wake_len=2785 bit_len=1835 settle_len=2654 step_len=3277 hold_len=3277 volt_len=655
+.param c_trim={wake_len} c_settle={wake_len+6*bit_len} c_step={c_settle+settle_len}
+.param c_hold={c_step+step_len} c_volt={c_hold+hold_len} c_sleep={c_volt+volt_len}
+.param t_slp={t_c0+(c_sleep+1)*tck} t_end={t_slp+10m}
 
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
@@ -18,13 +29,20 @@ Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 * 32.768 kHz clock: the crystal oscillator's sine at VDDD levels through a 1 kohm source
 * resistance; the logic's input squares it at VDDD/2. (A pulse source's four breakpoints a
 * period cost ngspice twice the run time, with no figure of this bench depending on the
-* clock's edge rate.) Reset released at 1 ms.
+* clock's edge rate.) Reset and EN released at t_rel.
 Vclk clks 0 sin({vddd/2} {vddd/2} 32.768k)
 Rclk clks CLK 1k
-Vrst rsts 0 pwl(0 0 1m 0 1.00002m {vddd})
+Vrst rsts 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vddd})
 Rrst rsts RST_N 1k
-Ven ens 0 {vddd}
+Ven ens 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vddd})
 Ren ens EN 1k
+* The logic's own current on VDDL: its leakage while awake and its clock's current, from the
+* build (build/logic/leakage.spice, taken by the corner's VDDD), as one resistor, so that it
+* falls with the rail in sleep. d_cosim itself draws nothing.
+.include $ROOT/build/logic/leakage.spice
+.param ilog_act={vddd > 1.25 ? ilogic_active_ff : (vddd < 1.15 ? ilogic_active_ss : ilogic_active_tt)}
+.param ilog_clk={vddd > 1.25 ? ilogic_clock_ff : (vddd < 1.15 ? ilogic_clock_ss : ilogic_clock_tt)}
+Rlogic xdut.VDDL 0 {vddd/(ilog_act+ilog_clk)}
 * Bench cell: source, series resistance, 1 uF.
 Vbat bat 0 {vbat}
 Rcell bat CELL {rcell}
@@ -34,18 +52,20 @@ Cadc OUT 0 2p
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
 
-.tran 20u 880m 0 15u
+.tran 20u {t_end} 0 15u
 * reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
 * costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
 * tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed;
-* chgtol 1e-16 C (the project's 1e-18 elsewhere): over the first 40 ms at tt the two took
-* the Newton iterations from 37366 to 28728 and the timepoints from 8626 to 6030 (hand runs
-* of this deck, design notes).
-.options reltol=1e-3 chgtol=1e-16
+* chgtol 3e-15 C (the project's 1e-18 elsewhere): the charge that the sine swings on the diffusions of
+* its CLK pass gate set the timestep otherwise (first 5 ms at tt: 6895 timepoints at 1e-16,
+* 2672 at 3e-15, 2121 with no device on CLK; 1e-14 stopped with 'timestep too small' as the
+* supplies rose; hand runs, design notes).
+.options reltol=1e-3 chgtol=3e-15
 .save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
+.save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
 * The trim seen from the cycle (DR-4, DR-5): offset at mid code before the search, and at the zero's reading.
-.meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at=150m
+.meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at={t_c0+c_trim*tck-1m}
 .meas tran offset_zero_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') when v(READY)='vddd/2' rise=1
 .meas tran out_zero_v find v(OUT) when v(READY)='vddd/2' rise=1
 * The code the logic's search chose, read at the zero's READY.
@@ -67,21 +87,34 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran vread_v param='out_volt_v/0.35'
 .meas tran vread_error_pct param='100*(vread_v/vcell_v-1)'
 * Currents from the logic's own states, a cross-check of the supply bench's sequencer:
-* phase averages of I(VDD) + I(VDDD) (the cycle starts about 1.1 ms in: wake to 151 ms,
-* trim to 511, settle to 631, step to 731, hold to 831, voltage to 851), and the sleep
-* after it.
-.meas tran iwake_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=2m to=150m
-.meas tran itrim_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=152m to=510m
-.meas tran isettle_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=512m to=630m
-.meas tran istep_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=632m to=730m
-.meas tran ihold_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=732m to=830m
-.meas tran ivolt_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from=832m to=850m
-.meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from=860m to=880m
-* Average over a whole 1.5 s cycle: the active part as simulated (1 to 851 ms), the sleep
+* phase averages of I(VDD) + I(VDDD), and the sleep after SLP with the counter clocked.
+.meas tran iwake_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+1m} to={t_c0+c_trim*tck}
+.meas tran itrim_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_trim*tck+1m} to={t_c0+c_settle*tck}
+.meas tran isettle_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_settle*tck+1m} to={t_c0+c_step*tck}
+.meas tran istep_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_step*tck+1m} to={t_c0+c_hold*tck}
+.meas tran ihold_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_hold*tck+1m} to={t_c0+c_volt*tck}
+.meas tran ivolt_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_volt*tck+1m} to={t_c0+c_sleep*tck}
+.meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from={t_slp+4m} to={t_end}
+* Average over a whole 1.5 s cycle: the active part as simulated (release to SLP), the sleep
 * that fills the cycle at ipd_na; the charge the cell's source delivers during the step is
 * shown apart, averaged over the cycle too.
-.meas tran q_active integ par('-(i(Vdd)+i(Vddd))') from=1m to=851m
-.meas tran q_step integ par('-i(Vbat)') from=632m to=732m
-.meas tran icycle_ua param='1e6*(q_active + 1e-9*ipd_na*(1.5-0.85))/1.5'
+.meas tran q_active integ par('-(i(Vdd)+i(Vddd))') from={t_rel} to={t_slp}
+.meas tran q_step integ par('-i(Vbat)') from={t_c0+c_step*tck} to={t_c0+c_hold*tck}
+.meas tran icycle_ua param='1e6*(q_active + 1e-9*ipd_na*(1.5-(t_slp-t_rel)))/1.5'
 .meas tran istep_avg_ua param='1e6*q_step/1.5'
+* The first cycle from the release (the logic's PD_N), and the sleep entry: SLP, VDDL below
+* the shifters' good level, the logic held in reset, every clamped output at VSS.
+.meas tran t_pdn when v(xdut.l_pdn)='vddd/2' rise=1
+.meas tran first_cycle_ms param='1e3*(t_pdn-t_rel)'
+.meas tran t_slp_meas when v(xdut.SLP)='vddd/2' rise=1
+.meas tran slp_ms param='1e3*t_slp_meas'
+.meas tran sleep_vddl_v find v(xdut.VDDL) at={t_end}
+.meas tran sleep_rstl_v find v(xdut.RSTL_N) at={t_end}
+.meas tran sleep_vgood_v find v(xdut.VGOOD) at={t_end}
+.meas tran sleep_t1r_v find v(xdut.t1r) at={t_end}
+.meas tran sleep_t2r_v find v(xdut.t2r) at={t_end}
+.meas tran m_ready max v(READY) from={t_slp+1m} to={t_end}
+.meas tran m_res max par('max(v(RES1),v(RES0))') from={t_slp+1m} to={t_end}
+.meas tran m_trim max par('max(max(max(v(TRIM5),v(TRIM4)),max(v(TRIM3),v(TRIM2))),max(v(TRIM1),v(TRIM0)))') from={t_slp+1m} to={t_end}
+.meas tran sleep_out_max_v param='max(max(m_ready,m_res),m_trim)'
 .end

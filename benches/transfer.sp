@@ -16,8 +16,9 @@
 * (bottom-plate order), the source steps down at t0+0.2 ms, T2R opens at t0+5 ms, the
 * source returns at t0+5.2 ms, B1C closes at t0+5.5 ms (hold), OUT is read at
 * t0+103.4 ms (97.9 ms into the hold), both T nodes are reset at t0+105 ms.
-.subckt cabimon_ctrl VDDD VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0
+.subckt cabimon_ctrl VDDL VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
++ TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
+Vslp SLP VSS 0
 Vhi hi VSS {vddd}
 Vlo lo VSS 0
 Rpd hi PD_N 1k
@@ -52,7 +53,9 @@ Rddd vddds VDDD 1
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 * Logic inputs are unused by the sequencer; held at their idle levels.
 Vclk CLK 0 0
-Vrst RST_N 0 {vddd}
+* The chip's power-on reset, released once the supplies are up: the wake-up block then
+* closes the header and VDDL rises.
+Vrst RST_N 0 pwl(0 0 50u 0 50.02u {vddd})
 Ven EN 0 {vddd}
 * Bench cell: source, 100 ohm series resistance, 1 uF; the source steps down by d.
 Vbat bat 0 pwl(0 {vc}

@@ -8,8 +8,9 @@
 .param vdd=3.1 vddd=1.2
 .include $ROOT/build/xschem/cabimon.spice
 
-.subckt cabimon_ctrl VDDD VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0
+.subckt cabimon_ctrl VDDL VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
++ TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
+Vslp SLP VSS 0
 Vhi hi VSS {vddd}
 Vlo lo VSS 0
 Rpd hi PD_N 1k
@@ -46,7 +47,9 @@ Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 Vclk CLK 0 0
-Vrst RST_N 0 {vddd}
+* The chip's power-on reset, released once the supplies are up: the wake-up block then
+* closes the header and VDDL rises.
+Vrst RST_N 0 pwl(0 0 50u 0 50.02u {vddd})
 Ven EN 0 {vddd}
 * Bench cell: 2.0 V, then 2.8 V from 151 ms; 100 ohm and 1 uF.
 Vbat bat 0 pwl(0 2.0 150m 2.0 151m 2.8)

@@ -1,5 +1,5 @@
 * comparator: sampled-gate StrongARM latch with PMOS input pair (cells/comparator.spice)
-* CK=0 resets and samples, CK=1 evaluates; Q = 1 when INP > INN, held while CK=1, on VDDD
+* CK=0 resets and samples, CK=1 evaluates; Q = 1 when INP > INN, held while CK=1, on VDDL
 * through one inverter. No static current with CK at either level (all paths are CMOS gates,
 * an RC and a latch that cuts itself off after the decision).
 * Kickback fix: INP and INN are sampled onto two matched hold nodes GP/GN (switch + MIM cap)
@@ -14,7 +14,7 @@
 *   ~70 mV of common-mode gate kick at the decision: ~0.1 mV; switch Vt mismatch on 0.6 fC of
 *   injection: < 0.05 mV; kT/C on 0.5 pF per side: 0.13 mV rms differential.
 *   Total ~2.1 mV sigma (target <= 3 mV).
-.subckt comparator VDD VDDD VSS INP INN CK Q
+.subckt comparator VDD VDDL VSS INP INN CK Q
 * clock buffer on VDD: CKI = CK, sharpened (the level shifter edge may be slow)
 XP0 CKB CK VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XN0 CKB CK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -68,8 +68,8 @@ XPA QA OA VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNA QA OA VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XPB QB OB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNB QB OB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
-* to VDDD: Q = NOT QB = OB (QB at VDD cuts the VDDD PMOS off hard)
-XPQ Q QB VDDD VDDD sg13_hv_pmos w=1u l=0.45u ng=1
+* to VDDL: Q = NOT QB = OB (QB at VDD cuts the VDDL PMOS off hard)
+XPQ Q QB VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1
 XNQ Q QB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 CWQ Q VSS 5f  ; estimated wire load to the logic
 .ends comparator

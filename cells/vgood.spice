@@ -1,21 +1,21 @@
-* vgood: VDDD-good detector on the VDD side (cells/vgood.spice)
-* VGOOD = VDD when VDDD is up (trip 0.53-0.69 V over corners), VSS when VDDD is low,
-* also while VDD ramps with VDDD at 0 and when VDDD collapses with VDD up (DR-8).
-* No bias line: stage 1 is an inverter whose input is VDDD and whose pull-up is a stack of
-* two diode-connected PMOS above the PMOS that VDDD drives. The three PMOS share VDD - VDDD,
-* so with VDDD up each sees about (VDD - VDDD)/3 = 0.6 V, below |Vtp|: the good state draws
-* only subthreshold current (tens of pA at tt). With VDDD at 0 each sees VDD/3 and the stack
-* wins over the long NMOS, which is off. The trip sits where the NMOS (gate VDDD) matches the
+* vgood: VDDL-good detector on the VDD side (cells/vgood.spice)
+* VGOOD = VDD when VDDL is up (trip 0.53-0.69 V over corners), VSS when VDDL is low,
+* also while VDD ramps with VDDL at 0 and when VDDL collapses with VDD up (DR-8).
+* No bias line: stage 1 is an inverter whose input is VDDL and whose pull-up is a stack of
+* two diode-connected PMOS above the PMOS that VDDL drives. The three PMOS share VDD - VDDL,
+* so with VDDL up each sees about (VDD - VDDL)/3 = 0.6 V, below |Vtp|: the good state draws
+* only subthreshold current (tens of pA at tt). With VDDL at 0 each sees VDD/3 and the stack
+* wins over the long NMOS, which is off. The trip sits where the NMOS (gate VDDL) matches the
 * stack: about VDD/4 plus a Vt difference that partly cancels over corners (both Vt move the
 * same way with process and temperature). D swings 0 to VDD - 2 diode drops at leakage, so
 * stage 2 has one diode above its PMOS and sees no crowbar from the partial high level.
-.subckt vgood VDD VDDD VSS VGOOD
-* stage 1: D low when VDDD is up
+.subckt vgood VDD VDDL VSS VGOOD
+* stage 1: D low when VDDL is up
 XP1 VDD A1 A1 VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; diode 1 of the stack; l=4u sets the stack weak
 XP2 A1  A2 A2 VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; diode 2
-XP3 A2 VDDD D VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; driven by VDDD: off as VDDD rises
-XN1 D  VDDD VSS VSS sg13_hv_nmos w=0.35u l=40u ng=1 ; long and narrow: raises the trip to ~0.6 V
-* stage 2: X high when VDDD is up; its PMOS source one diode below VDD so that the partial
+XP3 A2 VDDL D VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; driven by VDDL: off as VDDL rises
+XN1 D  VDDL VSS VSS sg13_hv_nmos w=0.35u l=40u ng=1 ; long and narrow: raises the trip to ~0.6 V
+* stage 2: X high when VDDL is up; its PMOS source one diode below VDD so that the partial
 * high of D (VDD - 2 diodes) turns it off
 XP5 VDD B1 B1 VDD sg13_hv_pmos w=0.35u l=4u ng=1
 XP6 B1  D  X  VDD sg13_hv_pmos w=0.35u l=4u ng=1

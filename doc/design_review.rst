@@ -3,7 +3,8 @@ Cabimon review table
 
 This is the one record of every finding made in the reviews of cabimon: the design review
 of the plan (DR-1 to DR-15), the second reading of the plan (cases 1 and 2) and the review
-of the first cut (R-1 to R-7). Each row gives the failing case, its severity, the fix (or
+of the first cut (R-1 to R-7) and the review of the plan's third version, the power domains
+(P3-1 to P3-4). Each row gives the failing case, its severity, the fix (or
 the reason for none), the bench, test or run that would fail if the fault came back, and
 its latest figure with the run that made it.
 
@@ -213,3 +214,45 @@ margin or bookkeeping.
      - row hold_loss (hold); planted fault tests/faults/sh_t2_reset_to_vss.patch must fail
        it.
      - 79 % lost on the first-cut cells at ff; 0.095 % now (rehearsal)
+   * - P3-1
+     - The always-on CLK input on the crystal's sine: a plain hv inverter on 1.32 V draws
+       about 137 nA of crowbar at ff_70C_3v3, three times the powered-down limit.
+     - serious
+     - wakeup's CLK input is a Schmitt trigger of long, narrow devices, enabled only while
+       the sleep latch is set; it sits still while the logic is awake and with EN low.
+     - row wakeup_isleep (bench wakeup, the block's own VDDD current in sleep on the
+       32.768 kHz sine, ff_70C_3v3); rows pd_current and pd_current_en_low (bench supply,
+       the whole IP on the same sine).
+     - isleep_na 2.81, 2.00, 6.80 nA at tt, ss, ff (block sim of the wakeup bench, 2026-12-24, limit 20 at ff); ipd_na: not measured (supply bench stops at the sleep clock's start; signoff/pending)
+   * - P3-2
+     - Nothing wakes before the first wrap: with the counter cleared at release, the first
+       cycle would start 1.5 s after EN.
+     - serious
+     - EN or RST_N low sets SLEEP and clears the counter; their release clears SLEEP at once.
+     - row first_cycle (bench cycle, the logic in d_cosim, from the release of EN and RST_N
+       to the logic's PD_N); logic bench check tb_cycle.first_cycle_at_release; row
+       pd_current_en_low.
+     - first_cycle_ms: not measured (the cycle run exceeds its limit; signoff/pending); ien_low_na of the block 0.008, 0.0003, 0.40 nA at tt, ss, ff (wakeup bench, block sim)
+   * - P3-3
+     - A transistor counter clocked in the whole cycle would add its edges' timepoints to
+       the longest run of CI.
+     - serious
+     - The logic times the active part; the counter sees CLK only while the sleep latch is
+       set and is held cleared with its input off otherwise. The cycle bench runs through
+       the sleep entry with the real logic.
+     - rows sleep_entry_vddl and sleep_entry_clamps (bench cycle); row wakeup_sleep_clocks
+       (bench wakeup, the count in transistors); logic bench check
+       tb_cycle.period_49152_clocks_1pct.
+     - sleep_clocks 25600 at tt, ss and ff (wakeup bench, preset 48 clocks before the end, block sim); the cycle's sleep entry not measured (signoff/pending); logic tests 96 passed
+   * - P3-4
+     - Forcing every shifter output to 0 while VDDL is low opens T1R and T2R under a B
+       switch that is still moving (EN's abort, a VDDD brown-out).
+     - margin
+     - Each shifter forces the logic's reset level: lvlshift1 (1) for T1R and T2R, lvlshift
+       (0) for every other bit. Since EN low now resets the logic at once, the abort's
+       switch order is the reset's: the T resets close within nanoseconds and B2 leaves CELL
+       through its slow pull-down. The logic's own one-clock order is still checked with
+       its reset held high (tb_dr8).
+     - row safe_resets_vddl_off (bench lvlshift_safe, VDDL at 0, VDD up); row
+       sleep_entry_resets (bench cycle, T2's reset held closed 10 ms into sleep).
+     - safe1_min_pct 100 % at tt, ss, ff (lvlshift_safe, block sim, 2026-12-24); the cycle's sleep_t2r_v not measured (signoff/pending)

@@ -1,24 +1,23 @@
 `timescale 1ns/1ps
-// cabimon_ctrl: gate-level states of one cycle, for the leakage sum
+// cabimon_ctrl: gate-level run of the active cycle, for leakage and clock power
 module leakage_tb;
 
     // Phase lengths in clocks, as in rtl/cabimon_ctrl.sv
-    localparam int WAKE_LEN   = 4915;
-    localparam int TRIM_LEN   = 6 * 1966;
-    localparam int SETTLE_LEN = 3932;
+    localparam int WAKE_LEN   = 2785;
+    localparam int TRIM_LEN   = 6 * 1835;
+    localparam int SETTLE_LEN = 2654;
     localparam int STEP_LEN   = 3277;
     localparam int HOLD_LEN   = 3277;
     localparam int VOLT_LEN   = 655;
-    localparam int CYCLE_LEN  = 49152;
 
     // Phase starts in clocks after PD_N rises; codes in the dump: 1 wake, 2 trim,
-    // 3 settle, 4 step, 5 hold, 6 voltage, 7 sleep
+    // 3 settle, 4 step, 5 hold, 6 voltage
     localparam int T_TRIM   = WAKE_LEN;
     localparam int T_SETTLE = T_TRIM + TRIM_LEN;
     localparam int T_STEP   = T_SETTLE + SETTLE_LEN;
     localparam int T_HOLD   = T_STEP + STEP_LEN;
     localparam int T_VOLT   = T_HOLD + HOLD_LEN;
-    localparam int T_SLEEP  = T_VOLT + VOLT_LEN;
+    localparam int T_DOWN   = T_VOLT + VOLT_LEN;
 
     localparam int  STRIDE  = 64;         // clocks between samples
     localparam real HALF_NS = 15258.789;  // ns, 32.768 kHz
@@ -27,15 +26,17 @@ module leakage_tb;
     logic       PD_N, TRIMM, HALF_LSB, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
     logic [5:0] TRIM;
     logic [1:0] RESULT;
+    logic       SLP;
     integer     phase = 0;
     integer     errors = 0;
     string      vcd;
+    bit         activity;
 
     cabimon_ctrl dut (
         .CLK(CLK), .RST_N(RST_N), .EN(EN), .CMP(CMP), .PD_N(PD_N), .TRIMM(TRIMM),
         .HALF(HALF_LSB), .TRIM(TRIM), .EN2(EN2), .STEP(STEP), .T1R(T1R), .T2R(T2R),
         .B1C(B1C), .B2C(B2C), .CX(CX), .MUXV(MUXV), .CMPCK(CMPCK), .READY(READY),
-        .RESULT(RESULT)
+        .RESULT(RESULT), .SLP(SLP)
     );
 
     // Comparator: trial codes above 31 read high, so the search ends at 31
@@ -54,36 +55,43 @@ module leakage_tb;
     // Dump a snapshot of every net at a quiet time
     task automatic snapshot;
         #(HALF_NS / 2);
-        $dumpon;
+        if (!activity) $dumpon;
         #1;
-        $dumpoff;
+        if (!activity) $dumpoff;
     endtask
 
+    // +vcd=FILE: a snapshot every STRIDE clocks, for the leakage sum
+    // +activity=FILE: every net from the reset's release to SLP, for report_power
     initial begin
-        if (!$value$plusargs("vcd=%s", vcd)) vcd = "leakage.vcd";
+        activity = $value$plusargs("activity=%s", vcd);
+        if (!activity && !$value$plusargs("vcd=%s", vcd)) vcd = "leakage.vcd";
         $dumpfile(vcd);
-        $dumpvars(1, dut);
-        $dumpvars(0, phase);
-        $dumpoff;
+        if (!activity) begin
+            $dumpvars(1, dut);
+            $dumpvars(0, phase);
+            $dumpoff;
+        end
 
-        // Reset, then EN: the cycle starts at the edge where PD_N rises
+        // EN, then the reset's release as the wake-up timer gives it: the cycle starts at
+        // the third edge
         repeat (4) @(negedge CLK);
-        RST_N = 1'b1;
-        repeat (2) @(negedge CLK);
         EN = 1'b1;
+        repeat (2) @(negedge CLK);
+        // Start the activity dump here: OpenSTA's VCD reader takes no $dumpon, and it matches the cells' pins (depth 2), not nets
+        if (activity) $dumpvars(2, dut);
+        RST_N = 1'b1;
         @(posedge PD_N);
 
-        // One cycle, clock by clock
-        for (int k = 0; k < CYCLE_LEN; k++) begin
+        // The active cycle, clock by clock
+        for (int k = 0; k < T_DOWN; k++) begin
             phase = (k < T_TRIM) ? 1 : (k < T_SETTLE) ? 2 : (k < T_STEP) ? 3 :
-                    (k < T_HOLD) ? 4 : (k < T_VOLT) ? 5 : (k < T_SLEEP) ? 6 : 7;
+                    (k < T_HOLD) ? 4 : (k < T_VOLT) ? 5 : 6;
             #1;
             if (k == 0)        begin check("wake", TRIMM, 1'b1); check("wake", PD_N, 1'b1); end
             if (k == T_SETTLE) begin check("settle", TRIMM, 1'b0); check("settle", HALF_LSB, 1'b1); end
             if (k == T_STEP)   check("step", STEP, 1'b1);
             if (k == T_HOLD)   begin check("hold", STEP, 1'b0); check("hold", B1C, 1'b1); end
             if (k == T_VOLT)   check("voltage", MUXV, 1'b1);
-            if (k == T_SLEEP)  check("sleep", PD_N, 1'b0);
             if (k == T_SETTLE && TRIM !== 6'd31) begin
                 $display("leakage_tb: error: trim code %0d, expected 31", TRIM);
                 errors = errors + 1;
@@ -98,10 +106,19 @@ module leakage_tb;
             @(posedge CLK);
         end
         #1;
-        check("next cycle", PD_N, 1'b1);
+        check("end", PD_N, 1'b0);
+        check("end", SLP, 1'b0);
+
+        // SLP one clock later; the timer then takes VDDL down
+        @(posedge CLK);
+        #1;
+        check("sleep request", SLP, 1'b1);
 
         if (errors != 0) $fatal(1, "leakage_tb: %0d errors", errors);
-        $display("leakage_tb: done, one cycle sampled every %0d clocks", STRIDE);
+        if (activity)
+            $display("leakage_tb: done, every net from the reset's release to SLP");
+        else
+            $display("leakage_tb: done, the active cycle sampled every %0d clocks", STRIDE);
         $finish;
     end
 

@@ -218,7 +218,8 @@ close $handle
 # ---- The model's gain: cycles of cabimon_ctrl on a cell of 0 to 10 kohm, no noise ----
 set vvp_file [file join $work tb_model.vvp]
 if {[catch {exec iverilog -g2012 -o $vvp_file [file join $here tb_model.sv] \
-        [file join $here cabimon_model.sv] [file join $root rtl cabimon_ctrl.sv] 2>@1} message]} {
+        [file join $here cabimon_model.sv] [file join $root rtl cabimon_ctrl.sv] \
+        [file join $here logic_top.sv] [file join $here wakeup_model.sv] 2>@1} message]} {
     fail "iverilog: $message"
 }
 set cycles_file [file join $work cycles.txt]

@@ -85,7 +85,8 @@ set vvp_file [file join $out tb_model_$record.vvp]
 puts "records: $record, [llength $lines] cycles, parameters $params"
 flush stdout
 if {[catch {exec iverilog -g2012 -o $vvp_file [file join $here tb_model.sv] \
-        [file join $here cabimon_model.sv] [file join $root rtl cabimon_ctrl.sv] 2>@1} message]} {
+        [file join $here cabimon_model.sv] [file join $root rtl cabimon_ctrl.sv] \
+        [file join $here logic_top.sv] [file join $here wakeup_model.sv] 2>@1} message]} {
     fail "iverilog: $message"
 }
 set start [clock milliseconds]

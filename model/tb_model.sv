@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// tb_model: cabimon_ctrl driving the channel model, cycle by cycle
+// tb_model: cabimon_ctrl and its wake-up timer driving the channel model, cycle by cycle
 
 module tb_model;
 
@@ -14,10 +14,11 @@ module tb_model;
     logic       PD_N, TRIMM, HALF, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
     logic [5:0] TRIM;
     logic [1:0] RESULT;
+    logic       SLP, SLEEP, RSTL_N;
 
-    cabimon_ctrl ctrl (
+    cabimon_logic ctrl (
         .CLK, .RST_N, .EN, .CMP, .PD_N, .TRIMM, .HALF, .TRIM, .EN2, .STEP, .T1R, .T2R,
-        .B1C, .B2C, .CX, .MUXV, .CMPCK, .READY, .RESULT
+        .B1C, .B2C, .CX, .MUXV, .CMPCK, .READY, .RESULT, .SLP, .SLEEP, .RSTL_N
     );
 
     cabimon_model channel (

@@ -2,7 +2,7 @@
 // Cycle sequencer and trim SAR
 module cabimon_ctrl (
     input  logic       CLK,     // 32.768 kHz
-    input  logic       RST_N,   // power-on reset, active low, asynchronous
+    input  logic       RST_N,   // reset, active low, asynchronous: low while VDDL is off
     input  logic       EN,      // run cycles back to back while high
     input  logic       CMP,     // comparator: 1 when OUT > VZ
     output logic       PD_N,    // bias, vref, amplifier on
@@ -19,29 +19,38 @@ module cabimon_ctrl (
     output logic       MUXV,    // Gm1 INN from OUT (voltage path)
     output logic       CMPCK,   // comparator evaluates
     output logic       READY,   // result on OUT is valid
-    output logic [1:0] RESULT   // 0 zero, 1 impedance, 2 voltage
+    output logic [1:0] RESULT,  // 0 zero, 1 impedance, 2 voltage
+    output logic       SLP      // every bit in its sleep state: VDDL may go down
 );
 
     // ---- Phase lengths in clocks ----
-    localparam int CYCLE_LEN  = 49152;  // 1.5 s
-    localparam int WAKE_LEN   = 4915;   // 150 ms: bias, vref (Iz x6) and X settle
-    localparam int BIT_LEN    = 1966;   // 60 ms: >= 6 tau of the loop (7.6 ms)
+    // Wake, each trim bit and settle are 1.5 times their settling to 0.05 mV at ss_0C_2v9
+    // (bench settle), counted to where each is read.
+    localparam int WAKE_LEN   = 2785;   // 85 ms: bias, vref (Iz x6) and X settle
+    localparam int BIT_LEN    = 1835;   // 56 ms: 54 ms to CMPCK, about 7 loop tau
     localparam int NBITS      = 6;
-    localparam int SETTLE_LEN = 3932;   // 120 ms: >= 6 tau after the last trial and Iz's return
+    localparam int SETTLE_LEN = 2654;   // 81 ms: Iz's return and the last trial, to READY
     localparam int STEP_LEN   = 3277;   // 100 ms
     localparam int HOLD_LEN   = 3277;   // 100 ms: >= 8 large-signal tau before the read
     localparam int VOLT_LEN   = 655;    // 20 ms: follower tau about 0.4 ms
-    localparam int SLEEP_LEN  = CYCLE_LEN - (WAKE_LEN + NBITS*BIT_LEN + SETTLE_LEN
-                                             + STEP_LEN + HOLD_LEN + VOLT_LEN);  // 21300
     localparam int RDY_LEN    = 66;     // READY pulse, 2 ms
     localparam int CK_LEN     = 4;      // CMPCK pulse, 122 us
+
+    // Phase counter, as wide as the longest phase needs
+    function automatic int larger(input int a, input int b);
+        return a > b ? a : b;
+    endfunction
+    localparam int LONGEST = larger(larger(larger(WAKE_LEN, BIT_LEN), larger(SETTLE_LEN, STEP_LEN)),
+                                    larger(HOLD_LEN, VOLT_LEN));
+    localparam int CNT_W   = $clog2(LONGEST);  // 12 bits for 3277
+    typedef logic [CNT_W-1:0] count_t;
 
     // ---- Events, as the count at whose closing edge they happen ----
     // CMP is sampled at the third edge of CMPCK high, which gives the comparator 91 us to
     // evaluate, and CMPCK falls one edge later.
-    localparam int CK_SET    = BIT_LEN - RDY_LEN - 1;   // 1899
-    localparam int CK_SAMPLE = CK_SET + CK_LEN - 1;     // 1902
-    localparam int CK_CLR    = CK_SET + CK_LEN;         // 1903
+    localparam int CK_SET    = BIT_LEN - RDY_LEN - 1;   // 1768
+    localparam int CK_SAMPLE = CK_SET + CK_LEN - 1;     // 1771
+    localparam int CK_CLR    = CK_SET + CK_LEN;         // 1772
     // Read-outs, counted back from the phase's end
     localparam int RES_AT    = RDY_LEN + 5;             // RESULT one clock ahead of READY
     localparam int RDY_ON    = RDY_LEN + 4;
@@ -52,8 +61,9 @@ module cabimon_ctrl (
     // tried is cleared when CMP equals CLEAR_ON_CMP and kept otherwise.
     localparam logic CLEAR_ON_CMP = 1'b1;
 
-    typedef enum logic [2:0] {
-        S_SLEEP, S_WAKE, S_TRIM, S_SETTLE, S_STEP, S_HOLD, S_VOLT, S_OFF
+    // S_SLEEP waits for run after reset; S_DOWN holds every bit safe and raises SLP.
+    typedef enum logic [3:0] {
+        S_SLEEP, S_WAKE, S_TRIM, S_SETTLE, S_STEP, S_HOLD, S_VOLT, S_OFF, S_DOWN
     } phase_t;
 
     // ---- Reset and run synchronisers ----
@@ -76,7 +86,7 @@ module cabimon_ctrl (
 
     // ---- Sequencer ----
     phase_t      phase;
-    logic [15:0] cnt;       // clocks since the phase began
+    count_t      cnt;       // clocks since the phase began
     logic [2:0]  bitk;      // SAR bit under trial
     logic        pd_q, step_q;
 
@@ -85,7 +95,7 @@ module cabimon_ctrl (
     always_ff @(posedge CLK or negedge rst_n_i) begin
         if (!rst_n_i) begin
             phase  <= S_SLEEP;
-            cnt    <= 16'(SLEEP_LEN - 1);  // park at the end of sleep, so EN starts a cycle
+            cnt    <= count_t'(0);
             bitk   <= 3'(NBITS - 1);
             pd_q   <= 1'b0;
             step_q <= 1'b0;
@@ -102,10 +112,11 @@ module cabimon_ctrl (
             CMPCK  <= 1'b0;
             READY  <= 1'b0;
             RESULT <= 2'd0;
-        end else if (!run && phase != S_SLEEP && phase != S_OFF) begin
+            SLP    <= 1'b0;
+        end else if (!run && phase != S_SLEEP && phase != S_OFF && phase != S_DOWN) begin
             // Abort: everything off, T resets closed before B leaves CELL
             phase  <= S_OFF;
-            cnt    <= 16'd0;
+            cnt    <= count_t'(0);
             pd_q   <= 1'b0;
             step_q <= 1'b0;
             TRIMM  <= 1'b0;
@@ -118,41 +129,37 @@ module cabimon_ctrl (
             T1R    <= 1'b1;
             T2R    <= 1'b1;
         end else begin
-            cnt <= cnt + 16'd1;
+            cnt <= cnt + count_t'(1);
             case (phase)
                 S_SLEEP: begin
-                    if (cnt >= 16'(SLEEP_LEN - 1)) begin
-                        if (run) begin
-                            phase  <= S_WAKE;
-                            cnt    <= 16'd0;
-                            pd_q   <= 1'b1;
-                            TRIMM  <= 1'b1;       // trim at mid-range: VZ = 0.6 V
-                            HALF   <= 1'b0;       // half-LSB lowers OUT during the search
-                            TRIM   <= 6'b100000;  // mid code, also the first trial
-                            EN2    <= 1'b1;
-                            B1C    <= 1'b1;       // both C track the cell, T nodes reset
-                            B2C    <= 1'b1;
-                        end else begin
-                            cnt <= cnt;           // EN low: stay in sleep
-                        end
+                    cnt <= count_t'(0);
+                    if (run) begin
+                        phase  <= S_WAKE;
+                        pd_q   <= 1'b1;
+                        TRIMM  <= 1'b1;           // trim at mid-range: VZ = 0.6 V
+                        HALF   <= 1'b0;           // half-LSB lowers OUT during the search
+                        TRIM   <= 6'b100000;      // mid code, also the first trial
+                        EN2    <= 1'b1;
+                        B1C    <= 1'b1;           // both C track the cell, T nodes reset
+                        B2C    <= 1'b1;
                     end
                 end
 
                 S_WAKE: begin
-                    if (cnt == 16'(WAKE_LEN - 1)) begin
+                    if (cnt == count_t'(WAKE_LEN - 1)) begin
                         phase <= S_TRIM;
-                        cnt   <= 16'd0;
+                        cnt   <= count_t'(0);
                         bitk  <= 3'(NBITS - 1);
                         TRIM  <= 6'b100000;       // trial of bit 5
                     end
                 end
 
                 S_TRIM: begin
-                    if (cnt == 16'(CK_SET))    CMPCK <= 1'b1;
-                    if (cnt == 16'(CK_SAMPLE) && CMP == CLEAR_ON_CMP) TRIM[bitk] <= 1'b0;
-                    if (cnt == 16'(CK_CLR))    CMPCK <= 1'b0;
-                    if (cnt == 16'(BIT_LEN - 1)) begin
-                        cnt <= 16'd0;
+                    if (cnt == count_t'(CK_SET))    CMPCK <= 1'b1;
+                    if (cnt == count_t'(CK_SAMPLE) && CMP == CLEAR_ON_CMP) TRIM[bitk] <= 1'b0;
+                    if (cnt == count_t'(CK_CLR))    CMPCK <= 1'b0;
+                    if (cnt == count_t'(BIT_LEN - 1)) begin
+                        cnt <= count_t'(0);
                         if (bitk == 3'd0) begin
                             phase <= S_SETTLE;
                             TRIMM <= 1'b0;        // Iz back to 5 nA: VZ = 0.1 V
@@ -168,35 +175,35 @@ module cabimon_ctrl (
 
                 S_SETTLE: begin
                     // Zero read, then C1 samples V1
-                    if (cnt == 16'(SETTLE_LEN - RES_AT))  RESULT <= 2'd0;
-                    if (cnt == 16'(SETTLE_LEN - RDY_ON))  READY  <= 1'b1;
-                    if (cnt == 16'(SETTLE_LEN - RDY_OFF)) READY  <= 1'b0;
-                    if (cnt == 16'(SETTLE_LEN - 3))       T1R    <= 1'b0;  // T1 opens first
-                    if (cnt == 16'(SETTLE_LEN - 2))       B1C    <= 1'b0;  // then B1: C1 holds V1
-                    if (cnt == 16'(SETTLE_LEN - 1)) begin
+                    if (cnt == count_t'(SETTLE_LEN - RES_AT))  RESULT <= 2'd0;
+                    if (cnt == count_t'(SETTLE_LEN - RDY_ON))  READY  <= 1'b1;
+                    if (cnt == count_t'(SETTLE_LEN - RDY_OFF)) READY  <= 1'b0;
+                    if (cnt == count_t'(SETTLE_LEN - 3))       T1R    <= 1'b0;  // T1 opens first
+                    if (cnt == count_t'(SETTLE_LEN - 2))       B1C    <= 1'b0;  // then B1: C1 holds V1
+                    if (cnt == count_t'(SETTLE_LEN - 1)) begin
                         phase  <= S_STEP;
-                        cnt    <= 16'd0;
+                        cnt    <= count_t'(0);
                         step_q <= 1'b1;                                    // C2 tracks
                     end
                 end
 
                 S_STEP: begin
-                    if (cnt == 16'(STEP_LEN - 2)) T2R <= 1'b0;             // T2 opens: C2 holds V2
-                    if (cnt == 16'(STEP_LEN - 1)) begin
+                    if (cnt == count_t'(STEP_LEN - 2)) T2R <= 1'b0;        // T2 opens: C2 holds V2
+                    if (cnt == count_t'(STEP_LEN - 1)) begin
                         phase  <= S_HOLD;
-                        cnt    <= 16'd0;
+                        cnt    <= count_t'(0);
                         step_q <= 1'b0;                                    // one clock after T2R
                         B1C    <= 1'b1;                                    // T2 - T1 = V1 - V2
                     end
                 end
 
                 S_HOLD: begin
-                    if (cnt == 16'(HOLD_LEN - RES_AT))  RESULT <= 2'd1;
-                    if (cnt == 16'(HOLD_LEN - RDY_ON))  READY  <= 1'b1;
-                    if (cnt == 16'(HOLD_LEN - RDY_OFF)) READY  <= 1'b0;
-                    if (cnt == 16'(HOLD_LEN - 1)) begin
+                    if (cnt == count_t'(HOLD_LEN - RES_AT))  RESULT <= 2'd1;
+                    if (cnt == count_t'(HOLD_LEN - RDY_ON))  READY  <= 1'b1;
+                    if (cnt == count_t'(HOLD_LEN - RDY_OFF)) READY  <= 1'b0;
+                    if (cnt == count_t'(HOLD_LEN - 1)) begin
                         phase <= S_VOLT;
-                        cnt   <= 16'd0;
+                        cnt   <= count_t'(0);
                         EN2   <= 1'b0;                                     // Gm1 alone,
                         MUXV  <= 1'b1;                                     // a unity follower
                     end
@@ -204,22 +211,22 @@ module cabimon_ctrl (
 
                 S_VOLT: begin
                     // Break-before-make, one clock a step: T2 to VSS before B2 leaves CELL
-                    if (cnt == 16'd0) T2R <= 1'b1;
-                    if (cnt == 16'd1) CX  <= 1'b1;                         // Cx on T2, discharged
-                    if (cnt == 16'd2) B2C <= 1'b0;                         // C2 discharged to VSS
-                    if (cnt == 16'd3) T2R <= 1'b0;
-                    if (cnt == 16'd4) B2C <= 1'b1;                         // T2 = 0.35 VCELL
-                    if (cnt == 16'(VOLT_LEN - RES_AT))  RESULT <= 2'd2;
-                    if (cnt == 16'(VOLT_LEN - RDY_ON))  READY  <= 1'b1;
-                    if (cnt == 16'(VOLT_LEN - RDY_OFF)) READY  <= 1'b0;
-                    if (cnt == 16'(VOLT_LEN - 3))       CX     <= 1'b0;    // Cx back to VR
-                    if (cnt == 16'(VOLT_LEN - 2)) begin                    // close the T resets
+                    if (cnt == count_t'(0)) T2R <= 1'b1;
+                    if (cnt == count_t'(1)) CX  <= 1'b1;                   // Cx on T2, discharged
+                    if (cnt == count_t'(2)) B2C <= 1'b0;                   // C2 discharged to VSS
+                    if (cnt == count_t'(3)) T2R <= 1'b0;
+                    if (cnt == count_t'(4)) B2C <= 1'b1;                   // T2 = 0.35 VCELL
+                    if (cnt == count_t'(VOLT_LEN - RES_AT))  RESULT <= 2'd2;
+                    if (cnt == count_t'(VOLT_LEN - RDY_ON))  READY  <= 1'b1;
+                    if (cnt == count_t'(VOLT_LEN - RDY_OFF)) READY  <= 1'b0;
+                    if (cnt == count_t'(VOLT_LEN - 3))       CX     <= 1'b0;    // Cx back to VR
+                    if (cnt == count_t'(VOLT_LEN - 2)) begin               // close the T resets
                         T1R <= 1'b1;
                         T2R <= 1'b1;
                     end
-                    if (cnt == 16'(VOLT_LEN - 1)) begin                    // then take B off CELL
-                        phase <= S_SLEEP;
-                        cnt   <= 16'd0;
+                    if (cnt == count_t'(VOLT_LEN - 1)) begin               // then take B off CELL
+                        phase <= S_DOWN;
+                        cnt   <= count_t'(0);
                         pd_q  <= 1'b0;
                         HALF  <= 1'b0;
                         MUXV  <= 1'b0;
@@ -230,15 +237,21 @@ module cabimon_ctrl (
 
                 S_OFF: begin
                     // Second clock of an abort: B switches off CELL
-                    phase <= S_SLEEP;
-                    cnt   <= 16'(SLEEP_LEN - 1);
+                    phase <= S_DOWN;
+                    cnt   <= count_t'(0);
                     B1C   <= 1'b0;
                     B2C   <= 1'b0;
                 end
 
+                S_DOWN: begin
+                    // Ask for sleep one clock after the last bit moved, and wait for reset
+                    cnt <= count_t'(0);
+                    SLP <= 1'b1;
+                end
+
                 default: begin
                     phase <= S_OFF;
-                    cnt   <= 16'd0;
+                    cnt   <= count_t'(0);
                 end
             endcase
         end

@@ -7,9 +7,10 @@ V {}
 S {}
 E {}
 T {cabimon: battery state-of-charge monitor, top level} -2060 -520 0 0 0.8 0.8 {}
-T {logic (VDDD)} -1900 -120 0 0 0.5 0.5 {}
-T {level shifters to VDD (safe 0 while VGOOD is low)} -1420 -300 0 0 0.5 0.5 {}
-T {control bus, VDDD level} -1590 1840 0 0 0.35 0.35 {}
+T {logic (VDDL, switched rail)} -1900 -120 0 0 0.5 0.5 {}
+T {always-on wake-up (VDDD)} -1900 620 0 0 0.5 0.5 {}
+T {level shifters to VDD (the logic's reset level while VGOOD is low)} -1420 -300 0 0 0.5 0.5 {}
+T {control bus, VDDL level} -1590 1840 0 0 0.35 0.35 {}
 T {bias and reset level} -140 -500 0 0 0.5 0.5 {}
 T {sample and hold, step} -320 -100 0 0 0.5 0.5 {}
 T {Gm-C amplifier, divider, comparator} 700 -120 0 0 0.5 0.5 {}
@@ -35,12 +36,13 @@ C {opin.sym} -1700 600 0 0 {name=p17 lab=TRIM1}
 C {opin.sym} -1700 620 0 0 {name=p18 lab=TRIM0}
 C {cabimon_ctrl.sym} -1900 0 0 0 {name=xctrl}
 N -2060 20 -1920 20 {lab=CLK}
-N -2060 40 -1920 40 {lab=RST_N}
+C {lab_pin.sym} -1920 40 0 0 {name=l_ctrl_rstl_n lab=RSTL_N}
 N -2060 60 -1920 60 {lab=EN}
 N -1920 80 -1980 80 {lab=l_cmp}
 C {lab_pin.sym} -1980 80 0 0 {name=l_ctrl_cmp lab=l_cmp}
-C {lab_pin.sym} -1840 -20 1 0 {name=l_ctrl_vddd lab=VDDD}
-C {lab_pin.sym} -1840 460 3 0 {name=l_ctrl_vss lab=VSS}
+C {lab_pin.sym} -1840 -20 1 0 {name=l_ctrl_vddl lab=VDDL}
+C {lab_pin.sym} -1840 480 3 0 {name=l_ctrl_vss lab=VSS}
+C {lab_pin.sym} -1760 440 2 0 {name=l_ctrl_slp lab=SLP}
 N -1760 380 -1700 380 {lab=READY}
 N -1760 400 -1700 400 {lab=RES1}
 N -1760 420 -1700 420 {lab=RES0}
@@ -153,12 +155,12 @@ C {lab_pin.sym} 980 340 0 0 {name=l_cmp_vz lab=VZ}
 C {lab_pin.sym} 980 360 0 0 {name=l_cmp_ck lab=cmpck}
 C {lab_pin.sym} 1140 320 2 0 {name=l_cmp_q lab=l_cmp}
 C {lab_pin.sym} 1060 280 1 0 {name=l_cmp_vdd lab=VDD}
-C {lab_pin.sym} 1080 280 1 0 {name=l_cmp_vddd lab=VDDD}
+C {lab_pin.sym} 1080 280 1 0 {name=l_cmp_vddl lab=VDDL}
 C {lab_pin.sym} 1060 400 3 0 {name=l_cmp_vss lab=VSS}
 C {vgood.sym} -1400 -200 0 0 {name=xvg}
 C {lab_pin.sym} -1260 -180 2 0 {name=l_vg_vgood lab=VGOOD}
 C {lab_pin.sym} -1340 -220 1 0 {name=l_vg_vdd lab=VDD}
-C {lab_pin.sym} -1320 -220 1 0 {name=l_vg_vddd lab=VDDD}
+C {lab_pin.sym} -1320 -220 1 0 {name=l_vg_vddl lab=VDDL}
 C {lab_pin.sym} -1340 -140 3 0 {name=l_vg_vss lab=VSS}
 C {lab_wire.sym} 300 -100 0 0 {name=l_t1 lab=T1}
 C {lab_wire.sym} 320 20 0 0 {name=l_t2 lab=T2}
@@ -246,7 +248,7 @@ C {bus_connect.sym} -1600 70 0 0 {name=rs_pdn lab=l_pdn}
 N -1590 60 -1420 60 {lab=l_pdn}
 C {lab_pin.sym} -1260 60 2 0 {name=l_ls_pdn_out lab=pdn}
 C {lab_pin.sym} -1340 20 1 0 {name=l_ls_pdn_vdd lab=VDD}
-C {lab_pin.sym} -1320 20 1 0 {name=l_ls_pdn_vddd lab=VDDD}
+C {lab_pin.sym} -1320 20 1 0 {name=l_ls_pdn_vddl lab=VDDL}
 C {lab_pin.sym} -1340 100 3 0 {name=l_ls_pdn_vss lab=VSS}
 C {lab_pin.sym} -1320 100 3 0 {name=l_ls_pdn_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 220 0 0 {name=xls_trimm}
@@ -254,7 +256,7 @@ C {bus_connect.sym} -1600 250 0 0 {name=rs_trimm lab=l_trimm}
 N -1590 240 -1420 240 {lab=l_trimm}
 C {lab_pin.sym} -1260 240 2 0 {name=l_ls_trimm_out lab=trimm}
 C {lab_pin.sym} -1340 200 1 0 {name=l_ls_trimm_vdd lab=VDD}
-C {lab_pin.sym} -1320 200 1 0 {name=l_ls_trimm_vddd lab=VDDD}
+C {lab_pin.sym} -1320 200 1 0 {name=l_ls_trimm_vddl lab=VDDL}
 C {lab_pin.sym} -1340 280 3 0 {name=l_ls_trimm_vss lab=VSS}
 C {lab_pin.sym} -1320 280 3 0 {name=l_ls_trimm_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 400 0 0 {name=xls_half}
@@ -262,7 +264,7 @@ C {bus_connect.sym} -1600 430 0 0 {name=rs_half lab=l_half}
 N -1590 420 -1420 420 {lab=l_half}
 C {lab_pin.sym} -1260 420 2 0 {name=l_ls_half_out lab=half}
 C {lab_pin.sym} -1340 380 1 0 {name=l_ls_half_vdd lab=VDD}
-C {lab_pin.sym} -1320 380 1 0 {name=l_ls_half_vddd lab=VDDD}
+C {lab_pin.sym} -1320 380 1 0 {name=l_ls_half_vddl lab=VDDL}
 C {lab_pin.sym} -1340 460 3 0 {name=l_ls_half_vss lab=VSS}
 C {lab_pin.sym} -1320 460 3 0 {name=l_ls_half_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 580 0 0 {name=xls_tr5}
@@ -270,7 +272,7 @@ C {bus_connect.sym} -1600 610 0 0 {name=rs_tr5 lab=TRIM5}
 N -1590 600 -1420 600 {lab=TRIM5}
 C {lab_pin.sym} -1260 600 2 0 {name=l_ls_tr5_out lab=tr5}
 C {lab_pin.sym} -1340 560 1 0 {name=l_ls_tr5_vdd lab=VDD}
-C {lab_pin.sym} -1320 560 1 0 {name=l_ls_tr5_vddd lab=VDDD}
+C {lab_pin.sym} -1320 560 1 0 {name=l_ls_tr5_vddl lab=VDDL}
 C {lab_pin.sym} -1340 640 3 0 {name=l_ls_tr5_vss lab=VSS}
 C {lab_pin.sym} -1320 640 3 0 {name=l_ls_tr5_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 760 0 0 {name=xls_tr4}
@@ -278,7 +280,7 @@ C {bus_connect.sym} -1600 790 0 0 {name=rs_tr4 lab=TRIM4}
 N -1590 780 -1420 780 {lab=TRIM4}
 C {lab_pin.sym} -1260 780 2 0 {name=l_ls_tr4_out lab=tr4}
 C {lab_pin.sym} -1340 740 1 0 {name=l_ls_tr4_vdd lab=VDD}
-C {lab_pin.sym} -1320 740 1 0 {name=l_ls_tr4_vddd lab=VDDD}
+C {lab_pin.sym} -1320 740 1 0 {name=l_ls_tr4_vddl lab=VDDL}
 C {lab_pin.sym} -1340 820 3 0 {name=l_ls_tr4_vss lab=VSS}
 C {lab_pin.sym} -1320 820 3 0 {name=l_ls_tr4_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 940 0 0 {name=xls_tr3}
@@ -286,7 +288,7 @@ C {bus_connect.sym} -1600 970 0 0 {name=rs_tr3 lab=TRIM3}
 N -1590 960 -1420 960 {lab=TRIM3}
 C {lab_pin.sym} -1260 960 2 0 {name=l_ls_tr3_out lab=tr3}
 C {lab_pin.sym} -1340 920 1 0 {name=l_ls_tr3_vdd lab=VDD}
-C {lab_pin.sym} -1320 920 1 0 {name=l_ls_tr3_vddd lab=VDDD}
+C {lab_pin.sym} -1320 920 1 0 {name=l_ls_tr3_vddl lab=VDDL}
 C {lab_pin.sym} -1340 1000 3 0 {name=l_ls_tr3_vss lab=VSS}
 C {lab_pin.sym} -1320 1000 3 0 {name=l_ls_tr3_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 1120 0 0 {name=xls_tr2}
@@ -294,7 +296,7 @@ C {bus_connect.sym} -1600 1150 0 0 {name=rs_tr2 lab=TRIM2}
 N -1590 1140 -1420 1140 {lab=TRIM2}
 C {lab_pin.sym} -1260 1140 2 0 {name=l_ls_tr2_out lab=tr2}
 C {lab_pin.sym} -1340 1100 1 0 {name=l_ls_tr2_vdd lab=VDD}
-C {lab_pin.sym} -1320 1100 1 0 {name=l_ls_tr2_vddd lab=VDDD}
+C {lab_pin.sym} -1320 1100 1 0 {name=l_ls_tr2_vddl lab=VDDL}
 C {lab_pin.sym} -1340 1180 3 0 {name=l_ls_tr2_vss lab=VSS}
 C {lab_pin.sym} -1320 1180 3 0 {name=l_ls_tr2_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 1300 0 0 {name=xls_tr1}
@@ -302,7 +304,7 @@ C {bus_connect.sym} -1600 1330 0 0 {name=rs_tr1 lab=TRIM1}
 N -1590 1320 -1420 1320 {lab=TRIM1}
 C {lab_pin.sym} -1260 1320 2 0 {name=l_ls_tr1_out lab=tr1}
 C {lab_pin.sym} -1340 1280 1 0 {name=l_ls_tr1_vdd lab=VDD}
-C {lab_pin.sym} -1320 1280 1 0 {name=l_ls_tr1_vddd lab=VDDD}
+C {lab_pin.sym} -1320 1280 1 0 {name=l_ls_tr1_vddl lab=VDDL}
 C {lab_pin.sym} -1340 1360 3 0 {name=l_ls_tr1_vss lab=VSS}
 C {lab_pin.sym} -1320 1360 3 0 {name=l_ls_tr1_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 1480 0 0 {name=xls_tr0}
@@ -310,7 +312,7 @@ C {bus_connect.sym} -1600 1510 0 0 {name=rs_tr0 lab=TRIM0}
 N -1590 1500 -1420 1500 {lab=TRIM0}
 C {lab_pin.sym} -1260 1500 2 0 {name=l_ls_tr0_out lab=tr0}
 C {lab_pin.sym} -1340 1460 1 0 {name=l_ls_tr0_vdd lab=VDD}
-C {lab_pin.sym} -1320 1460 1 0 {name=l_ls_tr0_vddd lab=VDDD}
+C {lab_pin.sym} -1320 1460 1 0 {name=l_ls_tr0_vddl lab=VDDL}
 C {lab_pin.sym} -1340 1540 3 0 {name=l_ls_tr0_vss lab=VSS}
 C {lab_pin.sym} -1320 1540 3 0 {name=l_ls_tr0_vgood lab=VGOOD}
 C {lvlshift.sym} -1400 1660 0 0 {name=xls_en2}
@@ -318,7 +320,7 @@ C {bus_connect.sym} -1600 1690 0 0 {name=rs_en2 lab=l_en2}
 N -1590 1680 -1420 1680 {lab=l_en2}
 C {lab_pin.sym} -1260 1680 2 0 {name=l_ls_en2_out lab=en2}
 C {lab_pin.sym} -1340 1640 1 0 {name=l_ls_en2_vdd lab=VDD}
-C {lab_pin.sym} -1320 1640 1 0 {name=l_ls_en2_vddd lab=VDDD}
+C {lab_pin.sym} -1320 1640 1 0 {name=l_ls_en2_vddl lab=VDDL}
 C {lab_pin.sym} -1340 1720 3 0 {name=l_ls_en2_vss lab=VSS}
 C {lab_pin.sym} -1320 1720 3 0 {name=l_ls_en2_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 40 0 0 {name=xls_step}
@@ -326,23 +328,23 @@ C {bus_connect.sym} -1120 70 0 0 {name=rs_step lab=l_step}
 N -1110 60 -1080 60 {lab=l_step}
 C {lab_pin.sym} -920 60 2 0 {name=l_ls_step_out lab=step}
 C {lab_pin.sym} -1000 20 1 0 {name=l_ls_step_vdd lab=VDD}
-C {lab_pin.sym} -980 20 1 0 {name=l_ls_step_vddd lab=VDDD}
+C {lab_pin.sym} -980 20 1 0 {name=l_ls_step_vddl lab=VDDL}
 C {lab_pin.sym} -1000 100 3 0 {name=l_ls_step_vss lab=VSS}
 C {lab_pin.sym} -980 100 3 0 {name=l_ls_step_vgood lab=VGOOD}
-C {lvlshift.sym} -1060 220 0 0 {name=xls_t1r}
+C {lvlshift1.sym} -1060 220 0 0 {name=xls_t1r}
 C {bus_connect.sym} -1120 250 0 0 {name=rs_t1r lab=l_t1r}
 N -1110 240 -1080 240 {lab=l_t1r}
 C {lab_pin.sym} -920 240 2 0 {name=l_ls_t1r_out lab=t1r}
 C {lab_pin.sym} -1000 200 1 0 {name=l_ls_t1r_vdd lab=VDD}
-C {lab_pin.sym} -980 200 1 0 {name=l_ls_t1r_vddd lab=VDDD}
+C {lab_pin.sym} -980 200 1 0 {name=l_ls_t1r_vddl lab=VDDL}
 C {lab_pin.sym} -1000 280 3 0 {name=l_ls_t1r_vss lab=VSS}
 C {lab_pin.sym} -980 280 3 0 {name=l_ls_t1r_vgood lab=VGOOD}
-C {lvlshift.sym} -1060 400 0 0 {name=xls_t2r}
+C {lvlshift1.sym} -1060 400 0 0 {name=xls_t2r}
 C {bus_connect.sym} -1120 430 0 0 {name=rs_t2r lab=l_t2r}
 N -1110 420 -1080 420 {lab=l_t2r}
 C {lab_pin.sym} -920 420 2 0 {name=l_ls_t2r_out lab=t2r}
 C {lab_pin.sym} -1000 380 1 0 {name=l_ls_t2r_vdd lab=VDD}
-C {lab_pin.sym} -980 380 1 0 {name=l_ls_t2r_vddd lab=VDDD}
+C {lab_pin.sym} -980 380 1 0 {name=l_ls_t2r_vddl lab=VDDL}
 C {lab_pin.sym} -1000 460 3 0 {name=l_ls_t2r_vss lab=VSS}
 C {lab_pin.sym} -980 460 3 0 {name=l_ls_t2r_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 580 0 0 {name=xls_b1c}
@@ -350,7 +352,7 @@ C {bus_connect.sym} -1120 610 0 0 {name=rs_b1c lab=l_b1c}
 N -1110 600 -1080 600 {lab=l_b1c}
 C {lab_pin.sym} -920 600 2 0 {name=l_ls_b1c_out lab=b1c}
 C {lab_pin.sym} -1000 560 1 0 {name=l_ls_b1c_vdd lab=VDD}
-C {lab_pin.sym} -980 560 1 0 {name=l_ls_b1c_vddd lab=VDDD}
+C {lab_pin.sym} -980 560 1 0 {name=l_ls_b1c_vddl lab=VDDL}
 C {lab_pin.sym} -1000 640 3 0 {name=l_ls_b1c_vss lab=VSS}
 C {lab_pin.sym} -980 640 3 0 {name=l_ls_b1c_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 760 0 0 {name=xls_b2c}
@@ -358,7 +360,7 @@ C {bus_connect.sym} -1120 790 0 0 {name=rs_b2c lab=l_b2c}
 N -1110 780 -1080 780 {lab=l_b2c}
 C {lab_pin.sym} -920 780 2 0 {name=l_ls_b2c_out lab=b2c}
 C {lab_pin.sym} -1000 740 1 0 {name=l_ls_b2c_vdd lab=VDD}
-C {lab_pin.sym} -980 740 1 0 {name=l_ls_b2c_vddd lab=VDDD}
+C {lab_pin.sym} -980 740 1 0 {name=l_ls_b2c_vddl lab=VDDL}
 C {lab_pin.sym} -1000 820 3 0 {name=l_ls_b2c_vss lab=VSS}
 C {lab_pin.sym} -980 820 3 0 {name=l_ls_b2c_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 940 0 0 {name=xls_cx}
@@ -366,7 +368,7 @@ C {bus_connect.sym} -1120 970 0 0 {name=rs_cx lab=l_cx}
 N -1110 960 -1080 960 {lab=l_cx}
 C {lab_pin.sym} -920 960 2 0 {name=l_ls_cx_out lab=cx}
 C {lab_pin.sym} -1000 920 1 0 {name=l_ls_cx_vdd lab=VDD}
-C {lab_pin.sym} -980 920 1 0 {name=l_ls_cx_vddd lab=VDDD}
+C {lab_pin.sym} -980 920 1 0 {name=l_ls_cx_vddl lab=VDDL}
 C {lab_pin.sym} -1000 1000 3 0 {name=l_ls_cx_vss lab=VSS}
 C {lab_pin.sym} -980 1000 3 0 {name=l_ls_cx_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 1120 0 0 {name=xls_muxv}
@@ -374,7 +376,7 @@ C {bus_connect.sym} -1120 1150 0 0 {name=rs_muxv lab=l_muxv}
 N -1110 1140 -1080 1140 {lab=l_muxv}
 C {lab_pin.sym} -920 1140 2 0 {name=l_ls_muxv_out lab=muxv}
 C {lab_pin.sym} -1000 1100 1 0 {name=l_ls_muxv_vdd lab=VDD}
-C {lab_pin.sym} -980 1100 1 0 {name=l_ls_muxv_vddd lab=VDDD}
+C {lab_pin.sym} -980 1100 1 0 {name=l_ls_muxv_vddl lab=VDDL}
 C {lab_pin.sym} -1000 1180 3 0 {name=l_ls_muxv_vss lab=VSS}
 C {lab_pin.sym} -980 1180 3 0 {name=l_ls_muxv_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 1300 0 0 {name=xls_cmpck}
@@ -382,13 +384,31 @@ C {bus_connect.sym} -1120 1330 0 0 {name=rs_cmpck lab=l_cmpck}
 N -1110 1320 -1080 1320 {lab=l_cmpck}
 C {lab_pin.sym} -920 1320 2 0 {name=l_ls_cmpck_out lab=cmpck}
 C {lab_pin.sym} -1000 1280 1 0 {name=l_ls_cmpck_vdd lab=VDD}
-C {lab_pin.sym} -980 1280 1 0 {name=l_ls_cmpck_vddd lab=VDDD}
+C {lab_pin.sym} -980 1280 1 0 {name=l_ls_cmpck_vddl lab=VDDL}
 C {lab_pin.sym} -1000 1360 3 0 {name=l_ls_cmpck_vss lab=VSS}
 C {lab_pin.sym} -980 1360 3 0 {name=l_ls_cmpck_vgood lab=VGOOD}
 C {lvlshift.sym} -1060 1480 0 0 {name=xls_iref_en}
 C {bus_connect.sym} -1120 1510 0 0 {name=rs_iref_en lab=l_pdn}
 N -1110 1500 -1080 1500 {lab=l_pdn}
 C {lab_pin.sym} -1000 1460 1 0 {name=l_ls_iref_en_vdd lab=VDD}
-C {lab_pin.sym} -980 1460 1 0 {name=l_ls_iref_en_vddd lab=VDDD}
+C {lab_pin.sym} -980 1460 1 0 {name=l_ls_iref_en_vddl lab=VDDL}
 C {lab_pin.sym} -1000 1540 3 0 {name=l_ls_iref_en_vss lab=VSS}
 C {lab_pin.sym} -980 1540 3 0 {name=l_ls_iref_en_vgood lab=VGOOD}
+C {wakeup.sym} -1900 720 0 0 {name=xwake}
+C {lab_pin.sym} -1840 700 1 0 {name=l_wake_vddd lab=VDDD}
+C {lab_pin.sym} -1840 980 3 0 {name=l_wake_vss lab=VSS}
+C {lab_pin.sym} -1920 740 0 0 {name=l_wake_clk lab=CLK}
+C {lab_pin.sym} -1920 760 0 0 {name=l_wake_en lab=EN}
+C {lab_pin.sym} -1920 780 0 0 {name=l_wake_rst_n lab=RST_N}
+C {lab_pin.sym} -1920 800 0 0 {name=l_wake_slp lab=SLP}
+C {lab_pin.sym} -1760 740 2 0 {name=l_wake_vddl lab=VDDL}
+C {lab_pin.sym} -1760 760 2 0 {name=l_wake_rstl_n lab=RSTL_N}
+C {lab_pin.sym} -1760 780 2 0 {name=l_wake_ready lab=READY}
+C {lab_pin.sym} -1760 800 2 0 {name=l_wake_res1 lab=RES1}
+C {lab_pin.sym} -1760 820 2 0 {name=l_wake_res0 lab=RES0}
+C {lab_pin.sym} -1760 840 2 0 {name=l_wake_trim5 lab=TRIM5}
+C {lab_pin.sym} -1760 860 2 0 {name=l_wake_trim4 lab=TRIM4}
+C {lab_pin.sym} -1760 880 2 0 {name=l_wake_trim3 lab=TRIM3}
+C {lab_pin.sym} -1760 900 2 0 {name=l_wake_trim2 lab=TRIM2}
+C {lab_pin.sym} -1760 920 2 0 {name=l_wake_trim1 lab=TRIM1}
+C {lab_pin.sym} -1760 940 2 0 {name=l_wake_trim0 lab=TRIM0}

@@ -22,12 +22,15 @@ set blocks {
     mux        {VDD t VSS b T1 l OUT l INN1 r MUXV l VR l}
     trimdac    {VDD t VSS b TRIM5 l TRIM4 l TRIM3 l TRIM2 l TRIM1 l TRIM0 l HALF l TRIMP r TRIMN r
                 PD_N l VBN l VBNC l VBP l VBPC l}
-    comparator {VDD t VDDD t VSS b INP l INN l CK l Q r}
-    vgood      {VDD t VDDD t VSS b VGOOD r}
-    lvlshift   {VDD t VDDD t VSS b IN l VGOOD b OUT r}
-    cabimon_ctrl {VDDD t VSS b CLK l RST_N l EN l CMP l PD_N r TRIMM r HALF r TRIM5 r TRIM4 r
+    comparator {VDD t VDDL t VSS b INP l INN l CK l Q r}
+    vgood      {VDD t VDDL t VSS b VGOOD r}
+    lvlshift   {VDD t VDDL t VSS b IN l VGOOD b OUT r}
+    lvlshift1  {VDD t VDDL t VSS b IN l VGOOD b OUT r}
+    wakeup     {VDDD t VSS b CLK l EN l RST_N l SLP l VDDL r RSTL_N r READY r RES1 r RES0 r TRIM5 r
+                TRIM4 r TRIM3 r TRIM2 r TRIM1 r TRIM0 r}
+    cabimon_ctrl {VDDL t VSS b CLK l RST_N l EN l CMP l PD_N r TRIMM r HALF r TRIM5 r TRIM4 r
                 TRIM3 r TRIM2 r TRIM1 r TRIM0 r EN2 r STEP r T1R r T2R r B1C r B2C r CX r MUXV r
-                CMPCK r READY r RES1 r RES0 r}
+                CMPCK r READY r RES1 r RES0 r SLP r}
 }
 
 # Box size from the longest side

@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Reset test of cabimon_ctrl
+// Reset test of cabimon_ctrl, inside the wake-up timer's model
 module reset_unknowns;
     localparam realtime TCK = 1.0e9 / 32768.0;
 
@@ -7,18 +7,20 @@ module reset_unknowns;
     logic PD_N, TRIMM, HALF, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
     logic [5:0] TRIM;
     logic [1:0] RESULT;
+    logic SLP, SLEEP, RSTL_N;
 
-    cabimon_ctrl dut (.*);
+    cabimon_logic dut (.*);
 
     // Output bits, named
-    localparam int NBITS = 21;
+    localparam int NBITS = 24;
     string bit_name [NBITS] = '{"PD_N", "TRIMM", "HALF", "TRIM[5]", "TRIM[4]", "TRIM[3]",
                                 "TRIM[2]", "TRIM[1]", "TRIM[0]", "EN2", "STEP", "T1R", "T2R",
                                 "B1C", "B2C", "CX", "MUXV", "CMPCK", "READY", "RESULT[1]",
-                                "RESULT[0]"};
+                                "RESULT[0]", "SLP", "SLEEP", "RSTL_N"};
+    // The logic's own READY, RESULT and TRIM: the timer's clamps would hide an unknown
     logic [NBITS-1:0] outs;
-    assign outs = {PD_N, TRIMM, HALF, TRIM, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK,
-                   READY, RESULT};
+    assign outs = {PD_N, TRIMM, HALF, dut.ctrl.TRIM, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV,
+                   CMPCK, dut.ctrl.READY, dut.ctrl.RESULT, SLP, SLEEP, RSTL_N};
 
     // Inputs stay unknown and the clock gives no edge before reset: a clocked X could set a
     // flop by X-optimism and hide its missing reset.

@@ -6,6 +6,9 @@ namespace eval logic {
     variable reset_bench tests/logic/reset_unknowns.sv
     variable rtl rtl/cabimon_ctrl.sv
 
+    # The wake-up timer's model around the logic, in every bench
+    variable wakeup {model/logic_top.sv model/wakeup_model.sv}
+
     # Extra sources and plusargs per bench
     variable sources {tb_channel {model/cabimon_model.sv}}
     variable plusargs {tb_channel {+model_params=model/params_tt.txt}}
@@ -148,6 +151,7 @@ proc logic::main {argv} {
     variable rtl
     variable sources
     variable plusargs
+    variable wakeup
 
     # Options
     set only {}
@@ -188,7 +192,7 @@ proc logic::main {argv} {
             set top [file rootname [file tail $bench]]
             puts "== $top"
             flush stdout
-            set files [list $bench $rtl]
+            set files [list $bench $rtl {*}$wakeup]
             if {[dict exists $sources $top]} {
                 lappend files {*}[dict get $sources $top]
             }
@@ -222,7 +226,7 @@ proc logic::main {argv} {
         puts "== $top"
         flush stdout
         if {[catch {
-            set text [build_and_run $top [list $reset_bench $rtl] $out {}]
+            set text [build_and_run $top [list $reset_bench $rtl {*}$wakeup] $out {}]
             echo_checks $text
             set unknowns [parse_reset $text]
         } message]} {

@@ -13,14 +13,16 @@ module tb_channel;
     // Voltage reading: twice the worst scale error printed by the vpath bench (0.50 %)
     localparam real SCALE_ERR_PCT = 1.0;
     localparam int  CYCLE      = 49152;   // clocks
+    localparam int  CYCLE_TOL  = 491;     // 1 %
 
     logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b0;
     logic CMP;
     logic PD_N, TRIMM, HALF, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
     logic [5:0] TRIM;
     logic [1:0] RESULT;
+    logic SLP, SLEEP, RSTL_N;
 
-    cabimon_ctrl ctrl (.*);
+    cabimon_logic ctrl (.*);
     cabimon_model channel (.*);
 
     // ---- Clock that can be stopped in either level ----
@@ -65,7 +67,8 @@ module tb_channel;
     int  code;
 
     always @(posedge PD_N) begin
-        if (back_to_back && edge_n - pd_rise_edge != CYCLE) period_bad++;
+        if (back_to_back && (edge_n - pd_rise_edge > CYCLE + CYCLE_TOL ||
+                             edge_n - pd_rise_edge < CYCLE - CYCLE_TOL)) period_bad++;
         pd_rise_edge = edge_n;
         n_cycles++;
         n_cmpck = 0;
@@ -145,7 +148,7 @@ module tb_channel;
             wait (!PD_N);
             if (k + 1 < NSWEEP) set_case(k + 1);
         end
-        check(period_bad == 0, "tb_channel.cycles_of_49152_clocks", $sformatf("%0d bad", period_bad));
+        check(period_bad == 0, "tb_channel.cycles_of_49152_clocks_1pct", $sformatf("%0d bad", period_bad));
         check(codes[0] > codes[NSWEEP/2] && codes[NSWEEP/2] > codes[NSWEEP-1],
               "tb_channel.code_falls_as_offset_rises",
               $sformatf("codes %0d, %0d, %0d at %.1f, %.1f, %.1f mV", codes[0], codes[NSWEEP/2],

@@ -5,14 +5,19 @@
 // gives a wrong code. Eight cycles with hidden codes 0, 31, 32, 63, 1, 62, 17, 45, then
 // two with a garbled comparator (CMP stuck at 1, stuck at 0) that must give codes 0 and
 // 63, which the convergence check must reject.
+// The logic runs inside the wake-up timer's model, as at the top level: the timer counts
+// the sleep part of each cycle and holds the logic in reset while asleep.
 // Every output is sampled at the falling clock edge, so a change is counted at the rising
 // edge before it; "edge" below is the rising-edge count since the start.
 module tb_cycle;
     `include "check.svh"
 
     localparam int CYCLE      = 49152;
-    localparam int ACTIVE     = 27852;   // wake + 6 trim bits + settle + step + hold + voltage
-    localparam int STEP_AT    = 20643;   // wake + 6 trim bits + settle, after PD_N rises
+    localparam int CYCLE_TOL  = 491;     // 1 %
+    localparam int ACTIVE     = 23658;   // wake + 6 trim bits + settle + step + hold + voltage
+    localparam int RELEASE    = 3;       // RSTL_N's release to PD_N: two synchroniser flops
+    localparam int TO_SLP     = RELEASE + ACTIVE + 1;  // RSTL_N's release to SLP
+    localparam int STEP_AT    = 16449;   // wake + 6 trim bits + settle, after PD_N rises
     localparam int STEP_LEN   = 3277;    // 100 ms
     localparam int RDY_LEN    = 66;      // 2 ms
     localparam int TAU6       = 1495;    // 6 x 7.6 ms loop tau, in clocks
@@ -23,8 +28,9 @@ module tb_cycle;
     logic PD_N, TRIMM, HALF, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
     logic [5:0] TRIM;
     logic [1:0] RESULT;
+    logic SLP, SLEEP, RSTL_N;
 
-    cabimon_ctrl dut (.*);
+    cabimon_logic dut (.*);
 
     // ---- clock and edge count ----
     int edge_n = 0;
@@ -70,6 +76,10 @@ module tb_cycle;
     int ready_bad = 0, cmpck_bad = 0, step_len_bad = 0, pd_len_bad = 0;
     int read_bad [3];
     int sleep_bad = 0, period_bad = 0, order_bad = 0, dr6_bad = 0, cnt_bad = 0;
+    int n_periods = 0, period_min = 1 << 30, period_max = 0;
+    int sleep_clear_edge = -1, rstl_rise_edge = -1, pd_fall_edge = -1;
+    int n_slp = 0, slp_unsafe = 0, slp_late = 0, to_slp_bad = 0, first_to_slp = -1;
+    int first_start = -1;
     int sar_ok = 0, sar_bad = 0;
     string sar_msg = "";
     bit   garbled_rejected [2];
@@ -104,7 +114,7 @@ module tb_cycle;
 
         // cycle start
         if (cur.pd && !prev.pd) begin
-            if (last_pd_rise >= 0 && edge_n - last_pd_rise != CYCLE) period_bad++;
+            if (first_start < 0) first_start = edge_n - rstl_rise_edge;
             last_pd_rise = edge_n;
             pd_rise_edge = edge_n;
             cyc++;
@@ -113,6 +123,7 @@ module tb_cycle;
         end
         if (!cur.pd && prev.pd) begin
             if (edge_n - pd_rise_edge != ACTIVE) pd_len_bad++;
+            pd_fall_edge = edge_n;
         end
         if (cur.trim != prev.trim) last_trim_edge = edge_n;
         if (!cur.trimm && prev.trimm) trimm_fall_edge = edge_n;
@@ -183,6 +194,32 @@ module tb_cycle;
         prev = cur;
     end
 
+    // ---- sleep period and SLP ----
+    // A cycle runs from one clear of SLEEP to the next.
+    always @(negedge SLEEP) if (RST_N && EN) begin
+        if (sleep_clear_edge >= 0) begin
+            n_periods++;
+            if (edge_n - sleep_clear_edge > CYCLE + CYCLE_TOL ||
+                edge_n - sleep_clear_edge < CYCLE - CYCLE_TOL) period_bad++;
+            if (edge_n - sleep_clear_edge < period_min) period_min = edge_n - sleep_clear_edge;
+            if (edge_n - sleep_clear_edge > period_max) period_max = edge_n - sleep_clear_edge;
+        end
+        sleep_clear_edge = edge_n;
+    end
+    always @(posedge RSTL_N) rstl_rise_edge = edge_n;
+
+    // SLP only with every bit of the logic in its sleep state, one clock after PD_N fell
+    always @(posedge SLP) begin
+        n_slp++;
+        if (!(dut.ctrl.T1R && dut.ctrl.T2R && !dut.ctrl.B1C && !dut.ctrl.B2C && !dut.ctrl.CX &&
+              !dut.ctrl.MUXV && !dut.ctrl.EN2 && !dut.ctrl.STEP && !dut.ctrl.PD_N &&
+              !dut.ctrl.TRIMM && !dut.ctrl.HALF && !dut.ctrl.CMPCK && !dut.ctrl.READY))
+            slp_unsafe++;
+        if (edge_n != pd_fall_edge + 1) slp_late++;
+        if (edge_n - rstl_rise_edge != TO_SLP) to_slp_bad++;
+        if (first_to_slp < 0) first_to_slp = edge_n - rstl_rise_edge;
+    end
+
     // ---- stimulus ----
     initial begin
         hidden = hidden_of[0];
@@ -204,8 +241,17 @@ module tb_cycle;
     task automatic finish_checks();
         check(cyc == NCYC, "tb_cycle.cycles_run",
               $sformatf("%0d cycles seen, %0d planned", cyc, NCYC));
-        check(period_bad == 0, "tb_cycle.period_49152_clocks", $sformatf("%0d bad periods", period_bad));
-        check(pd_len_bad == 0, "tb_cycle.active_27852_clocks", $sformatf("%0d bad", pd_len_bad));
+        check(first_start == RELEASE, "tb_cycle.first_cycle_at_release",
+              $sformatf("PD_N rose %0d clocks after RSTL_N, expected %0d", first_start, RELEASE));
+        check(period_bad == 0 && n_periods == NCYC, "tb_cycle.period_49152_clocks_1pct",
+              $sformatf("%0d periods, %0d outside %0d +- %0d clocks (%0d to %0d)", n_periods,
+                        period_bad, CYCLE, CYCLE_TOL, period_min, period_max));
+        check(n_slp == NCYC && slp_unsafe == 0 && slp_late == 0, "tb_cycle.slp_after_every_bit_asleep",
+              $sformatf("%0d SLP rises, %0d with a bit awake, %0d not one clock after PD_N fell",
+                        n_slp, slp_unsafe, slp_late));
+        check(to_slp_bad == 0, "tb_cycle.release_to_slp_23662_clocks",
+              $sformatf("%0d bad, first %0d", to_slp_bad, first_to_slp));
+        check(pd_len_bad == 0, "tb_cycle.active_23658_clocks", $sformatf("%0d bad", pd_len_bad));
         check(sar_bad == 0 && sar_ok == 8, "tb_cycle.sar_converges_0_31_32_63_1_62_17_45",
               $sformatf("%0d ok, %0d bad:%s", sar_ok, sar_bad, sar_msg));
         check(garbled_code[0] == 0 && garbled_rejected[0], "tb_cycle.stuck1_gives_0_and_is_rejected",
@@ -227,5 +273,7 @@ module tb_cycle;
         check(sleep_bad == 0, "tb_cycle.sleep_state", $sformatf("%0d", sleep_bad));
         $display("INFO zero read %0d clocks (%.1f ms) after the last trim step",
                  min_zero_wait, min_zero_wait * TCK * 1e-6);
+        $display("INFO RSTL_N's release to SLP %0d clocks; cycle %0d to %0d clocks (K = %0d)",
+                 first_to_slp, period_min, period_max, dut.K);
     endtask
 endmodule

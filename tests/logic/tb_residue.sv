@@ -14,8 +14,9 @@ module tb_residue;
     logic PD_N, TRIMM, HALF, EN2, STEP, T1R, T2R, B1C, B2C, CX, MUXV, CMPCK, READY;
     logic [5:0] TRIM;
     logic [1:0] RESULT;
+    logic SLP, SLEEP, RSTL_N;
 
-    cabimon_ctrl dut (.*);
+    cabimon_logic dut (.*);
 
     always begin
         #(TCK/2) CLK = 1'b1;

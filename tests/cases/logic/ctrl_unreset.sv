@@ -20,11 +20,12 @@ module cabimon_ctrl (
     output logic       MUXV,
     output logic       CMPCK,
     output logic       READY,
-    output wire  [1:0] RESULT
+    output wire  [1:0] RESULT,
+    output logic       SLP
 );
     // Reset outputs
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) {PD_N, TRIMM, HALF, TRIM, EN2, STEP, B1C, B2C, CX, MUXV, CMPCK} <= '0;
+        if (!RST_N) {PD_N, TRIMM, HALF, TRIM, EN2, STEP, B1C, B2C, CX, MUXV, CMPCK, SLP} <= '0;
         else        PD_N <= EN;
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) {T1R, T2R} <= 2'b11;

@@ -10,9 +10,11 @@ bottom-plate sample-and-hold in front and a 6-bit start-up offset trim.
 
 Every analog block is transistors (sg13_hv MOS, rhigh, rppd, cap_cmim) as hand-written
 SPICE, and the Gm-C core is drawn in Magic (layout/gmc_core.tcl): every bench simulates its
-extraction. The logic is SystemVerilog, run inside ngspice by d_cosim (Icarus) in the
-whole-cycle bench. The whole circuit with its logic wakes, trims, reads the zero, steps,
-holds and reads a 5 kohm, 2.4 V bench cell at the three locked corners.
+extraction. The logic is SystemVerilog on the kit's 1.2 V cells, run inside ngspice by d_cosim
+(Icarus) in the whole-cycle bench. It sits on a switched rail, VDDL, which an always-on
+wake-up block of hv devices on VDDD turns off in sleep while its ripple counter counts the
+rest of the cycle. The whole circuit with its logic wakes from the release of EN, trims,
+reads the zero, steps, holds, reads a 5 kohm, 2.4 V bench cell and goes to sleep.
 
 ## Two commands
 
@@ -43,7 +45,8 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
                                                  FB -> Gm2 INN -+<---- FB = OUT/20 ------+
    trimdac (6 bit + half-LSB) -> Gm1's pair drains      comparator (StrongARM, sampled inputs): OUT vs VZ
    bias: IBIAS 100 nA, PD gating                        vref: Iz into a 20-unit rppd string: VZ = 20 VZT
- cabimon_ctrl (SV, VDDD): cycle FSM + SAR -> lvlshift (vgood forces 0 while VDDD is low) -> every switch
+ wakeup (hv MOS, VDDD, always on): SLEEP latch, sleep counter on CLK, header VDDD -> VDDL, RSTL_N, clamps
+ cabimon_ctrl (SV, VDDL): cycle FSM + SAR -> lvlshift (vgood forces the reset level while VDDL is low) -> every switch
 ```
 
 ## Pins
@@ -51,21 +54,44 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 | pin | dir | domain | range / use |
 |---|---|---|---|
 | VDD, VSS | supply | VDD | 2.9 to 3.3 V |
-| VDDD | supply | VDDD | 1.08 to 1.32 V, the logic and the low side of the level shifters |
+| VDDD | supply | VDDD | 1.08 to 1.32 V: the always-on wake-up block, and through its header the switched rail VDDL of the logic and the level shifters' low side |
 | CELL | inout | VDD | Li/I2 cell, 2.0 to 2.8 V; the step sinks 5 uA from it |
 | IBIAS | in | VDD | 100 nA from the chip's reference |
 | IREF_EN | out | VDD | high while the IP needs IBIAS: gates the chip's reference in sleep |
 | CLK | in | VDDD | 32.768 kHz |
-| RST_N, EN | in | VDDD | power-on reset; EN runs cycles back to back |
+| RST_N, EN | in | VDDD | power-on reset; EN runs cycles back to back, the first one at EN's rise; either low is sleep |
 | OUT | out | VDD | 0.1 to 1.1 V to the ADC's 2 pF; VSS in power-down |
-| READY, RES1, RES0 | out | VDDD | a reading is valid; which (0 zero, 1 impedance, 2 voltage) |
-| TRIM5..TRIM0 | out | VDDD | the trim code |
+| READY, RES1, RES0 | out | VDDD | a reading is valid; which (0 zero, 1 impedance, 2 voltage); driven from VDDL, VSS in sleep |
+| TRIM5..TRIM0 | out | VDDD | the trim code; driven from VDDL, VSS in sleep |
 
 Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Every figure is from one run: `.ci/run` on a clean clone of commit 3fe0506, 2026-12-24
+The fifth cut (the logic on VDDL behind the wake-up block, the shorter wake, trim and settle
+phases) has not yet been through a whole CI run. Its own runs so far, each `signoff sim`
+on this circuit, 2026-12-24:
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| wake-up block's VDDD current in sleep (wakeup), nA | <= 20 at ff | (2.81) | (2.00) | 6.80 | met |
+| VDDL droop under the logic's clock edges (wakeup), mV | <= 50 | 34.8 | 33.4 | 37.4 | met |
+| RSTL_N's release after VDDL good (wakeup), us | > 0 | 1.18 | 2.17 | 0.79 | met |
+| sleep count (wakeup, counter preset 48 clocks before its end), clocks | 24998 to 25982 | 25600 | 25600 | 25600 | met |
+| T1R and T2R shifters with VDDL off (lvlshift_safe), % of VDD | >= 95 | 100 | 100 | 100 | met |
+| level shifters with VDDL off (lvlshift_safe), V | <= 0.3 | 0.005 | 0.006 | 0.004 | met |
+| gain and linearity (transfer), V/V and % FS | 19 to 21, <= 0.5 | 19.72, 0.062 | | | met |
+| model's gain against the transistors' (model), % | <= 2 at tt | 0.126 | | | met |
+| logic bench failures, reset unknowns (logic) | 0, 0 | 0, 0 | | | met |
+
+The supply bench (active, powered-down and EN-low current) and the whole cycle have not
+given a figure on this circuit yet: the supply bench stopped with 'timestep too small' at
+the sleep clock's start in every attempt (design notes), and the whole cycle needs about 95
+minutes a corner against its 60-minute stop (a hand run of its first 40 ms); their rows are
+listed as not measured in signoff/pending. The table below is the last whole
+CI run, on the fourth cut.
+
+Every figure below is from one run: `.ci/run` on a clean clone of commit 3fe0506, 2026-12-24
 (`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml). The Gm-C core is the
 extraction of its layout (C only) in every bench; every other block is its schematic with
 estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is

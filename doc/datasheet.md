@@ -53,18 +53,24 @@ and ff_70C_3v3 (fast, 70 C, 3.3 V, 1.32 V, best-case passives).
 
 ## Operation
 
-While EN is high the logic runs one cycle of 49152 clocks (1.5 s) after another. Each
-cycle has these phases.
+While EN is high the IP runs one cycle of about 49152 clocks (1.5 s) after another, the
+first one as soon as EN and RST_N are both high. The logic times the active phases; the
+always-on wake-up block (on VDDD, hv devices only) counts the sleep. Each cycle has these
+phases.
 
 | Phase | Length | What happens | Output |
 |---|---|---|---|
-| wake | 150 ms | Bias, references and the amplifier power up in trim mode (VZ = 0.6 V), inputs shorted | |
-| trim | 6 x 60 ms | Successive-approximation search of the 6-bit trim code, MSB first, one comparison at the end of each bit | TRIM5..TRIM0 |
-| settle | 120 ms | The zero reference returns to 0.1 V, the half-LSB element moves to centre the residue | zero reading (RES = 0), READY at the end |
+| wake | 85 ms | Bias, references and the amplifier power up in trim mode (VZ = 0.6 V), inputs shorted | |
+| trim | 6 x 56 ms | Successive-approximation search of the 6-bit trim code, MSB first, one comparison at the end of each bit | TRIM5..TRIM0 |
+| settle | 81 ms | The zero reference returns to 0.1 V, the half-LSB element moves to centre the residue | zero reading (RES = 0), READY at the end |
 | step | 100 ms | C1 holds the cell voltage before the step, the 5 uA step runs, C2 tracks the cell | |
 | hold | 100 ms | Both bottom plates return to CELL, so T2 - T1 equals the drop; the loop settles | impedance reading (RES = 1), READY at the end |
 | voltage | 20 ms | Gm1 becomes a unity follower of 0.35 x VCELL | voltage reading (RES = 2), READY at the end |
-| sleep | 650 ms | Everything is powered down and IREF_EN is low | OUT at VSS |
+| sleep | 25600 clocks (781 ms) | The logic raises SLP; the wake-up block opens the header, so VDDL and the logic are off, and counts CLK; everything analog is powered down and IREF_EN is low | OUT, READY, RES1, RES0, TRIM5..TRIM0 at VSS |
+
+The wake, trim and settle lengths are 1.5 times their settling to 0.05 mV at ss_0C_2v9
+(settle bench), counted to where each is read. From the logic's release to SLP the active
+part takes 23662 clocks, so a cycle is 49262 clocks (1.503 s, 0.22 % long).
 
 Sample OUT while READY is high. Take the cell's series resistance as
 
@@ -80,12 +86,29 @@ READY (transistors, the logic in d_cosim, the extracted core). Drawn by make plo
 cycle deck of the CI run of bb0105f, run again with its vectors written out; the circuit
 and the deck are unchanged since.*
 
-If EN or RST_N falls during a cycle, the step and the power-down signal drop at once without
-a clock edge, the sampling nodes are returned to their reset level and the next cycle
-starts from wake. With VDDD absent the level shifters force every control bit to its safe
-level, which powers the IP down and opens every switch.
+If EN or RST_N falls, the IP enters sleep at once: the wake-up block opens the header and
+resets the logic, so every control bit takes the logic's reset level (the step off, the
+bias down, both B plates off CELL, the T nodes at their reset level). While VDDL is low,
+vgood holds each level shifter at that same level (1 for T1R and T2R, 0 for every other
+bit), so losing VDDL or VDDD never makes a new sequence of switch edges. The next cycle
+starts from wake when EN and RST_N are both high again.
+
+## Power domains
+
+| Domain | Supply | Contents |
+|---|---|---|
+| VDD | VDD pin | Every analog block, the level shifters' high side |
+| always-on | VDDD pin | The wake-up block: sleep latch, 15-bit ripple counter with a current-limited CLK input, PMOS header, VDDL-good detector, the logic's reset, output clamps |
+| switched | VDDL, from VDDD through the header | The logic, the level shifters' low side, vgood's sense input, the comparator's output |
+
+VDDL has 80 to 88 pF of MOS decoupling inside the wake-up block, so the logic's clock edges
+(about 3 pC a clock) move it by at most 37 mV (wakeup bench). The logic's reset is released
+0.8 to 2.2 us after VDDL passes 0.9 VDDD (wakeup bench, the three corners).
 
 ## Characteristics
+
+The figures below are those of the fourth cut, before the power domains and the shorter
+phases; the fifth cut has not yet been through a whole sign-off run (README, Results).
 
 Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 3fe0506
 (2026-12-24). Its analog circuits are those of commit bb0105f; the later commits add the
@@ -137,29 +160,30 @@ values.csv` from that run's spec/values.csv.
 
 ## Current from VDDD
 
-The logic stays powered between cycles because its counter keeps the 1.5 s cycle. Its
-VDDD current is taken as the Liberty leakage of its synthesised cells in the logic's own
-states (make logic, build/logic/leakage.spice; the library is scaled to the corner by a
-transistor-level check of four cells), and the supply bench adds it to both current rows.
+The logic runs on the switched rail VDDL, which the wake-up timer turns off in sleep, so
+it draws current only while awake. Its VDDL current is the Liberty leakage of its
+synthesised cells in the logic's own states (the library scaled to the corner by a
+transistor-level check of four cells) plus its dynamic current, OpenROAD's report_power of
+the synthesised netlist at typ_1p20V_25C with the activity of a gate-level run of the
+active cycle, scaled to the corner by VDDD / 1.2 V. Both come from make logic
+(build/logic/leakage.spice).
 
-| Corner | Logic active | Logic in sleep | Source |
+| Corner | Leakage while awake | Dynamic while awake | Source of the leakage |
 |---|---|---|---|
-| tt_37C_3v1 | 79.5 nA | 77.9 nA | typ_1p20V_25C x 1.49 |
-| ss_0C_2v9 | 258.6 nA | 250.9 nA | slow_1p08V_125C (a bound) |
-| ff_70C_3v3 | 1867 nA | 1815 nA | slow_1p35V_125C x 5.68 |
+| tt_37C_3v1 | 72.2 nA | 79.0 nA | typ_1p20V_25C x 1.49 |
+| ss_0C_2v9 | 240.6 nA | 71.1 nA | slow_1p08V_125C (a bound) |
+| ff_70C_3v3 | 1738 nA | 86.9 nA | slow_1p35V_125C x 5.68 |
 
-Note that the powered-down current at ff_70C_3v3 is therefore 1818.5 nA, not the 50 nA
-that the specification allows: without the logic the IP draws 3.3 nA there. One flop of
-the kit leaks about 16 nA at that corner, so no logic on the kit's 1.2 V cells that keeps
-counting in sleep can meet the row. The row is open (signoff/pending). The clock's
-switching current (about 100 nA at 25 C from a hand power report of the routed logic) is
-not in these figures.
+The logic draws 2.41 pC from VDDL each clock period at typ, which sizes VDDL's decoupling.
+The dynamic figure has no clock tree and no wiring, since the synthesised netlist has
+neither.
 
 ## Logic
 
-The logic (rtl/cabimon_ctrl.sv) synthesises to 389 of the kit's cells with 47 flops
-(5437 um2 of cells, Yosys). The kit's stock OpenROAD flow places and routes it on a die of
-160.7 x 160.7 um with 581 cells, and the routed layout is timed at the slow and the fast
+The logic (rtl/cabimon_ctrl.sv) synthesises to 340 of the kit's cells with 46 flops
+(5024 um2 of cells, Yosys). It times the active part of the cycle, from the release of
+its reset to SLP, in exactly 23662 clocks; the wake-up timer counts the rest. The kit's stock OpenROAD flow places and routes it on a die of
+152.3 x 152.3 um with 502 cells (fill left out), and the routed layout is timed at the slow and the fast
 library, one at a time, with a 5 % derate (flow bench). Its self-checking bench runs it
 against the real-number model of the channel for ten whole cycles with offsets across
 +-16 mV, and an Icarus reset test counts the outputs left unknown after reset. The

@@ -6,10 +6,12 @@ One hand-written SPICE subcircuit a leaf block, in `cells/NAME.spice`; the top l
 
 ## Control bits (VDD domain, after the level shifters)
 
-Every bit is active high and its safe level is 0: with VDDD absent the level shifters
-force 0, which powers the IP down, stops the step and opens or grounds every switch.
+Every bit is active high. While VDDL, the logic's switched rail, is low, vgood holds each
+level shifter at the logic's own reset level: 1 for T1R and T2R (lvlshift1), 0 for every
+other bit (lvlshift). That is the state after the logic's reset, which powers the IP down,
+stops the step, takes both B plates off CELL and holds the T nodes at their reset level.
 
-| bit | 1 means | 0 (safe) means |
+| bit | 1 means | 0 means |
 |---|---|---|
 | PD_N | bias, vref and the amplifier are on | bias gates clamped, X and OUT at VSS, follower drain open |
 | TRIMM | trim mode: Iz x6 (VZ = 0.6 V, VZT = 30 mV) | Iz = 5 nA (VZ = 0.1 V, VZT = 5 mV) |
@@ -46,9 +48,30 @@ In power-down VBN and VBNC are clamped to VSS and VBP and VBPC to VDD.
 | divider | OUT FB VSS |
 | mux | VDD VSS T1 OUT INN1 MUXV VR |
 | trimdac | VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF TRIMP TRIMN PD_N VBN VBNC VBP VBPC |
-| comparator | VDD VDDD VSS INP INN CK Q (Q = 1 when INP > INN; Q swings VSS to VDDD) |
-| vgood | VDD VDDD VSS VGOOD (VGOOD = VDD when VDDD is up, VSS when it is low) |
-| lvlshift | VDD VDDD VSS IN VGOOD OUT (OUT = VDD-level copy of IN; 0 whenever VGOOD is low) |
+| comparator | VDD VDDL VSS INP INN CK Q (Q = 1 when INP > INN; Q swings VSS to VDDL) |
+| vgood | VDD VDDL VSS VGOOD (VGOOD = VDD when VDDL is up, VSS when it is low) |
+| lvlshift | VDD VDDL VSS IN VGOOD OUT (OUT = VDD-level copy of IN; 0 whenever VGOOD is low) |
+| lvlshift1 | VDD VDDL VSS IN VGOOD OUT (OUT = VDD-level copy of IN; 1 whenever VGOOD is low; T1R and T2R) |
+| wakeup | VDDD VSS CLK EN RST_N SLP VDDL RSTL_N READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 (always on, below) |
+
+## Power domains
+
+| domain | supply | holds |
+|---|---|---|
+| VDD | VDD pin | every analog block, the level shifters' high side |
+| always-on | VDDD pin | wakeup (sg13_hv MOS only) |
+| switched | VDDL, from VDDD through wakeup's header | cabimon_ctrl, the level shifters' low side, vgood's sense input, the comparator's output stage |
+
+wakeup holds the sleep latch, the sleep counter, the header and the logic's reset:
+
+| signal | function |
+|---|---|
+| RUN | EN and RST_N, the chip's pins |
+| SLEEP | set by the logic's SLP (accepted while RSTL_N is high) or by RUN low; cleared by the counter's end or at once by RUN's rise |
+| header | PMOS from VDDD to VDDL, off while SLEEP |
+| counter | 15-bit ripple counter of the CLK input (current-limited, with hysteresis), clocked only while SLEEP was set by SLP, held cleared otherwise; it ends the sleep after a fixed count |
+| RSTL_N | the logic's reset: low while SLEEP, released once VDDL is good |
+| clamps | READY, RES1, RES0 and TRIM5..TRIM0 to VSS while SLEEP |
 
 Connections at the top: Gm1 INP1 = T2, INN1 = mux output; Gm2 INP2 = VZT, INN2 = FB;
 divider from OUT; comparator INP = OUT, INN = VZ; the trim DAC drives TRIMP and TRIMN, the

@@ -453,3 +453,246 @@ fix. Figures name the run that showed them.
   234 passed, 0 failed", SIGNOFF OPEN on cabimon (pd_current pending), SIGNOFF PASS on
   gmc_core, all four faults caught, every figure equal to the run of 3fe0506. 2674 s and
   209.9 core-minutes, both still over their aims (ci_time in signoff/pending).
+
+## Fifth cut: the logic on the switched rail
+
+The logic no longer counts the sleep. After reset it waits in S_SLEEP and starts a cycle
+as soon as run is up; at the end of the voltage phase (or after an abort's S_OFF) it goes
+to S_DOWN and raises SLP one clock later. The wake-up timer (model/wakeup_model.sv for the
+Icarus benches) counts the sleep and holds the logic in reset while VDDL is off. The phase
+counter is 13 bits (the wake phase's 4915 clocks); the logic is 340 cells with 46 flops.
+From RSTL_N's release to SLP the logic takes exactly 27856 clocks (3 for the synchronisers,
+27852 active, 1 to SLP), so K = 49152 - 27856 = 21296 gives a cycle of exactly 49152.
+
+- **The cycle bench counted one period too many.** tb_cycle's first period check
+  expected 9 periods of SLEEP; the run saw 10 (49104 clocks each with K = 21248), because
+  the bench's tail starts an eleventh cycle, as it did before. Fix: the check expects
+  NCYC periods. Run: `tclsh tests/logic/run.tcl`, failures 0.
+- **The timer's reset moves every bit at once.** The first tb_dr8 check after EN fell
+  expected T1R, T2R, B1C and B2C all to move at EN's fall, but in the step T2R and B1C are
+  already at their sleep levels. Fix: those two are checked unchanged. Note that EN low
+  now resets the logic through RSTL_N at once, so the logic's own break-before-make abort
+  (T resets one clock before B leaves CELL) only runs when its EN falls while its reset
+  stays high; tb_dr8 checks it on a second instance of the logic alone. With the timer,
+  T1R and T2R rise and B1C and B2C fall on the same reset edge, and the shifters' forced
+  reset levels take over as VDDL falls.
+- **OpenROAD would not read the synthesised netlist** for report_power (ORD-2010, no
+  technology read). Cause: read_verilog needs the LEF. Fix: flow/clock_power.tcl reads the
+  kit's technology and cell LEFs first.
+- **OpenSTA's VCD reader stopped at $dumpon** ('unknown vcd command'). Fix: the activity
+  run starts its dump with $dumpvars at the reset's release and never turns it off.
+- **Only 26 pin activities were annotated** with the nets of the netlist dumped (depth
+  1): the reader matches pins (instance/pin), not nets, so only the ports were read and
+  the rest of the activity came from propagated defaults. Fix: the activity dump goes one
+  level deeper into the cells' ports; 1300 pins are annotated. The dynamic power rose from
+  82.1 nW to 94.8 nW.
+- **The Total row of report_power ends with a percentage** ('100.0%'), which the first
+  parser refused. Fix: an optional percentage column is allowed after the four powers; the
+  row must still add up.
+- **The clock power's missing-file test read the wrong folder**: `info script` inside the
+  procedure named the test file once sourced. Fix: the script keeps its own folder when it
+  is sourced.
+- **The SAR fault patch no longer applied**: its context held the phase enum, which grew
+  to four bits. Fix: tests/faults/ctrl_sar_polarity.patch regenerated on the new file,
+  same one-line change; the logic bench gives failures 29 with it.
+
+The logic's VDDL current while awake (make logic, build/logic/leakage.spice): leakage
+ilogic_active 72.2 nA (tt), 240.6 nA (ss), 1738 nA (ff); dynamic ilogic_clock 79.0 nA
+(tt), 71.1 nA (ss), 86.9 nA (ff), 2.41 pC a clock period at typ. The ilogic_pd values are
+dropped, since VDDL is off in sleep.
+- **The timer's clamps hid the reset test's unknowns.** The reset test's case with READY
+  unreset and RESULT[0] undriven (tests/cases/logic/ctrl_unreset.sv) no longer compiled
+  (no SLP port), and once it had SLP it would have read 0 unknowns: READY, RESULT and TRIM
+  are clamped to 0 while SLEEP, and an unknown AND 0 is 0. Fix: SLP added to the case, and
+  the reset test samples the logic's own READY, RESULT and TRIM under the clamps. Run:
+  `make tcltest`, the case gives 2 again.
+
+## Fifth cut: the phases' lengths from their settling
+
+The settle bench (benches/settle.sp) runs the logic's sequence on the whole top level from
+bench sources, with every measured phase longer than the logic's, and prints each phase's
+settling time to its final value where the logic reads it. You run it with
+`signoff sim signoff/cabimon.toml settle --corner ss_0C_2v9` (runs of 2026-12-24 on this
+branch, the three corners below). A run takes about 6.5 minutes of wall time a corner on
+one core: 384 s at tt, 407 s for ss and ff side by side.
+
+| figure | accuracy | ss_0C_2v9 | tt_37C_3v1 | ff_70C_3v3 |
+|---|---|---|---|---|
+| wake_ms (PD_N's rise, code 32, TRIMM high) | 0.05 mV at the input | 56.16 | 52.92 | 48.84 |
+| trial_ms (bit 4's trial, code 32 to 16) | 0.05 mV at the input | 35.55 | 34.65 | 33.21 |
+| settle_ms (TRIMM's fall, HALF's move) | 0.05 mV at the input | 52.32 | 50.94 | 48.77 |
+| hold_ms (B1C's close, for reference) | 0.1 % of OUT | 73.72 | 83.44 | 86.04 |
+| volt_ms (voltage phase) | 0.1 % of OUT | 2.24 | 2.21 | 2.01 |
+| trial_step_mv (the step at the input) | | -8.32 | -8.83 | -9.47 |
+| trial_err_40ms_uv | | 28.3 | 24.7 | 19.5 |
+| trial_err_dec_uv (the logic's sample, 58 ms) | | 2.81 | 2.27 | 1.52 |
+
+The trial settles as one pole: its error falls by the same ratio every 10 ms, which gives
+a time constant of 7.83 ms at ss (7.58 at tt, 7.23 at ff), as the loop's -3 dB frequency
+predicts. Note that the logic clears bit 5 at its sample, 63 clocks before bit 4's trial
+is set, so OUT first heads for code 0; the figure includes that.
+
+**Proposed lengths.** Each phase gets at least 1.5 times its ss figure up to the point
+where its value is used: the wake's end, the comparator's clock in a bit (CMPCK rises 66
+clocks, 2.01 ms, before the bit's end, and its input capacitors sample OUT at that edge),
+READY in settle (69 clocks before the end). The margin covers the loop's time constant,
+which scales as 1/gm, so as the inverse of the bias current of the subthreshold OTAs. A
+factor of 1.5 holds the accuracy with the chip's 100 nA a third low, and it also covers
+the corners beyond ss_0C_2v9 and the OTAs' mismatch. It costs little, because each
+further time constant divides the error by e.
+
+| phase | now (clocks, ms) | proposed (clocks, ms) | time to its read | margin at ss |
+|---|---|---|---|---|
+| wake | 4915, 150 | 2785, 85 | 84.99 ms | 1.51 |
+| each trim bit | 1966, 60 | 1835, 56 | 53.98 ms to CMPCK | 1.52 |
+| settle | 3932, 120 | 2654, 81 | 78.89 ms to READY | 1.51 |
+
+With step, hold (100 ms each) and voltage (20 ms) kept, the active part becomes 23658
+clocks (722.0 ms) instead of 27852 (850.0 ms), and the sleep grows to 25494 clocks. The
+first trial is decided 139 ms after PD_N's rise, 2.5 times the wake figure. The cycle
+bench's run time scales with the simulated time (the clock costs the same every period),
+so about 26 minutes a corner is expected against about 30 (an estimate, not run). The
+voltage phase could go to 6 ms (1.5 times 2.24 ms, plus READY's 2.1 ms), a further 14 ms;
+it is not in the proposal.
+
+**The trim's residue if the bit is cut.** The trim bench takes operating points, so it
+cannot show this. A comparator decision on an unsettled OUT is wrong only when the settled
+value lies within the remaining error of the trial's threshold, and the binary search
+cannot undo it, so the worst case adds that error to the residue. The error at the
+comparator's edge at ss, from the fitted 7.83 ms:
+
+| bit length (ms) | 30 | 35 | 40 | 45 | 50 | 56 | 60 |
+|---|---|---|---|---|---|---|---|
+| added residue, worst case (uV) | 131 | 69 | 37 | 19 | 10 | 4.7 | 2.8 |
+
+The residue's limit is ±0.26 mV (half the smallest LSB), and the trim bench's
+no-mismatch residues at the crossings already reach 0.15 mV (docs/crossings.md), so the 16-LSB trial should add no more than about 10 % of an LSB
+(50 uV). That is met from 38 ms on; 56 ms adds 4.7 uV. The comparator samples OUT on its
+input capacitors at CMPCK's rise, and the cmp bench reads its decision 2 us later, well
+inside the 91 us before the logic samples CMP, so its decision time adds nothing to the
+bit. The 66 clocks from CMPCK to the
+bit's end are set by the logic's CK_SET = BIT_LEN - RDY_LEN - 1. Placing CMPCK a few clocks
+before the end would save about 1.9 ms a bit (11.6 ms a cycle).
+
+**The hold's OUT slews and overshoots.** In hold, OUT starts from the zero and needs about
+40 ms to reach 0.1 % of its value at READY, then overshoots to +0.125 % at 60 ms and
+re-enters the band at 73.6 ms (ss, hand run of the bench's ss deck with OUT, T1, T2 and
+CELL written out). At ff it is +0.27 % at 50 ms. The held T2 - T1 also falls by 0.13 mV
+(0.54 %) from 1 ms to 97 ms into the hold in that run, while CELL recovers from the step.
+Both are within the 97.9 ms to READY but are not this cut's to change; the hold bench's
+hold_loss is a separate set-up.
+
+Failures met while building the bench:
+- **The first trial step read 4.97 mV instead of 8.83 mV** (tt). Cause: the step was taken
+  from OUT one clock before bit 4's trial, after bit 5 had already been cleared. Fix: the
+  step is taken from code 32's OUT just before bit 5's comparator clock.
+- **A hand run of the generated deck found no PSP models.** Cause: the shell had
+  PDK=sky130A, so the kit's .spiceinit loaded its OSDI files from the wrong kit. Fix:
+  PDK=ihp-sg13g2 for hand runs (signoff sets it itself).
+- **Figures from a control section.** A band around a final value needs the final value
+  first, which a `.meas ... when` line cannot take. Fix: the bench reads the final values
+  with `meas`, forms the error vector with `let`, and finds its last crossing of the band
+  (`cross=last`). `.csparam` passes the phase counts to the control section.
+
+## Fifth cut: the always-on wake-up domain
+
+Hand runs below are ngspice decks in a scratch folder with the corner's model libraries and
+the project's [spice] options, the block or its part alone on a 32.768 kHz sine through
+1 kohm; bench runs are `signoff sim signoff/cabimon.toml wakeup --corner CORNER`
+(2026-12-24).
+
+- **A Schmitt trigger with its feedback to the rails drew 17 nA on the sine.** The
+  classic six-transistor trigger (0.35/4 inputs, 0.35/8 feedback) drew 17.3 nA at
+  ff_70C_3v3, 1.32 V, against 10 nA for the whole CLK input (hand run of the block with
+  split supplies), and longer feedback devices (up to 0.35/160) still left 8-10 nA. Cause:
+  after each flip the feedback device is fully on in series with an input device that
+  stays on through the whole hysteresis band, some microseconds of the sine at tens of nA.
+  Fix: the feedback devices are diodes from Y into the stacks' middle nodes, so every path
+  they open runs through the input stacks, and long enable devices at the stacks' ends
+  limit the current: 2.6 nA at ff, with 150-370 mV of hysteresis over the corners.
+- **The inverter after the trigger drew as much as the trigger.** A short inverter on
+  the trigger's microsecond edges drew 6.8-10 nA of crowbar at ff. Fix: a long inverter
+  (0.35/4, 0.8 nA) between the trigger and the short ones.
+- **VDDL drooped 71 mV under the clock-edge charge** with the 84 pF MOS capacitor as one
+  instance (bench at tt_37C_3v1, 3 pC in 3 ns at each rising clock). Cause: the kit's hv
+  MOS model adds a fixed 35 ohm gate resistance (rgo) per instance, so the capacitor rolled
+  off above 50 MHz (an AC run of the device; ng did not change it). Fix: m=20 instances of
+  100u/10u, 1.8 ohm, as the drawn array's many gate contacts give: 33-37 mV over the
+  corners.
+- **RSTL_N rose 0.05 us before VDDL was good** (rstl_after_good_us = -0.05 at tt). Cause:
+  with only leakage allowed, the detector's trip cannot sit above about 0.7 VDDD, and the
+  20u header charges the rail from that trip to 0.9 VDDD in a fraction of a microsecond.
+  Fix: 0.5 pF on the detector's node, so that RSTL_N follows 0.8-2.2 us later.
+- **A transistor-level count costs about 5 s of ngspice a clock.** 24 clocks of the block
+  counting on the 32.768 kHz sine at tt took 123 s and 24857 timepoints (about 1000 a
+  clock, 5 ms each for 294 hv MOS): 85 minutes per 1000 clocks and about 30 hours for the
+  count of 21248. Counting on a faster sine does not help, because the timepoints follow
+  the edges, not the seconds (250 kHz took as many a clock). Looser tolerances for this
+  bench failed: reltol 5e-4 and 1e-3 stopped with 'timestep too small', and at 1e-3 one
+  run flipped a master latch's node in one step and miscounted, as did trtol 30. Fix: the
+  bench keeps the project's options and presets the counter through switches on the
+  masters' nodes to 48 clocks before the count's end, right after SLEEP's set and before
+  the first counted edge; the currents are averaged over 32 clocks. About 5 minutes a
+  corner. The same deck with navg = 256 at ff_70C_3v3 (a hand run of 29 minutes, 272
+  clocks counted) gave isleep_na = 6.818 and ien_low_na = 0.3994 against 6.812 and 0.3991
+  over 32 clocks: the counter's stages above the sixth add under 0.1 %.
+- **The disabled trigger doubled the timepoints of an idle clock period.** With the
+  block awake and the trigger off, a clock period took 66 timepoints against 26 for the
+  bare sine on a capacitor (hand run, tt, tmax 12 us). Cause: the nodes inside the
+  trigger's stacks floated and followed the sine through the gate capacitance. Fix: five
+  small NMOS hold every node of the stacks at VSS while disabled: 38 timepoints a period.
+  The remaining 12 are the MOS gate charge on CLK itself.
+- **Hand runs of the bench at ss and ff ran at VDDD = 1.2 V.** The deck set `.param vdd=3.1
+  vddd=1.2` for hand runs, after the corner's header, and the last definition wins (signoff
+  repeats the corner's parameters at the end of its decks, so its runs were not affected).
+  Fix: the deck sets neither; the corner's header or signoff does.
+
+## Fifth cut: the two domains at the top level
+
+- **The wake-up block's CLK input tripled the cycle run's timepoints.** The first whole-cycle
+  run at tt with wakeup in the top level had not finished after 60 minutes (signoff's stop
+  for the bench; before, about 30 minutes for a longer cycle). Hand runs of the cycle deck's
+  first 5 ms at tt (one run each, `.option acct`): wakeup with its trigger's gates on CLK,
+  9433 timepoints and 125 s; with CLK left unconnected inside wakeup, 2121 and 49 s; with a
+  stub for wakeup, 3018 and 43 s. Cause: the charge that the sine swings on every device at
+  the CLK node enters ngspice's truncation-error control (chgtol, not trtol: trtol 20 and
+  60 gave the same 6895 timepoints), where before CLK reached only d_cosim's bridge, which
+  has no charge. Fix: a pass gate from CLK to the trigger, on only while the counter runs,
+  with the trigger's input held at VSS otherwise (6895 timepoints), and chgtol 3e-15 C in
+  the cycle deck (2672 timepoints, 49 s; 2e-15: 2954; 1e-15: 3791; 1e-14 stopped with
+  'timestep too small' 4.4 us into the supplies' rise). The pin still carries the pass
+  gate's two diffusions, so the block adds about 25 % of timepoints in that window, and its
+  devices add to every timepoint.
+- **The supply bench stops at the sleep entry** ('timestep too small', trouble with node
+  VDD; signoff sim supply, 2026-12-24). First run, chgtol 1e-18, the sequencer's T1R, T2R
+  and SLP scaled by VDDL, the sine started by a delayed sin source 10 ms after SLP: ff at
+  0.7339 s. chgtol 3e-15: both corners stopped 4 us into the supplies' rise. chgtol 1e-16:
+  ff at 0.72306 s (45 us after SLP), tt at 0.732831 s; the trim bits dropped at SLP changed
+  nothing. Ideal sequencer outputs (as d_cosim's) with SLP a 1 us pulse: tt at 0.733078 s,
+  ff at 0.732991 s, both within 0.1 ms of the sine's start. The sine from a behavioural
+  source with no breakpoint: tt at 0.733078 s, ff at 0.733037 s. Hand runs of that deck
+  without VDDD's 10 nF: ff at 0.733237 s, tt 4 us into the supplies' rise; without both
+  10 nF: tt at 0.733014 s, ff at 0.73342 s. The cause is not found: the wakeup bench runs
+  the same counter on the same sine to the end at every corner, so the stop comes from the
+  whole IP around it. Open, with the supply rows listed as not measured.
+- **Every whole-IP run is slower.** The transfer bench at tt took 14.6 minutes instead of
+  about 8 (signoff sim, 2026-12-24), from the wake-up block's devices (about 310 MOS and
+  one 20000 um2 MOS capacitor) in the top level, though none of them switches there.
+- **EN low resets the logic at once.** RSTL_N falls with SLEEP, so an abort by EN no longer
+  runs the logic's one-clock order (T resets closed, then B off CELL): every output takes
+  its reset level on the same edge, and the shifters hold those levels once VDDL is gone.
+  The T resets (lvlshift1) close in nanoseconds and B2 leaves CELL through its 0.35u/20u
+  pull-down, which with T2's reset on dipped T2 by 49 mV (second cut), so the order is kept
+  in effect. The logic's own abort is still checked with its reset held high (tb_dr8).
+- **The sleep count is not simulated whole in CI.** At about 5 s of ngspice a clock a whole
+  count of 25600 clocks is about 35 hours a corner, so the wakeup bench presets the
+  counter 48 clocks before its end: the decode, the latch and the last stages' ripple run in
+  transistors, the lower stages' division is shown by those 48 clocks.
+- **The whole cycle does not fit its 90-minute limit.** The one signoff run of the cycle at
+  tt (2026-12-24, started with the machine loaded by CI and helpers) stopped at 90 minutes.
+  A hand run of the deck's first 40 ms at tt, machine nearly idle: 16053 timepoints and
+  308 s, against 6270 and 71 s for the same window of the fourth cut's deck (design notes,
+  third cut). Both the timepoints (2.6 times) and the time a timepoint (19 ms against 11)
+  grew; a whole cycle would take about 95 minutes a corner. Not fixed; the cycle rows are
+  listed as not measured in signoff/pending, and the bench's stop is back at 60 minutes so
+  that CI's three cycle runs end within its two hours.
