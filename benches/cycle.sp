@@ -4,8 +4,9 @@
 * on VSS), steps, holds and reads the impedance, then reads the voltage. OUT is taken on
 * each READY's rising edge, as the chip's ADC would; RESULT says which reading it is.
 * The run starts with EN and RST_N low (sleep, VDDL down) and releases both at 1 ms: the
-* wake-up block closes the header at once and the first cycle starts. It ends 10 ms after
-* the logic's SLP, with the header open, VDDL collapsed and the counter counting the sine.
+* wake-up block closes the header at once and the first cycle starts. It ends 5 ms after
+* the logic's SLP, with the header open and VDDL collapsed; the clock stops 8 clocks after
+* SLP, once the counter has started (the count itself is the wakeup bench's).
 * r_error_pct = |(OUT_impedance - OUT_zero)/(20 * 5 uA)/R - 1| * 100, both from this run.
 .param vdd=3.1 vddd=1.2
 .param rcell=5k vbat=2.4
@@ -18,7 +19,9 @@
 .param wake_len=2785 bit_len=1835 settle_len=2654 step_len=3277 hold_len=3277 volt_len=655
 .param c_trim={wake_len} c_settle={wake_len+6*bit_len} c_step={c_settle+settle_len}
 .param c_hold={c_step+step_len} c_volt={c_hold+hold_len} c_sleep={c_volt+volt_len}
-.param t_slp={t_c0+(c_sleep+1)*tck} t_end={t_slp+10m}
+.param t_slp={t_c0+(c_sleep+1)*tck} t_end={t_slp+5m}
+* The clock's stop: the sine's 9th minimum after SLP, where it rests at 0 V with zero slope
+.param t_cs={(floor(t_slp*32768)+8.75)/32768}
 
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
@@ -29,8 +32,11 @@ Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 * 32.768 kHz clock: the crystal oscillator's sine at VDDD levels through a 1 kohm source
 * resistance; the logic's input squares it at VDDD/2. (A pulse source's four breakpoints a
 * period cost ngspice twice the run time, with no figure of this bench depending on the
-* clock's edge rate.) Reset and EN released at t_rel.
-Vclk clks 0 sin({vddd/2} {vddd/2} 32.768k)
+* clock's edge rate.) Reset and EN released at t_rel. The clock stops at t_cs: in sleep the
+* counter's transistors cost about 12 s of ngspice a clock in the whole IP (418 timepoints
+* a clock at tt, supply bench), so the 328 clocks of a 10 ms tail took most of the run's
+* 60 minutes; the sleep entry needs no clock.
+Bclk clks 0 v={time < t_cs ? vddd/2*(1+sin(2*pi*32.768k*time)) : 0}
 Rclk clks CLK 1k
 Vrst rsts 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vddd})
 Rrst rsts RST_N 1k
@@ -43,8 +49,11 @@ Ren ens EN 1k
 .param ilog_act={vddd > 1.25 ? ilogic_active_ff : (vddd < 1.15 ? ilogic_active_ss : ilogic_active_tt)}
 .param ilog_clk={vddd > 1.25 ? ilogic_clock_ff : (vddd < 1.15 ? ilogic_clock_ss : ilogic_clock_tt)}
 Rlogic xdut.VDDL 0 {vddd/(ilog_act+ilog_clk)}
-* Bench cell: source, series resistance, 1 uF.
-Vbat bat 0 {vbat}
+* Bench cell: source, series resistance, 1 uF. The source rises with the supplies: held at
+* 2.4 V from t = 0 it drove 234 uA through CELL's junctions into VDD while VDD was still
+* near 0 V, and the power-up stopped with 'timestep too small' (hand runs, design notes).
+* CELL follows in 5 ms (5 kohm, 1 uF), long before the step.
+Vbat bat 0 pwl(0 0 10u {vbat})
 Rcell bat CELL {rcell}
 Ccell CELL 0 1u
 Cadc OUT 0 2p
@@ -55,12 +64,14 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .tran 20u {t_end} 0 15u
 * reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
 * costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
-* tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed;
-* chgtol 3e-15 C (the project's 1e-18 elsewhere): the charge that the sine swings on the diffusions of
-* its CLK pass gate set the timestep otherwise (first 5 ms at tt: 6895 timepoints at 1e-16,
-* 2672 at 3e-15, 2121 with no device on CLK; 1e-14 stopped with 'timestep too small' as the
-* supplies rose; hand runs, design notes).
-.options reltol=1e-3 chgtol=3e-15
+* tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed.
+* chgtol 3e-14 C (the project's 1e-18 elsewhere): any charge on CLK, which the sine swings,
+* enters ngspice's truncation-error control, and the wake-up block's CLK pass gate (two
+* 0.35u diffusions) cut the timestep to about 2.5 us: 12 ms at tt took 23578 Newton
+* iterations at 3e-15 against 10321 with wakeup's CLK on VSS, and a linear 1 fF, 0.1 fF or
+* 0.01 fF on CLK cost 4056, 2615 and 1621 timepoints in the first 5 ms against 1618 for
+* none. At 3e-14 the same 12 ms took 9518 (hand runs, design notes). It loosens the error
+* control only on charges under 30 fC; the held nodes (5 pF) and the rails keep reltol.
 .save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
@@ -94,7 +105,9 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran istep_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_step*tck+1m} to={t_c0+c_hold*tck}
 .meas tran ihold_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_hold*tck+1m} to={t_c0+c_volt*tck}
 .meas tran ivolt_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_volt*tck+1m} to={t_c0+c_sleep*tck}
-.meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from={t_slp+4m} to={t_end}
+* ipd_na here is the sleep with the clock stopped (the counter's clocked current apart: the
+* supply bench's ipd_na has it), for the cycle's average below.
+.meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from={t_slp+3m} to={t_end}
 * Average over a whole 1.5 s cycle: the active part as simulated (release to SLP), the sleep
 * that fills the cycle at ipd_na; the charge the cell's source delivers during the step is
 * shown apart, averaged over the cycle too.

@@ -8,10 +8,10 @@
 * wake-up block opens the header, VDDL collapses and its counter counts the chip's clock.
 * iactive_ua: the highest of the six phase averages of I(VDD) + I(VDDD), the chip
 * reference's 100 nA into IBIAS included (drawn from VDD here), the step's 5 uA from CELL not.
-* ipd_na: I(VDD) + I(VDDD) + I(CELL) in real sleep, averaged over 1000 clocks of the
-* crystal's sine from 10 ms after SLP. ien_low_na: the same over 200 clocks with EN low,
-* where the counter is cleared and its clock input is off.
-.param vdd=3.1 vddd=1.2
+* ipd_na: I(VDD) + I(VDDD) + I(CELL) in real sleep, averaged over navg clocks of the
+* crystal's sine from 10 ms after SLP, the counter counting from 4 clocks before.
+* ien_low_na: the same over 200 clocks with EN low, where the counter is cleared and its
+* clock input is off. vdd and vddd come from the corner (signoff, or a corner header).
 .param tck={1/32768} t0=1m
 .include $ROOT/build/xschem/cabimon.spice
 
@@ -20,16 +20,20 @@
 .param ck_set={bit_len-67}
 .param c_trim={wake_len} c_settle={wake_len+6*bit_len} c_step={c_settle+settle_len}
 .param c_hold={c_step+step_len} c_volt={c_hold+hold_len} c_sleep={c_volt+volt_len}
-* SLP one clock after the sleep state; the sleep figure from 10 ms later, over 1000 clocks;
-* EN low after it, its figure from 1 ms later over 200 clocks
-.param t_slp={t0+(c_sleep+1)*tck} t_pd={t_slp+10m} t_en={t_pd+1000*tck}
+* SLP one clock after the sleep state; the sleep figure from 10 ms later, over navg clocks;
+* EN low after it, its figure from 1 ms later over 200 clocks.
+* navg = 32: the counter in transistors costs about 20 s of ngspice a clock in this
+* deck; the wakeup bench shows 32 clocks within 0.1 % of 256.
+.param navg=32
+.param t_slp={t0+(c_sleep+1)*tck} t_pd={t_slp+10m} t_clk={t_pd-4*tck} t_en={t_pd+navg*tck}
 .param t_enlow={t_en+1m} t_end={t_enlow+200*tck}
 
 * Bench sequencer: same ports as the logic's wrapper cabimon_ctrl. Its outputs are ideal
 * VDDD-level sources, as the cycle bench's d_cosim outputs are; in sleep they hold the logic's
 * reset levels (T1R and T2R high, SLP low again a microsecond after it rose). With T1R, T2R
 * and SLP scaled by VDDL, ngspice stopped with 'timestep too small' at node VDD as VDDL fell
-* through the shifters' thresholds (0.72306 s at ff_70C_3v3, 0.732831 s at tt_37C_3v1).
+* through the shifters' thresholds (0.72306 s at ff_70C_3v3, 0.732831 s at tt_37C_3v1;
+* reltol 1e-3, chgtol 1e-16).
 .subckt cabimon_ctrl VDDL VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
 Vpd spd VSS pwl(0 0 {t0} 0 {t0+20n} {vddd} {t0+c_sleep*tck} {vddd} {t0+c_sleep*tck+20n} 0)
@@ -106,7 +110,8 @@ Rslp sslp SLP 1k
 
 * Supplies: 1 ohm and 10 nF of on-chip decoupling each. Without the decoupling, ngspice
 * stopped with 'timestep too small' at node VDD on a comparator clock edge or on B2's
-* return to CELL (hand runs of this deck at tt); the averages do not depend on it.
+* return to CELL (hand runs of this deck at tt, reltol 1e-3); the averages do not depend
+* on it.
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Cdd VDD 0 10n
@@ -124,13 +129,14 @@ Rlogic xdut.VDDL 0 {vddd/(ilog_act+ilog_clk)}
 
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
-* The crystal's 32.768 kHz sine, as the cycle bench has it, from t_pd on, starting at 0 V
+* The crystal's 32.768 kHz sine, as the cycle bench has it, from t_clk on, starting at 0 V
 * with zero slope: the sequencer needs no clock, and a clock in the active part would only
-* cost timepoints. The timestep follows the sine through the charge on the CLK node (about
-* 11 timepoints a period at chgtol 1e-18; no tmax is needed). A sin source delayed to t_pd
-* stopped the run with 'timestep too small' within 0.1 ms of t_pd at tt and ff; this form
-* sets no breakpoint there.
-Bclk clks 0 v={time < t_pd ? 0 : vddd/2*(1-cos(2*pi*32.768k*(time-t_pd)))}
+* cost timepoints.
+* Start the sine on a breakpoint (the gate's corners). Without one, ngspice stepped over
+* t_clk with the quiet sleep's tens of microseconds, Newton failed, and the retry from its last
+* iterate left the counter at 91 instead of 0 before the first edge (tt, hand run).
+Vckg ckg 0 pwl(0 0 {t_clk} 0 {t_clk+1n} 1)
+Bclk clks 0 v='v(ckg)*{vddd}/2*(1-cos(2*pi*32768*(time-{t_clk})))'
 Rclk clks CLK 1k
 Vrst RST_N 0 pwl(0 0 50u 0 50.02u {vddd})
 Ven ens 0 pwl(0 {vddd} {t_en} {vddd} {t_en+20n} 0)
@@ -145,11 +151,11 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 + TRIM1 TRIM0 cabimon
 
 .tran 20u {t_end} 0 200u
-* reltol 1e-3 (ngspice's default) in this long whole-circuit run: the figures are
-* averages read to 1 %. chgtol 1e-16 C: with the project's 1e-18 the
-* run stopped with 'timestep too small' 0.9 ms after the sine started (ff_70C_3v3), with
-* 3e-15 4 us into the supplies' rise.
-.options reltol=1e-3 chgtol=1e-16
+* The project's options, also in this long run: the sleep counter's latch nodes carry a
+* few fF, so at looser tolerances a timestep of microseconds on the sine's flat part let
+* Newton land a latch in its other state (reltol 1e-3: count 1 to 103 in one 6 ns
+* step with the clock idle, tt; chgtol 1e-16: 31 to 35 at ff), and ngspice then stopped
+* with 'timestep too small' (trouble with node VDDD) on a clock edge.
 .save v(OUT) v(xdut.VDDL) i(Vdd) i(Vddd) i(Vbat)
 .meas tran i_wake avg par('-(i(Vdd)+i(Vddd))') from={t0} to={t0+c_trim*tck}
 .meas tran i_trim avg par('-(i(Vdd)+i(Vddd))') from={t0+c_trim*tck} to={t0+c_settle*tck}
@@ -157,9 +163,9 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran i_step avg par('-(i(Vdd)+i(Vddd))') from={t0+c_step*tck} to={t0+c_hold*tck}
 .meas tran i_hold avg par('-(i(Vdd)+i(Vddd))') from={t0+c_hold*tck} to={t0+c_volt*tck}
 .meas tran i_volt avg par('-(i(Vdd)+i(Vddd))') from={t0+c_volt*tck} to={t0+c_sleep*tck}
-.meas tran i_pd avg par('-(i(Vdd)+i(Vddd)+i(Vbat))') from={t_pd} to={t_pd+1000*tck}
+.meas tran i_pd avg par('-(i(Vdd)+i(Vddd)+i(Vbat))') from={t_pd} to={t_en}
 .meas tran i_enlow avg par('-(i(Vdd)+i(Vddd)+i(Vbat))') from={t_enlow} to={t_end}
-.meas tran vddl_sleep_v avg v(xdut.VDDL) from={t_pd} to={t_pd+1000*tck}
+.meas tran vddl_sleep_v avg v(xdut.VDDL) from={t_pd} to={t_en}
 .meas tran iwake_ua param='1e6*i_wake'
 .meas tran itrim_ua param='1e6*i_trim'
 .meas tran isettle_ua param='1e6*i_settle'

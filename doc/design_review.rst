@@ -220,7 +220,7 @@ margin or bookkeeping.
      - serious
      - wakeup's CLK input is a Schmitt trigger of long, narrow devices, enabled only while
        the sleep latch is set; it sits still while the logic is awake and with EN low.
-     - row wakeup_isleep (bench wakeup, the block's own VDDD current in sleep on the
+     - row wakeup_sleep_current (bench wakeup, the block's own VDDD current in sleep on the
        32.768 kHz sine, ff_70C_3v3); rows pd_current and pd_current_en_low (bench supply,
        the whole IP on the same sine).
      - isleep_na 2.81, 2.00, 6.80 nA at tt, ss, ff (block sim of the wakeup bench, 2026-12-24, limit 20 at ff); ipd_na: not measured (supply bench stops at the sleep clock's start; signoff/pending)

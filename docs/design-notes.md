@@ -663,18 +663,25 @@ the project's [spice] options, the block or its part alone on a 32.768 kHz sine 
   'timestep too small' 4.4 us into the supplies' rise). The pin still carries the pass
   gate's two diffusions, so the block adds about 25 % of timepoints in that window, and its
   devices add to every timepoint.
-- **The supply bench stops at the sleep entry** ('timestep too small', trouble with node
-  VDD; signoff sim supply, 2026-12-24). First run, chgtol 1e-18, the sequencer's T1R, T2R
-  and SLP scaled by VDDL, the sine started by a delayed sin source 10 ms after SLP: ff at
-  0.7339 s. chgtol 3e-15: both corners stopped 4 us into the supplies' rise. chgtol 1e-16:
-  ff at 0.72306 s (45 us after SLP), tt at 0.732831 s; the trim bits dropped at SLP changed
-  nothing. Ideal sequencer outputs (as d_cosim's) with SLP a 1 us pulse: tt at 0.733078 s,
-  ff at 0.732991 s, both within 0.1 ms of the sine's start. The sine from a behavioural
-  source with no breakpoint: tt at 0.733078 s, ff at 0.733037 s. Hand runs of that deck
-  without VDDD's 10 nF: ff at 0.733237 s, tt 4 us into the supplies' rise; without both
-  10 nF: tt at 0.733014 s, ff at 0.73342 s. The cause is not found: the wakeup bench runs
-  the same counter on the same sine to the end at every corner, so the stop comes from the
-  whole IP around it. Open, with the supply rows listed as not measured.
+- **The supply bench stopped at the sleep entry, from its own options.** First runs
+  (signoff sim supply, 2026-12-24): 'timestep too small' (node VDD) within 0.1 ms of the
+  sleep clock's start at tt and ff, whatever the sequencer's form, the sine's source or the
+  rail capacitors. Cause: the counter's latch nodes carry a few fF, and at the bench's
+  reltol 1e-3 and chgtol 1e-16 a step of microseconds on the sine let Newton land a latch
+  in its other state, so the next clock edge did not converge. Short deck at tt (the
+  sequencer in its sleep state from the start): the count went from 1 to 103 in one 6 ns
+  step with the clock idle, then the stop at VDDD; at reltol 1e-4 with chgtol 1e-16 the
+  count jumped from 31 to 35 at ff, and signoff stopped at tt at 0.733329 s. Even at the
+  project's options ngspice stepped over the sine's start in one step and left the counter
+  at 91 (tt) or 4 (ff) before its first edge (hand runs of the full deck). Fix: the bench
+  keeps the project's options, starts the sine on a pwl breakpoint, and averages ipd_na
+  over 32 clocks, not 1000 (about 20 s of ngspice a clock at these options; the wakeup
+  bench shows 32 within 0.1 % of 256). A hand run at tt then counted 36 edges as 36.
+  `signoff sim signoff/cabimon.toml supply` (2026-12-25, machine loaded): tt iactive_ua
+  0.510, ipd_na 2.83, ien_low_na 0.055 (33 min); ff ipd_na 9.01, ien_low_na 2.64,
+  iactive_ua 2.19 (28 min). Seen in the short deck, not a cause: a cold start straight
+  into power-down leaves VR, T1, T2 and TX near -0.29 V, drifting to -0.20 V over 6 ms
+  (vrst is off in power-down).
 - **Every whole-IP run is slower.** The transfer bench at tt took 14.6 minutes instead of
   about 8 (signoff sim, 2026-12-24), from the wake-up block's devices (about 310 MOS and
   one 20000 um2 MOS capacitor) in the top level, though none of them switches there.
@@ -696,3 +703,54 @@ the project's [spice] options, the block or its part alone on a 32.768 kHz sine 
   grew; a whole cycle would take about 95 minutes a corner. Not fixed; the cycle rows are
   listed as not measured in signoff/pending, and the bench's stop is back at 60 minutes so
   that CI's three cycle runs end within its two hours.
+
+## Fifth cut: the cycle's cost and its power-up
+
+Hand runs below are the cycle deck as `signoff sim` writes it (tt_37C_3v1 unless named),
+cut to 5 or 12 ms, one thread, `.option acct`, in a scratch folder (2026-12-25). Counts are
+ngspice's Newton iterations and timepoints; the run time follows the iterations.
+
+- **Any charge on CLK costs the whole cycle, not only the pass gate's.** First 5 ms:
+  3075 timepoints with wakeup's pass gate on CLK, 1618 with wakeup's CLK pin on VSS, and
+  with a linear capacitor on CLK in place of the pass gate 4056 (1 fF), 2615 (0.1 fF) and
+  1621 (0.01 fF). Over 5 to 12 ms, the steady part: 11010 iterations with the pass gate
+  against 3186 without, 3.5 times. Cause: ngspice bounds each step by the truncation error
+  of every charge; for a charge under chgtol the tolerance is reltol * chgtol / step, and
+  the sine's third derivative on a few tenths of a femtofarad held the step near 2.5 us
+  (12 timepoints a clock period against 2 at tmax). A smaller device cannot help, since
+  even 0.1 fF costs most of it, and other clock shapes do not either: a parabolic-arc
+  clock took 26289 iterations for 12 ms against 23578 for the sine, and a pulse source
+  (20 ns edges, no wakeup on CLK) 38158 against 10321, from the step's regrowth after each
+  of its breakpoints. So the plan's premise, that a gated counter adds no timepoints
+  (review P3-3), does not hold for a device on a sine-driven pin in ngspice.
+- **Looser error control stopped the power-up.** xtrtol 7 (XSPICE otherwise sets trtol to
+  1), xtrtol 3, chgtol 3e-14 and 1e-13 each stopped some variant of the deck with
+  'timestep too small, cause unrecorded' 1 to 40 us into the supplies' rise, and which
+  variant stopped changed with unrelated edits (the stop time, tstep). Cause, in part: the
+  bench held the cell's source at 2.4 V from t = 0, so CELL drove 234 uA through its
+  junctions into VDD while VDD was still near 0 V (raw file of the stopped run: i(Vbat)
+  -234 uA at 1.2 us). Fix: the cell's source ramps with the supplies (CELL follows in 5 ms,
+  long before the step), and the cycle deck's chgtol is 3e-14 C: 12 ms at tt took 9518
+  iterations (8751 with wakeup's CLK on VSS, so the block adds 9 %, against 129 % at
+  3e-15). chgtol 1e-13 with the ramped cell still stopped 3.8 us into the rise, and xtrtol
+  7 at 4.7 us; they are not used. The first 0.3 ms at ss_0C_2v9 and ff_70C_3v3 (cell not
+  yet ramped) ran at 3e-15; at 1e-13 ff ran and ss stopped at 1.3 us.
+- **A full operating point at full supplies is not found.** With VDD and VDDD at their
+  values from t = 0, gmin stepping, source stepping and the transient operating point all
+  failed, so the benches keep their 10 us supply ramp.
+- **The first planted fault of the always-on domain gave no figure.** The header's gate
+  taken from AWAKE (the wrong phase of SLEEP) keeps the header open while the logic is
+  awake, so VDDL never became good, RSTL_N never rose and the wakeup bench's measures found
+  nothing (`signoff run --only faults` on a copy, 2026-12-25: the row failed with 'gave no
+  value', not with a figure over its limit). A fault that stops the bench is closer to a
+  crash than to a catch, so it was replaced by a slip the bench measures: the decoupling
+  array's multiplier typed as 2 in place of 20, which droops VDDL 267.9 mV at ff_70C_3v3
+  against 50 (signoff sim wakeup on the patched copy).
+- **The whole cycle still stopped at 60 minutes, at every corner.** `signoff sim cycle` at
+  tt, ss and ff with chgtol 3e-14 and the ramped cell (2026-12-25, the three in parallel
+  with four other runs on the machine) had not finished at signoff's 60-minute stop.
+  Cause: the run went on 10 ms past SLP with the counter counting the sine in transistors,
+  about 12 s of ngspice a clock in the whole IP (the supply bench's hand runs), so its 328
+  clocks alone took most of the hour. Fix: the cycle's clock stops at its ninth minimum
+  after SLP, once the counter has started, and the run ends 5 ms after SLP, when VDDL has
+  collapsed; the count is the wakeup bench's, the sleep current the supply bench's.
