@@ -15,6 +15,8 @@ Runs named below:
   table holds all its figures. Its analog figures equal those of the CI run of bb0105f.
 - *rehearsal*: ``signoff run signoff/cabimon.toml`` on commit 8c8ce9f (2026-12-24), on the
   extracted Gm-C core and the schematic of every other block.
+- *CI run 5*: ``.ci/run`` on a clean clone of commit 65c8b86 (2026-12-25), the fifth cut
+  (the wake-up domain); the P3 rows give its figures.
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
 - *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
@@ -223,7 +225,8 @@ margin or bookkeeping.
      - row wakeup_sleep_current (bench wakeup, the block's own VDDD current in sleep on the
        32.768 kHz sine, ff_70C_3v3); rows pd_current and pd_current_en_low (bench supply,
        the whole IP on the same sine).
-     - isleep_na 2.81, 2.00, 6.80 nA at tt, ss, ff (block sim of the wakeup bench, 2026-12-24, limit 20 at ff); ipd_na: not measured (supply bench stops at the sleep clock's start; signoff/pending)
+     - isleep_na 6.80 nA at ff (limit 20); the whole IP in sleep, ipd_na 9.01 nA at ff
+       (limit 50), 2.83 nA at tt (CI run 5)
    * - P3-2
      - Nothing wakes before the first wrap: with the counter cleared at release, the first
        cycle would start 1.5 s after EN.
@@ -232,18 +235,27 @@ margin or bookkeeping.
      - row first_cycle (bench cycle, the logic in d_cosim, from the release of EN and RST_N
        to the logic's PD_N); logic bench check tb_cycle.first_cycle_at_release; row
        pd_current_en_low.
-     - first_cycle_ms: not measured (the cycle run exceeds its limit; signoff/pending); ien_low_na of the block 0.008, 0.0003, 0.40 nA at tt, ss, ff (wakeup bench, block sim)
+     - first_cycle_ms: not measured (the whole cycle does not end within its 60-minute
+       stop; signoff/pending); ien_low_na of the whole IP 2.64 nA at ff (limit 50), and the
+       logic bench's check passed (CI run 5)
    * - P3-3
      - A transistor counter clocked in the whole cycle would add its edges' timepoints to
        the longest run of CI.
      - serious
      - The logic times the active part; the counter sees CLK only while the sleep latch is
        set and is held cleared with its input off otherwise. The cycle bench runs through
-       the sleep entry with the real logic.
+       the sleep entry with the real logic, its clock stopped 8 clocks after SLP. Not
+       enough: any device on the sine-driven CLK pin, even 0.1 fF, holds ngspice's step
+       near 2.5 us, so the gated counter's pass gate still cost 3.5 times the Newton
+       iterations of the cycle's steady part at chgtol 3e-15 (9 % at the cycle deck's
+       3e-14), and the block's 300 MOS add to every timepoint (design notes, fifth cut).
      - rows sleep_entry_vddl and sleep_entry_clamps (bench cycle); row wakeup_sleep_clocks
        (bench wakeup, the count in transistors); logic bench check
        tb_cycle.period_49152_clocks_1pct.
-     - sleep_clocks 25600 at tt, ss and ff (wakeup bench, preset 48 clocks before the end, block sim); the cycle's sleep entry not measured (signoff/pending); logic tests 96 passed
+     - sleep_clocks 25600 at tt, ss and ff (wakeup bench, counter preset 48 clocks before
+       the end); logic tests 96 passed (CI run 5); the cycle's sleep entry not measured:
+       the whole cycle does not end within its 60-minute stop at any corner after three
+       recorded attempts (signoff/pending)
    * - P3-4
      - Forcing every shifter output to 0 while VDDL is low opens T1R and T2R under a B
        switch that is still moving (EN's abort, a VDDD brown-out).
@@ -254,5 +266,6 @@ margin or bookkeeping.
        through its slow pull-down. The logic's own one-clock order is still checked with
        its reset held high (tb_dr8).
      - row safe_resets_vddl_off (bench lvlshift_safe, VDDL at 0, VDD up); row
-       sleep_entry_resets (bench cycle, T2's reset held closed 10 ms into sleep).
-     - safe1_min_pct 100 % at tt, ss, ff (lvlshift_safe, block sim, 2026-12-24); the cycle's sleep_t2r_v not measured (signoff/pending)
+       sleep_entry_resets (bench cycle, T2's reset held closed 5 ms into sleep).
+     - safe1_min_pct 100 % at tt, ss, ff (lvlshift_safe, CI run 5); the cycle's
+       sleep_t2r_v not measured (signoff/pending)

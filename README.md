@@ -68,85 +68,62 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-The fifth cut (the logic on VDDL behind the wake-up block, the shorter wake, trim and settle
-phases) has not yet been through a whole CI run. Its own runs so far, each `signoff sim`
-on this circuit, 2026-12-24:
-
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| wake-up block's VDDD current in sleep (wakeup), nA | <= 20 at ff | (2.81) | (2.00) | 6.80 | met |
-| VDDL droop under the logic's clock edges (wakeup), mV | <= 50 | 34.8 | 33.4 | 37.4 | met |
-| RSTL_N's release after VDDL good (wakeup), us | > 0 | 1.18 | 2.17 | 0.79 | met |
-| sleep count (wakeup, counter preset 48 clocks before its end), clocks | 24998 to 25982 | 25600 | 25600 | 25600 | met |
-| T1R and T2R shifters with VDDL off (lvlshift_safe), % of VDD | >= 95 | 100 | 100 | 100 | met |
-| level shifters with VDDL off (lvlshift_safe), V | <= 0.3 | 0.005 | 0.006 | 0.004 | met |
-| gain and linearity (transfer), V/V and % FS | 19 to 21, <= 0.5 | 19.72, 0.062 | | | met |
-| model's gain against the transistors' (model), % | <= 2 at tt | 0.126 | | | met |
-| logic bench failures, reset unknowns (logic) | 0, 0 | 0, 0 | | | met |
-
-The supply bench (active, powered-down and EN-low current) and the whole cycle have not
-given a figure on this circuit yet: the supply bench stopped with 'timestep too small' at
-the sleep clock's start in every attempt (design notes), and the whole cycle needs about 95
-minutes a corner against its 60-minute stop (a hand run of its first 40 ms); their rows are
-listed as not measured in signoff/pending. The table below is the last whole
-CI run, on the fourth cut.
-
-Every figure below is from one run: `.ci/run` on a clean clone of commit 3fe0506, 2026-12-24
-(`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml). The Gm-C core is the
-extraction of its layout (C only) in every bench; every other block is its schematic with
-estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is
-ff_70C_3v3 with bcs passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt.
-Later commits change only the docs.
+Every figure below is from one run: `.ci/run` on a clean clone of commit 65c8b86, 2026-12-25
+(`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml), the fifth cut: the logic
+on VDDL behind the always-on wake-up block, the shorter wake, trim and settle phases. The
+Gm-C core is the extraction of its layout (C only) in every bench; every other block is its
+schematic with estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives,
+ff is ff_70C_3v3 with bcs passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt.
+Later commits change only documents and the rows' descriptions.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | gain (transfer), V/V | 19 to 21 | 19.72 | 19.76 | 19.63 | met |
-| linearity (transfer), % FS | <= 0.5 | 0.063 | 0.048 | 0.083 | met |
+| linearity (transfer), % FS | <= 0.5 | 0.064 | 0.047 | 0.078 | met |
 | bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
-| core bandwidth, core alone (signoff/gmc_core.toml), Hz | 15 to 30 | 21.13 | 20.28 | 22.44 | met; DRC clean, LVS match |
 | offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.367 | | | met |
 | offset before trim, sigma of 30 (trim), mV | printed | 3.69 | | | printed |
-| active current, highest phase average, the logic's leakage included (supply), uA | <= 1.2 at tt | 0.440 | | (2.24) | met |
-| powered-down current, the logic's leakage included (supply), nA | <= 50 at ff | (78.0) | | 1818.5 | **not met** (the logic's cells leak 1815 nA; signoff/pending) |
-| whole cycle, reading at tt (cycle), % | <= 5 | 1.76 | | | met |
-| whole cycle, reading (cycle), % | <= 8 | 1.76 | 1.78 | 2.21 | met |
+| active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | 0.510 | | (2.19) | met |
+| powered-down current in real sleep, the counter clocked by the sine (supply), nA | <= 50 at ff | (2.83) | | 9.01 | met |
+| current with EN low (supply), nA | <= 50 at ff | (0.055) | | 2.64 | met |
+| whole cycle: reading, output zero, trim's offset, first cycle, sleep entry (cycle) | | | | | **not measured**: the run does not end within its 60-minute stop (signoff/pending) |
+| wake-up block's VDDD current in sleep (wakeup), nA | <= 20 at ff | | | 6.80 | met |
+| VDDL droop under the logic's clock edges (wakeup), mV | <= 50 | 34.8 | 33.4 | 37.4 | met |
+| RSTL_N's release after VDDL good (wakeup), us | > 0 | 1.18 | 2.17 | 0.79 | met |
+| sleep count (wakeup, counter preset 48 clocks before its end), clocks | 24998 to 25982 | 25600 | 25600 | 25600 | met |
 | stability, impedance path (stab), deg | >= 60 | 89.6 | 89.6 | 89.6 | met |
 | stability, voltage path (stab), deg | >= 60 | 83.2 | 83.8 | 82.5 | met |
 | voltage path scale error (vpath), % | printed | -0.45 | -0.40 | -0.50 | printed |
 | noise 1 to 21 Hz (noise, an estimate from .noise plus kT/C), uV | <= 60 (stretch) | 48.4 | 44.1 | 52.7 | met |
-| output zero (cycle), V | 0.085 to 0.115 | 0.0965 | 0.1049 | 0.0888 | met |
 | output full scale (transfer), V | <= 1.1 | 1.088 | 1.097 | 1.075 | met |
-| offset left by the trim, no mismatch (cycle), mV | +-0.26 | -0.116 | -0.127 | -0.060 | met |
 | sigma(Gm1/Gm2), 30 samples (core_dc), % | <= 0.9 | 0.555 | | | met |
 | amplifier's own offset, sigma of 30 (core_dc), mV | <= 4 | 3.57 | | | met |
 | gain and linearity, 10 samples (dcgain), V/V and % | 19 to 21, <= 0.5 | 19.64 to 20.26, 0.067 | | | met |
 | divider ratio, sigma of 30 (div_dc), % | <= 0.15 | 0.138 | | | met |
-| trim LSB and range at the input (dac), mV | <= 0.6, >= 16 | 0.550, 17.3 | 0.518, 16.3 | 0.590, 18.6 | met |
+| trim LSB and range at the input (dac), mV | <= 0.6, >= 16 | 0.549, 17.3 | 0.518, 16.3 | 0.590, 18.6 | met |
 | comparator offset, sigma of 30 (cmp), mV | <= 3 | 1.89 | | | met |
 | step current (step), uA; 10 samples | 4.9 to 5.1 | 4.998; 4.912 to 5.090 | 4.998 | 4.997 | met |
 | step time-out (step), ms | 120 to 250 | 175 | 212 | 144 | met |
 | held drop's change, start of hold to READY (hold), % | <= 0.2 | 0.044 | 0.060 | 0.095 | met |
-| level shifters with VDDD off (lvlshift_safe), V | <= 0.3 | 0.005 | 0.006 | 0.004 | met |
-| average current of a 1.5 s cycle (cycle), uA; the step's charge apart | printed | 0.196; 0.319 | 0.192; 0.319 | 0.203; 0.319 | printed |
-| model's gain against the transistors' (model), % | <= 2 at tt | 0.126 | | | met (model 19.686, transistors 19.711) |
-| model's own gain (model), V/V | 19 to 21 at tt | 19.686 | | | met |
+| shifters with VDDL off: reset level 0, highest output, V; T1R and T2R, lowest, % of VDD (lvlshift_safe) | <= 0.3; >= 95 | 0.005; 100 | 0.006; 100 | 0.004; 100 | met |
+| model's gain against the transistors' (model), %; the model's own gain, V/V | <= 2 at tt; 19 to 21 | 0.126; 19.686 | | | met |
 | logic bench failures, reset unknowns (logic, Icarus) | 0, 0 | 0, 0 | | | met |
-| flow violations, setup slack (slow), hold slack (fast), 5 % derate (flow) | 0, >= 0, >= 0 ns | 0, 24412.41, 0.099 | | | met |
-| planted faults (divider tap, SAR polarity, T2 reset to VSS; layout: cascode to VSS) | caught | 4 of 4 | | | met |
+| flow violations, setup slack (slow), hold slack (fast), 5 % derate (flow) | 0, >= 0, >= 0 ns | 0, 24412.43, 0.093 | | | met |
+| planted faults (divider tap, SAR polarity, T2 reset to VSS, VDDL decoupling; layout: cascode to VSS) | caught | 5 of 5 | | | met |
 
-Figures in brackets are printed at a corner that the row does not judge. The core's area
-is 71 201 um^2 (signoff's figure; the drawing is 902.9 x 78.9 um). The analog figures equal
-those of the CI run of bb0105f; this run adds the model, the logic's bench and flow, and the
-logic's VDDD leakage in the supply bench, which puts the powered-down current far over its
-limit at ff (the datasheet's section on the VDDD current). That run took 2705 s on 8 cores
-and 218.0 core-minutes of CPU (the last run, on fc52cf1 with the same figures, 2674 s and
-209.9 core-minutes), over both aims (30 minutes, 200 core-minutes): the three
-whole-cycle runs with the logic in d_cosim took 1823, 1803 and 1826 s (tt, ss, ff)
-against an aim of 15 minutes. Three attempts to cut them are in the design notes (the last
-two, a digital clock, cut the cycle to 7 to 13 minutes in hand runs, but printed Icarus's
-time-reversal errors or stopped some runs with 'timestep too small', and were dropped). The
-trim bench draws the same die as the whole cycle for the same seed: on three seeds its
-search chose the logic's codes (design notes, `make trim-seeds`). The crossings (run once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
+Figures in brackets are printed at a corner that the row does not judge. The sleep current
+is averaged over 32 clocks of the crystal's sine, not the 1000 that the issue asked for
+(signoff/pending, ipd_average_clocks). The whole cycle with the logic in d_cosim did not end
+within signoff's 60-minute stop at any corner, after three recorded attempts (design notes,
+fifth cut): every device on the sine-driven CLK pin costs ngspice timepoints, so the wake-up
+block's gated input still adds to the cycle, and its 300 MOS add to every timepoint. Its
+rows are not measured; their last figures are the fourth cut's (CI run of 3fe0506: reading
+1.76 % at tt, 1.78 % at ss, 2.21 % at ff; output zero 0.0965, 0.1049, 0.0888 V; trim's
+offset -0.116, -0.127, -0.060 mV). That run took 4205 s on 8 cores and 405.6 core-minutes of CPU, over both aims (30 minutes,
+200 core-minutes; ci_time in signoff/pending): the three cycle runs each ran to the 60-minute
+stop. The trim bench draws the same die as the whole cycle for the same seed: on three seeds its
+search chose the logic's codes (design notes, `make trim-seeds`). The crossings (run once,
+outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout of the repository

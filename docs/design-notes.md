@@ -754,3 +754,12 @@ ngspice's Newton iterations and timepoints; the run time follows the iterations.
   clocks alone took most of the hour. Fix: the cycle's clock stops at its ninth minimum
   after SLP, once the counter has started, and the run ends 5 ms after SLP, when VDDL has
   collapsed; the count is the wakeup bench's, the sleep current the supply bench's.
+- **CI of the fifth cut.** `.ci/run` on a clean clone of 65c8b86 with an empty HOME
+  (2026-12-25): 253 tests passed, SIGNOFF OPEN on cabimon (35 of 43 rows met; the eight
+  open are the whole cycle's, not measured), SIGNOFF PASS on gmc_core, the five planted
+  faults caught; 4205 s on 8 cores and 405.6 core-minutes of CPU, over both aims. The three
+  cycle runs each ran to their 60-minute stop, the third attempt of this cut not to end;
+  the supply bench took 32 minutes at tt and 27 at ff. pd_current is met at ff_70C_3v3 on
+  transistors with the logic's current included: 9.01 nA against 50 (it was 1818.5 nA on
+  the fourth cut, with the logic's cells powered in sleep); the EN-low current is 2.64 nA,
+  the active current 0.510 uA at tt.
