@@ -5,8 +5,8 @@
 * each READY's rising edge, as the chip's ADC would; RESULT says which reading it is.
 * The run starts with EN and RST_N low (sleep, VDDL down) and releases both at 1 ms: the
 * wake-up block closes the header at once and the first cycle starts. It ends 5 ms after
-* the logic's SLP, with the header open and VDDL collapsed; the clock stops 8 clocks after
-* SLP, once the counter has started (the count itself is the wakeup bench's).
+* the logic's SLP, with the header open and VDDL collapsed. The clock stops at its first
+* high after SLP: the count is the wakeup bench's, the clocked sleep the supply bench's.
 * r_error_pct = |(OUT_impedance - OUT_zero)/(20 * 5 uA)/R - 1| * 100, both from this run.
 .param vdd=3.1 vddd=1.2
 .param rcell=5k vbat=2.4
@@ -14,29 +14,59 @@
 .include $ROOT/rtl/cabimon_ctrl_cosim.spice
 
 * Phase lengths in clocks, as the logic counts them. The logic starts its wake phase four
-* clock edges after the release (its reset and EN synchronisers), about t_c0.
+* clock edges after the release (its reset and EN synchronisers), about t_c0, and raises SLP
+* on rising edge k_slp: the first after the release, then three, then c_sleep (hand runs
+* with short phases: edge 2586 for c_sleep = 2550).
 .param tck={1/32768} t_rel=1m t_c0={t_rel+4*tck}
 .param wake_len=2785 bit_len=1835 settle_len=2654 step_len=3277 hold_len=3277 volt_len=655
 .param c_trim={wake_len} c_settle={wake_len+6*bit_len} c_step={c_settle+settle_len}
 .param c_hold={c_step+step_len} c_volt={c_hold+hold_len} c_sleep={c_volt+volt_len}
-.param t_slp={t_c0+(c_sleep+1)*tck} t_end={t_slp+5m}
-* The clock's stop: the sine's 9th minimum after SLP, where it rests at 0 V with zero slope
-.param t_cs={(floor(t_slp*32768)+8.75)/32768}
+.param k_slp={ceil(t_rel*32768)+c_sleep+3} t_slp={k_slp*tck} t_end={t_slp+5m}
+* The clock's stop: the sine's maximum a quarter period after SLP's edge, where it rests at
+* VDDD with zero slope
+.param t_cs={(k_slp+0.25)*tck}
 
-Vdd vdds 0 pwl(0 0 10u {vdd})
+* Supplies rise in 10 us, written as 100 segments: each corner is a breakpoint where ngspice
+* restarts its step at first order. With one segment, the rise stopped with 'timestep too
+* small' at ss_0C_2v9 and ff_70C_3v3 at this deck's chgtol (2 to 6 us into it, as the
+* level shifters and the wake-up latch resolve); so did 100 us and 800 us rises (hand runs,
+* design notes).
+Vdd vdds 0 pwl(0.0u {vdd*0.00} 0.1u {vdd*0.01} 0.2u {vdd*0.02} 0.3u {vdd*0.03} 0.4u {vdd*0.04} 0.5u {vdd*0.05} 0.6u {vdd*0.06} 0.7u {vdd*0.07} 0.8u {vdd*0.08} 0.9u {vdd*0.09}
++ 1.0u {vdd*0.10} 1.1u {vdd*0.11} 1.2u {vdd*0.12} 1.3u {vdd*0.13} 1.4u {vdd*0.14} 1.5u {vdd*0.15} 1.6u {vdd*0.16} 1.7u {vdd*0.17} 1.8u {vdd*0.18} 1.9u {vdd*0.19}
++ 2.0u {vdd*0.20} 2.1u {vdd*0.21} 2.2u {vdd*0.22} 2.3u {vdd*0.23} 2.4u {vdd*0.24} 2.5u {vdd*0.25} 2.6u {vdd*0.26} 2.7u {vdd*0.27} 2.8u {vdd*0.28} 2.9u {vdd*0.29}
++ 3.0u {vdd*0.30} 3.1u {vdd*0.31} 3.2u {vdd*0.32} 3.3u {vdd*0.33} 3.4u {vdd*0.34} 3.5u {vdd*0.35} 3.6u {vdd*0.36} 3.7u {vdd*0.37} 3.8u {vdd*0.38} 3.9u {vdd*0.39}
++ 4.0u {vdd*0.40} 4.1u {vdd*0.41} 4.2u {vdd*0.42} 4.3u {vdd*0.43} 4.4u {vdd*0.44} 4.5u {vdd*0.45} 4.6u {vdd*0.46} 4.7u {vdd*0.47} 4.8u {vdd*0.48} 4.9u {vdd*0.49}
++ 5.0u {vdd*0.50} 5.1u {vdd*0.51} 5.2u {vdd*0.52} 5.3u {vdd*0.53} 5.4u {vdd*0.54} 5.5u {vdd*0.55} 5.6u {vdd*0.56} 5.7u {vdd*0.57} 5.8u {vdd*0.58} 5.9u {vdd*0.59}
++ 6.0u {vdd*0.60} 6.1u {vdd*0.61} 6.2u {vdd*0.62} 6.3u {vdd*0.63} 6.4u {vdd*0.64} 6.5u {vdd*0.65} 6.6u {vdd*0.66} 6.7u {vdd*0.67} 6.8u {vdd*0.68} 6.9u {vdd*0.69}
++ 7.0u {vdd*0.70} 7.1u {vdd*0.71} 7.2u {vdd*0.72} 7.3u {vdd*0.73} 7.4u {vdd*0.74} 7.5u {vdd*0.75} 7.6u {vdd*0.76} 7.7u {vdd*0.77} 7.8u {vdd*0.78} 7.9u {vdd*0.79}
++ 8.0u {vdd*0.80} 8.1u {vdd*0.81} 8.2u {vdd*0.82} 8.3u {vdd*0.83} 8.4u {vdd*0.84} 8.5u {vdd*0.85} 8.6u {vdd*0.86} 8.7u {vdd*0.87} 8.8u {vdd*0.88} 8.9u {vdd*0.89}
++ 9.0u {vdd*0.90} 9.1u {vdd*0.91} 9.2u {vdd*0.92} 9.3u {vdd*0.93} 9.4u {vdd*0.94} 9.5u {vdd*0.95} 9.6u {vdd*0.96} 9.7u {vdd*0.97} 9.8u {vdd*0.98} 9.9u {vdd*0.99}
++ 10.0u {vdd*1.00})
 Rdd vdds VDD 1
-Vddd vddds 0 pwl(0 0 10u {vddd})
+Vddd vddds 0 pwl(0.0u {vddd*0.00} 0.1u {vddd*0.01} 0.2u {vddd*0.02} 0.3u {vddd*0.03} 0.4u {vddd*0.04} 0.5u {vddd*0.05} 0.6u {vddd*0.06} 0.7u {vddd*0.07} 0.8u {vddd*0.08} 0.9u {vddd*0.09}
++ 1.0u {vddd*0.10} 1.1u {vddd*0.11} 1.2u {vddd*0.12} 1.3u {vddd*0.13} 1.4u {vddd*0.14} 1.5u {vddd*0.15} 1.6u {vddd*0.16} 1.7u {vddd*0.17} 1.8u {vddd*0.18} 1.9u {vddd*0.19}
++ 2.0u {vddd*0.20} 2.1u {vddd*0.21} 2.2u {vddd*0.22} 2.3u {vddd*0.23} 2.4u {vddd*0.24} 2.5u {vddd*0.25} 2.6u {vddd*0.26} 2.7u {vddd*0.27} 2.8u {vddd*0.28} 2.9u {vddd*0.29}
++ 3.0u {vddd*0.30} 3.1u {vddd*0.31} 3.2u {vddd*0.32} 3.3u {vddd*0.33} 3.4u {vddd*0.34} 3.5u {vddd*0.35} 3.6u {vddd*0.36} 3.7u {vddd*0.37} 3.8u {vddd*0.38} 3.9u {vddd*0.39}
++ 4.0u {vddd*0.40} 4.1u {vddd*0.41} 4.2u {vddd*0.42} 4.3u {vddd*0.43} 4.4u {vddd*0.44} 4.5u {vddd*0.45} 4.6u {vddd*0.46} 4.7u {vddd*0.47} 4.8u {vddd*0.48} 4.9u {vddd*0.49}
++ 5.0u {vddd*0.50} 5.1u {vddd*0.51} 5.2u {vddd*0.52} 5.3u {vddd*0.53} 5.4u {vddd*0.54} 5.5u {vddd*0.55} 5.6u {vddd*0.56} 5.7u {vddd*0.57} 5.8u {vddd*0.58} 5.9u {vddd*0.59}
++ 6.0u {vddd*0.60} 6.1u {vddd*0.61} 6.2u {vddd*0.62} 6.3u {vddd*0.63} 6.4u {vddd*0.64} 6.5u {vddd*0.65} 6.6u {vddd*0.66} 6.7u {vddd*0.67} 6.8u {vddd*0.68} 6.9u {vddd*0.69}
++ 7.0u {vddd*0.70} 7.1u {vddd*0.71} 7.2u {vddd*0.72} 7.3u {vddd*0.73} 7.4u {vddd*0.74} 7.5u {vddd*0.75} 7.6u {vddd*0.76} 7.7u {vddd*0.77} 7.8u {vddd*0.78} 7.9u {vddd*0.79}
++ 8.0u {vddd*0.80} 8.1u {vddd*0.81} 8.2u {vddd*0.82} 8.3u {vddd*0.83} 8.4u {vddd*0.84} 8.5u {vddd*0.85} 8.6u {vddd*0.86} 8.7u {vddd*0.87} 8.8u {vddd*0.88} 8.9u {vddd*0.89}
++ 9.0u {vddd*0.90} 9.1u {vddd*0.91} 9.2u {vddd*0.92} 9.3u {vddd*0.93} 9.4u {vddd*0.94} 9.5u {vddd*0.95} 9.6u {vddd*0.96} 9.7u {vddd*0.97} 9.8u {vddd*0.98} 9.9u {vddd*0.99}
++ 10.0u {vddd*1.00})
 Rddd vddds VDDD 1
 * The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 * 32.768 kHz clock: the crystal oscillator's sine at VDDD levels through a 1 kohm source
 * resistance; the logic's input squares it at VDDD/2. (A pulse source's four breakpoints a
 * period cost ngspice twice the run time, with no figure of this bench depending on the
-* clock's edge rate.) Reset and EN released at t_rel. The clock stops at t_cs: in sleep the
-* counter's transistors cost about 12 s of ngspice a clock in the whole IP (418 timepoints
-* a clock at tt, supply bench), so the 328 clocks of a 10 ms tail took most of the run's
-* 60 minutes; the sleep entry needs no clock.
-Bclk clks 0 v={time < t_cs ? vddd/2*(1+sin(2*pi*32.768k*time)) : 0}
+* clock's edge rate.) Reset and EN released at t_rel. The clock stops at t_cs, before
+* the wake-up block's trigger sees an edge: at this deck's tolerances its trigger and counter
+* stopped ngspice within two clocks of SLP ('timestep too small' at tt and ff, hand runs with
+* short phases, design notes), as the supply bench's counter did at loose ones. The sine's
+* swing follows VDDD, as the oscillator's does: held at VDDD/2 from t = 0, CLK stood at
+* 0.6 V on the pass gate's PMOS drain while its well, VDDD, was still at 0 V.
+Bclk clks 0 v='v(vddds)/2*(1+sin(2*pi*32768*min(time,{t_cs})))'
 Rclk clks CLK 1k
 Vrst rsts 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vddd})
 Rrst rsts RST_N 1k
@@ -53,7 +83,17 @@ Rlogic xdut.VDDL 0 {vddd/(ilog_act+ilog_clk)}
 * 2.4 V from t = 0 it drove 234 uA through CELL's junctions into VDD while VDD was still
 * near 0 V, and the power-up stopped with 'timestep too small' (hand runs, design notes).
 * CELL follows in 5 ms (5 kohm, 1 uF), long before the step.
-Vbat bat 0 pwl(0 0 10u {vbat})
+Vbat bat 0 pwl(0.0u {vbat*0.00} 0.1u {vbat*0.01} 0.2u {vbat*0.02} 0.3u {vbat*0.03} 0.4u {vbat*0.04} 0.5u {vbat*0.05} 0.6u {vbat*0.06} 0.7u {vbat*0.07} 0.8u {vbat*0.08} 0.9u {vbat*0.09}
++ 1.0u {vbat*0.10} 1.1u {vbat*0.11} 1.2u {vbat*0.12} 1.3u {vbat*0.13} 1.4u {vbat*0.14} 1.5u {vbat*0.15} 1.6u {vbat*0.16} 1.7u {vbat*0.17} 1.8u {vbat*0.18} 1.9u {vbat*0.19}
++ 2.0u {vbat*0.20} 2.1u {vbat*0.21} 2.2u {vbat*0.22} 2.3u {vbat*0.23} 2.4u {vbat*0.24} 2.5u {vbat*0.25} 2.6u {vbat*0.26} 2.7u {vbat*0.27} 2.8u {vbat*0.28} 2.9u {vbat*0.29}
++ 3.0u {vbat*0.30} 3.1u {vbat*0.31} 3.2u {vbat*0.32} 3.3u {vbat*0.33} 3.4u {vbat*0.34} 3.5u {vbat*0.35} 3.6u {vbat*0.36} 3.7u {vbat*0.37} 3.8u {vbat*0.38} 3.9u {vbat*0.39}
++ 4.0u {vbat*0.40} 4.1u {vbat*0.41} 4.2u {vbat*0.42} 4.3u {vbat*0.43} 4.4u {vbat*0.44} 4.5u {vbat*0.45} 4.6u {vbat*0.46} 4.7u {vbat*0.47} 4.8u {vbat*0.48} 4.9u {vbat*0.49}
++ 5.0u {vbat*0.50} 5.1u {vbat*0.51} 5.2u {vbat*0.52} 5.3u {vbat*0.53} 5.4u {vbat*0.54} 5.5u {vbat*0.55} 5.6u {vbat*0.56} 5.7u {vbat*0.57} 5.8u {vbat*0.58} 5.9u {vbat*0.59}
++ 6.0u {vbat*0.60} 6.1u {vbat*0.61} 6.2u {vbat*0.62} 6.3u {vbat*0.63} 6.4u {vbat*0.64} 6.5u {vbat*0.65} 6.6u {vbat*0.66} 6.7u {vbat*0.67} 6.8u {vbat*0.68} 6.9u {vbat*0.69}
++ 7.0u {vbat*0.70} 7.1u {vbat*0.71} 7.2u {vbat*0.72} 7.3u {vbat*0.73} 7.4u {vbat*0.74} 7.5u {vbat*0.75} 7.6u {vbat*0.76} 7.7u {vbat*0.77} 7.8u {vbat*0.78} 7.9u {vbat*0.79}
++ 8.0u {vbat*0.80} 8.1u {vbat*0.81} 8.2u {vbat*0.82} 8.3u {vbat*0.83} 8.4u {vbat*0.84} 8.5u {vbat*0.85} 8.6u {vbat*0.86} 8.7u {vbat*0.87} 8.8u {vbat*0.88} 8.9u {vbat*0.89}
++ 9.0u {vbat*0.90} 9.1u {vbat*0.91} 9.2u {vbat*0.92} 9.3u {vbat*0.93} 9.4u {vbat*0.94} 9.5u {vbat*0.95} 9.6u {vbat*0.96} 9.7u {vbat*0.97} 9.8u {vbat*0.98} 9.9u {vbat*0.99}
++ 10.0u {vbat*1.00})
 Rcell bat CELL {rcell}
 Ccell CELL 0 1u
 Cadc OUT 0 2p
@@ -72,6 +112,7 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 * 0.01 fF on CLK cost 4056, 2615 and 1621 timepoints in the first 5 ms against 1618 for
 * none. At 3e-14 the same 12 ms took 9518 (hand runs, design notes). It loosens the error
 * control only on charges under 30 fC; the held nodes (5 pF) and the rails keep reltol.
+.options reltol=1e-3 chgtol=3e-14
 .save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)

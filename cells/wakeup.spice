@@ -80,7 +80,7 @@ XGP1 VBAD VDDL  VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1
 XGP2 VBAD AWAKE VDDD VDDD sg13_hv_pmos w=1u l=0.45u ng=1
 XGN1 VBAD VDDL  g1   VSS  sg13_hv_nmos w=0.35u l=20u ng=1
 XGN2 g1   AWAKE VSS  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
-XGC  VSS  VBAD  VSS  VSS  sg13_hv_nmos w=12u l=10u ng=1  ; 0.5 pF: VBAD falls in 1-3 us, after VDDL has settled
+XGC  VBAD VDDD  cap_cmim w=18.3u l=18.3u  ; 0.5 pF: VBAD falls in 1-3 us, after VDDL has settled; to VDDD, so VBAD rises with the rail and RSTL_N stays low (to VSS, VBAD lagged and RSTL_N followed VDDD to 0.6 V, ss)
 XRSP RSTL_N VBAD VDDD VDDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XRSN RSTL_N VBAD VSS  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
 

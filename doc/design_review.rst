@@ -232,6 +232,8 @@ margin or bookkeeping.
        cycle would start 1.5 s after EN.
      - serious
      - EN or RST_N low sets SLEEP and clears the counter; their release clears SLEEP at once.
+       RSTL_N stays low while the supplies rise: VBAD's capacitor goes to VDDD, so VBAD
+       rises with the rail (to VSS it lagged, and RSTL_N followed VDDD to 0.6 V at ss).
      - row first_cycle (bench cycle, the logic in d_cosim, from the release of EN and RST_N
        to the logic's PD_N); logic bench check tb_cycle.first_cycle_at_release; row
        pd_current_en_low.
@@ -244,8 +246,9 @@ margin or bookkeeping.
      - serious
      - The logic times the active part; the counter sees CLK only while the sleep latch is
        set and is held cleared with its input off otherwise. The cycle bench runs through
-       the sleep entry with the real logic, its clock stopped 8 clocks after SLP. Not
-       enough: any device on the sine-driven CLK pin, even 0.1 fF, holds ngspice's step
+       the sleep entry with the real logic, its clock stopped at its first high after SLP
+       (at the cycle deck's tolerances the trigger and counter stopped ngspice within two
+       clocks). Not enough: any device on the sine-driven CLK pin, even 0.1 fF, holds ngspice's step
        near 2.5 us, so the gated counter's pass gate still cost 3.5 times the Newton
        iterations of the cycle's steady part at chgtol 3e-15 (9 % at the cycle deck's
        3e-14), and the block's 300 MOS add to every timepoint (design notes, fifth cut).

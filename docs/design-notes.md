@@ -763,3 +763,82 @@ ngspice's Newton iterations and timepoints; the run time follows the iterations.
   transistors with the logic's current included: 9.01 nA against 50 (it was 1818.5 nA on
   the fourth cut, with the logic's cells powered in sleep); the EN-low current is 2.64 nA,
   the active current 0.510 uA at tt.
+
+## Fifth cut: the cycle run's tolerances and its fragile events
+
+Hand runs below are the cycle deck as `signoff sim` writes it, in a scratch folder, one
+thread, `.option acct`, cut to 1.5 ms (the supplies' rise and the release at 1 ms) or
+12 ms unless named (2026-12-25). "Short phases" is a scratch build of the logic with phases
+of 300, 200 (each bit), 300, 300, 300 and 150 clocks and the deck's phase lengths to match:
+the whole sequence to 5 ms after SLP in 84 ms, about 7 minutes a corner.
+
+- **The CI run of the third attempt ran without its options.** The commit that moved the
+  cycle deck to chgtol 3e-14 rewrote the options' comment and dropped the `.options` line
+  itself, so CI's three cycle runs of 65c8b86 ran at the project's reltol 1e-4 and chgtol
+  1e-18, not at the deck's stated tolerances; the third recorded attempt was not the one
+  described. Fix: the line is back (`.options reltol=1e-3 chgtol=3e-14`).
+- **With its options, the cycle stopped in the supplies' rise at ss and ff, and in sleep
+  at tt.** `signoff sim cycle` (2026-12-25, 07:20): 'timestep too small, cause unrecorded'
+  1.97 us into the rise at ss_0C_2v9 and 2.70 us at ff_70C_3v3; tt ran the whole active
+  part in about 40 minutes and stopped at 0.723114 s, one clock after SLP. So the deck's
+  cost fits the hour at tt, but three events break it: the rise, the release and the sleep
+  entry. The same 12 ms at tt cost 9700 Newton iterations and 1435 timepoints (62 s); 24 ms
+  cost 16071 and 2300, so the steady part takes 7.4 iterations a timepoint at tmax, and 80 %
+  of the time is the devices' load. itl4 40 and 100 changed nothing (no step is refused for
+  iterations).
+- **Tighter or looser options elsewhere did not serve.** reltol 1e-4 at chgtol 3e-14 passed
+  the rise at ss and ff but cost 139 s for the 12 ms against 62; chgtol 3e-15 cost 104 s,
+  xtrtol 7 at the project's chgtol 141 s (machine loaded); reltol 1e-4 with chgtol 3e-13 or
+  1e-12 stopped within the first 1.4 to 5.6 us at every corner. ngspice's `stop when` and
+  `resume` cannot switch the options after the rise: `resume` restarted the analysis, which
+  d_cosim refused ('This VVP simulation has already run and can not be reused'), and the
+  .meas lines ran at the stop.
+- **The supplies' rise.** A raw file of the stopped run at ss showed RSTL_N following VDDD
+  to 0.6 V, across the logic input's threshold, while VBAD's 0.5 pF (an NMOS to VSS) lagged
+  the rail; at ff the level shifters were resolving at VDD 0.9 V. Variants of the rise, each
+  1.5 ms at the three corners: one 10 us segment stopped at ss and ff; the clock's swing from
+  VDDD in place of a fixed VDDD/2 stopped at ss (5.6 us) and ff (2.7 us); 100 us rises stopped
+  at ss (48.6 us); 800 us rises at tt (207 us) and ss (148 us); VDD first and VDDD 10 us later
+  at every corner. The same 10 us rise written as 100 segments passed at every corner with
+  each of three sets of cells and clocks (one of them, 200 segments, then stopped at tt at
+  the release). A pulse source making breakpoints every 50 ns over the rise did not help
+  (stopped at ss and ff at the one-segment deck's times). Fix: the deck's supplies rise in
+  100 segments of 0.1 us. Not understood: why the segments' corners help where the pulse's
+  breakpoints do not; the runs pass, and the deck says so.
+- **RSTL_N rose with VDDD in the supplies' rise.** With VDDL off this cannot run the logic,
+  but the logic's reset was released for microseconds, which the design review's P3-2 does
+  not allow. First fix tried: RSTL_N = NOR(VBAD, SLEEP). It broke the sleep latch: SLEEP now
+  dropped RSTL_N at once, before SL (which drives the trigger's 0.35/200 limiter) held the
+  latch through its SLP AND RSTL_N branch, so SLEEP cleared 10 ns after its set (wakeup bench,
+  every corner: tset 1.70900 ms, tclear 1.70901 ms, no wake at the count's end). Fix: VBAD's
+  0.5 pF is a MIM capacitor to VDDD, an AC ground like VSS in operation, so VBAD rises with
+  the rail and RSTL_N stays low. Wakeup bench (signoff sim, 2026-12-25): RSTL_N after VDDL
+  good 1.27, 3.23, 0.71 us at tt, ss, ff (1.18, 2.17, 0.79 before), droop 34.8, 33.3,
+  37.4 mV, isleep 6.80 nA at ff, count 25600 at every corner.
+- **The sleep entry.** With short phases, the rise in 100 segments and the new VBAD, tt and
+  ff stopped with 'timestep too small' 69 us and 23 us after SLP, after the wake-up trigger's
+  fourth and first transitions (raw files from 78.8 ms on); ss ran to the end. It is the
+  supply bench's failure again: the trigger's and the counter's nodes at loose tolerances.
+  A clock held at VDDD once SL was set (the bench reading SL) moved the stop to the wake at
+  ff (1.32 ms). Fix: the sine stops at its maximum a quarter period after SLP's edge, a
+  function of time only, so the trigger is enabled on a steady high and sees no edge: with
+  short phases every corner ran to the end (VDDL 20, 2, 56 uV 5 ms after SLP; T1R and T2R at
+  VDD; READY, RES and TRIM below 1e-16 V). The count stays the wakeup bench's and the
+  clocked sleep the supply bench's. The logic's SLP edge is rising edge
+  ceil(t_rel f) + c_sleep + 3 (2586 with short phases, as seen), which the deck computes.
+- **The whole cycle ends at every corner.** `signoff sim cycle` at tt, ss and ff side by
+  side, with two supply runs (2026-12-25, from 08:40): 44, 39 and 57 minutes. Every cycle
+  row met: reading 1.47, 1.57, 1.95 %; output zero 0.0966, 0.1049, 0.0889 V; trim's offset
+  -0.114, -0.124, -0.059 mV (code 31 at each); first cycle 0.077, 0.078, 0.073 ms from the
+  release to PD_N; 5 ms after SLP VDDL at 19, 2 and 56 uV, T2's reset at VDD, the clamped
+  outputs below 1e-16 V. The deck is fragile, though: a hand run of the same deck cut to
+  1.2 ms (only the stop time and the measures changed) stopped at ss 22 us after the
+  release, where the full run went through. The figures are the full deck's, which CI runs
+  unchanged; any edit to the deck can move a stop into one of its events, and the cause
+  (loose tolerances at regenerative events of the whole IP) is not removed. ff at 57
+  minutes is close to the bench's old 60-minute stop, so the stop is 90 minutes.
+- **RSTL_N in the supplies' rise, with VBAD's capacitor to VDDD:** 0.18 V at tt (2.9 us
+  into the rise, VDDD at 0.35 V) and 0.10 V at ff in hand runs of the deck's first 1.2 ms;
+  the wakeup bench's rise gives 15, 20 and 10 mV at tt, ss and ff (85, 68 and 99 mV with
+  the capacitor to VSS). No row holds it: below about 0.4 V of VDDD no gate of the logic
+  switches, and VDDL is off through the rise.
