@@ -16,7 +16,9 @@ Runs named below:
 - *rehearsal*: ``signoff run signoff/cabimon.toml`` on commit 8c8ce9f (2026-12-24), on the
   extracted Gm-C core and the schematic of every other block.
 - *CI run 5*: ``.ci/run`` on a clean clone of commit 65c8b86 (2026-12-25), the fifth cut
-  (the wake-up domain); the P3 rows give its figures.
+  (the wake-up domain).
+- *CI run 6*: ``.ci/run`` on a clean clone of commit a76b02a (2026-12-25), the fifth cut
+  with the whole cycle running to its end; the P3 rows give its figures.
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
 - *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
@@ -82,7 +84,7 @@ margin or bookkeeping.
      - The zero is read at the end of a 120 ms settle, both T nodes reset.
      - logic tests (tb_cycle: zero read 119.8 ms after the last trim step); row output_zero
        (cycle).
-     - out_zero_v 0.0965, 0.1049, 0.0888 V at tt, ss, ff (CI run of 20b7d88)
+     - out_zero_v 0.0966, 0.1049, 0.0889 V at tt, ss, ff (CI run 6)
    * - DR-7
      - Matching terms did not fit the area: sigma(Gm1/Gm2) about 2.6 %.
      - serious
@@ -147,15 +149,15 @@ margin or bookkeeping.
      - serious
      - Settle 120 ms with both T nodes reset; the zero read at its end, then T1, then B1.
      - logic tests (tb_cycle); row output_zero (cycle).
-     - out_zero_v 0.0965, 0.1049, 0.0888 V at tt, ss, ff (CI run of 20b7d88)
+     - out_zero_v 0.0966, 0.1049, 0.0889 V at tt, ss, ff (CI run 6)
    * - case 2
      - The powered-down row left out IBIAS and the VDDD current of the sleep state.
      - serious
      - Pin IREF_EN gates the chip's reference; ipd_na counts I(VDD) + I(VDDD) + I(CELL).
      - bench supply (the logic's sleep state set bit by bit); bench cycle prints the same
        currents from the logic's states.
-     - ipd_na 1818.5 nA at ff with the logic's VDDD leakage from the build, 3.3 nA without
-       it (CI run): pd_current unmet, in signoff/pending with its analysis
+     - ipd_na 9.01 nA at ff (limit 50), with the logic on VDDL behind the wake-up block's
+       header (CI run 6; 1818.5 nA with the logic's cells powered in sleep, CI run)
    * - R-1
      - The half-LSB unit raised OUT during the search and was removed after it: residue in
        [-1.5, -0.5) LSB (-0.37 mV at tt).
@@ -163,8 +165,8 @@ margin or bookkeeping.
      - HALF low during the search, high after it (rtl/cabimon_ctrl.sv).
      - tests/logic/tb_residue.sv (nine offsets; all nine fail on the old logic); row
        trim_residue (cycle, within half the smallest LSB at every corner).
-     - logic tests 39 passed; the cycle's residue -0.116, -0.127, -0.060 mV at tt, ss, ff
-       (CI run of 20b7d88; -0.37 and -0.34 mV at tt and ff in the first cut)
+     - logic tests 96 passed; the cycle's residue -0.114, -0.124, -0.059 mV at tt, ss, ff
+       (CI run 6; -0.37 and -0.34 mV at tt and ff in the first cut)
    * - R-2
      - The core's mirrors were too small for the matching budget: sigma(Gm1/Gm2) about
        1.4 %.
@@ -226,7 +228,7 @@ margin or bookkeeping.
        32.768 kHz sine, ff_70C_3v3); rows pd_current and pd_current_en_low (bench supply,
        the whole IP on the same sine).
      - isleep_na 6.80 nA at ff (limit 20); the whole IP in sleep, ipd_na 9.01 nA at ff
-       (limit 50), 2.83 nA at tt (CI run 5)
+       (limit 50), 2.83 nA at tt (CI run 6)
    * - P3-2
      - Nothing wakes before the first wrap: with the counter cleared at release, the first
        cycle would start 1.5 s after EN.
@@ -237,9 +239,8 @@ margin or bookkeeping.
      - row first_cycle (bench cycle, the logic in d_cosim, from the release of EN and RST_N
        to the logic's PD_N); logic bench check tb_cycle.first_cycle_at_release; row
        pd_current_en_low.
-     - first_cycle_ms: not measured (the whole cycle does not end within its 60-minute
-       stop; signoff/pending); ien_low_na of the whole IP 2.64 nA at ff (limit 50), and the
-       logic bench's check passed (CI run 5)
+     - first_cycle_ms 0.077, 0.078, 0.073 at tt, ss, ff (limit 1); ien_low_na of the whole
+       IP 2.64 nA at ff (limit 50); the logic bench's check passed (CI run 6)
    * - P3-3
      - A transistor counter clocked in the whole cycle would add its edges' timepoints to
        the longest run of CI.
@@ -248,17 +249,16 @@ margin or bookkeeping.
        set and is held cleared with its input off otherwise. The cycle bench runs through
        the sleep entry with the real logic, its clock stopped at its first high after SLP
        (at the cycle deck's tolerances the trigger and counter stopped ngspice within two
-       clocks). Not enough: any device on the sine-driven CLK pin, even 0.1 fF, holds ngspice's step
-       near 2.5 us, so the gated counter's pass gate still cost 3.5 times the Newton
+       clocks). Not enough: any device on the sine-driven CLK pin, even 0.1 fF, holds
+       ngspice's step near 2.5 us, so the gated counter's pass gate still cost 3.5 times the Newton
        iterations of the cycle's steady part at chgtol 3e-15 (9 % at the cycle deck's
        3e-14), and the block's 300 MOS add to every timepoint (design notes, fifth cut).
      - rows sleep_entry_vddl and sleep_entry_clamps (bench cycle); row wakeup_sleep_clocks
        (bench wakeup, the count in transistors); logic bench check
        tb_cycle.period_49152_clocks_1pct.
      - sleep_clocks 25600 at tt, ss and ff (wakeup bench, counter preset 48 clocks before
-       the end); logic tests 96 passed (CI run 5); the cycle's sleep entry not measured:
-       the whole cycle does not end within its 60-minute stop at any corner after three
-       recorded attempts (signoff/pending)
+       the end); VDDL 19, 2, 56 uV 5 ms after SLP (limit 0.3 V) and the clamped outputs
+       below 1e-16 V (cycle bench); logic tests 96 passed (CI run 6)
    * - P3-4
      - Forcing every shifter output to 0 while VDDL is low opens T1R and T2R under a B
        switch that is still moving (EN's abort, a VDDD brown-out).
@@ -270,5 +270,5 @@ margin or bookkeeping.
        its reset held high (tb_dr8).
      - row safe_resets_vddl_off (bench lvlshift_safe, VDDL at 0, VDD up); row
        sleep_entry_resets (bench cycle, T2's reset held closed 5 ms into sleep).
-     - safe1_min_pct 100 % at tt, ss, ff (lvlshift_safe, CI run 5); the cycle's
-       sleep_t2r_v not measured (signoff/pending)
+     - safe1_min_pct 100 % at tt, ss, ff (lvlshift_safe); T2's reset at VDD 5 ms into
+       sleep, 3.1, 2.9, 3.3 V at tt, ss, ff (limit 2.6; cycle bench) (CI run 6)

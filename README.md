@@ -19,12 +19,12 @@ reads the zero, steps, holds, reads a 5 kohm, 2.4 V bench cell and goes to sleep
 ## Two commands
 
 Run one measurement cycle of the whole circuit at the typical corner (the logic in d_cosim,
-a 2.4 V, 5 kohm bench cell; about 30 minutes on one core). It prints the trim code, the
+a 2.4 V, 5 kohm bench cell; about 45 minutes on one core). It prints the trim code, the
 three readings of OUT and the resistance and voltage read from them:
 
     make cycle
 
-Pass the tests and the sign-off (about 45 minutes on 8 cores):
+Pass the tests and the sign-off (about 80 minutes on 8 cores):
 
     make check
 
@@ -68,28 +68,32 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit 65c8b86, 2026-12-25
+Every figure below is from one run: `.ci/run` on a clean clone of commit a76b02a, 2026-12-25
 (`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml), the fifth cut: the logic
-on VDDL behind the always-on wake-up block, the shorter wake, trim and settle phases. The
-Gm-C core is the extraction of its layout (C only) in every bench; every other block is its
-schematic with estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives,
+on VDDL behind the always-on wake-up block, the shorter wake, trim and settle phases. Both
+configurations ended SIGNOFF PASS. The Gm-C core is the extraction of its layout (C only)
+in every bench; every other block is its schematic with estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives,
 ff is ff_70C_3v3 with bcs passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt.
 Later commits change only documents and the rows' descriptions.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | gain (transfer), V/V | 19 to 21 | 19.72 | 19.76 | 19.63 | met |
-| linearity (transfer), % FS | <= 0.5 | 0.064 | 0.047 | 0.078 | met |
+| linearity (transfer), % FS | <= 0.5 | 0.064 | 0.047 | 0.083 | met |
 | bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
 | offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.367 | | | met |
 | offset before trim, sigma of 30 (trim), mV | printed | 3.69 | | | printed |
 | active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | 0.510 | | (2.19) | met |
 | powered-down current in real sleep, the counter clocked by the sine (supply), nA | <= 50 at ff | (2.83) | | 9.01 | met |
 | current with EN low (supply), nA | <= 50 at ff | (0.055) | | 2.64 | met |
-| whole cycle: reading, output zero, trim's offset, first cycle, sleep entry (cycle) | | | | | **not measured**: the run does not end within its 60-minute stop (signoff/pending) |
+| whole cycle: error of the 5 kohm read (cycle), % | <= 5 at tt, <= 8 | 1.47 | 1.57 | 1.95 | met |
+| whole cycle: output zero (cycle), V | 0.085 to 0.115 | 0.0966 | 0.1049 | 0.0889 | met |
+| whole cycle: offset left by the logic's trim (cycle), mV | -0.26 to 0.26 | -0.114 | -0.124 | -0.059 | met |
+| first cycle, EN's release to PD_N (cycle), ms | <= 1 | 0.077 | 0.078 | 0.073 | met |
+| sleep entry, 5 ms after SLP (cycle): VDDL, V; T2's reset, V; clamped outputs, V | <= 0.3; >= 2.6; <= 0.1 | 2e-5; 3.1; 3e-17 | 2e-6; 2.9; 4e-19 | 6e-5; 3.3; 5e-20 | met |
 | wake-up block's VDDD current in sleep (wakeup), nA | <= 20 at ff | | | 6.80 | met |
 | VDDL droop under the logic's clock edges (wakeup), mV | <= 50 | 34.8 | 33.4 | 37.4 | met |
-| RSTL_N's release after VDDL good (wakeup), us | > 0 | 1.18 | 2.17 | 0.79 | met |
+| RSTL_N's release after VDDL good (wakeup), us | > 0 | 1.27 | 3.23 | 0.71 | met |
 | sleep count (wakeup, counter preset 48 clocks before its end), clocks | 24998 to 25982 | 25600 | 25600 | 25600 | met |
 | stability, impedance path (stab), deg | >= 60 | 89.6 | 89.6 | 89.6 | met |
 | stability, voltage path (stab), deg | >= 60 | 83.2 | 83.8 | 82.5 | met |
@@ -113,15 +117,16 @@ Later commits change only documents and the rows' descriptions.
 
 Figures in brackets are printed at a corner that the row does not judge. The sleep current
 is averaged over 32 clocks of the crystal's sine, not the 1000 that the issue asked for
-(signoff/pending, ipd_average_clocks). The whole cycle with the logic in d_cosim did not end
-within signoff's 60-minute stop at any corner, after three recorded attempts (design notes,
-fifth cut): every device on the sine-driven CLK pin costs ngspice timepoints, so the wake-up
-block's gated input still adds to the cycle, and its 300 MOS add to every timepoint. Its
-rows are not measured; their last figures are the fourth cut's (CI run of 3fe0506: reading
-1.76 % at tt, 1.78 % at ss, 2.21 % at ff; output zero 0.0965, 0.1049, 0.0888 V; trim's
-offset -0.116, -0.127, -0.060 mV). That run took 4205 s on 8 cores and 405.6 core-minutes of CPU, over both aims (30 minutes,
-200 core-minutes; ci_time in signoff/pending): the three cycle runs each ran to the 60-minute
-stop. The trim bench draws the same die as the whole cycle for the same seed: on three seeds its
+(signoff/pending, ipd_average_clocks). The whole cycle with the logic in d_cosim now runs
+from EN's release through the sleep entry at every corner (44, 53 and 67 minutes at ss, tt
+and ff, one core each); its clock stops at its first high after SLP, since the count in
+sleep is the wakeup bench's and the clocked sleep the supply bench's (design notes, "Fifth
+cut: the cycle run's tolerances and its fragile events"). That deck is fragile: it runs at
+loose tolerances (reltol 1e-3, chgtol 3e-14) to fit its stop, and hand runs of edited
+copies stopped with 'timestep too small' at the supplies' rise, the release or the sleep
+entry. The run took 4927 s on 8 cores and 438.5 core-minutes of CPU, over both aims (30
+minutes, 200 core-minutes; ci_time in signoff/pending): the longest cycle run, ff, took 67
+minutes. The trim bench draws the same die as the whole cycle for the same seed: on three seeds its
 search chose the logic's codes (design notes, `make trim-seeds`). The crossings (run once,
 outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).

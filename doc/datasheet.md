@@ -103,11 +103,12 @@ starts from wake when EN and RST_N are both high again.
 
 VDDL has 80 to 88 pF of MOS decoupling inside the wake-up block, so the logic's clock edges
 (about 3 pC a clock) move it by at most 37 mV (wakeup bench). The logic's reset is released
-0.8 to 2.2 us after VDDL passes 0.9 VDDD (wakeup bench, the three corners).
+0.7 to 3.2 us after VDDL passes 0.9 VDDD (wakeup bench, the three corners), and held low
+while the supplies rise (its detector's capacitor goes to VDDD).
 
 ## Characteristics
 
-Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 65c8b86
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit a76b02a
 (2026-12-25), the fifth cut (the logic on VDDL behind the wake-up block). Min and max span
 the three corners and, where a row runs mismatch, its fixed-seed samples at tt_37C_3v1; typ
 is the value at tt_37C_3v1 (the median of the samples for mismatch rows). Source
@@ -116,24 +117,22 @@ extraction (capacitance only) with every other block as its schematic and estima
 loads. The table is printed by `tclsh doc/plots/table.tcl values.csv` from that run's
 spec/values.csv.
 
-The whole cycle's rows are not measured in this run: the whole-cycle simulation with the
-logic in d_cosim did not end within the sign-off's 60-minute stop at any corner (README,
-Results). The fourth cut's run (commit 3fe0506) read a 5 kohm cell to 1.76 % at tt and
-2.21 % at worst over the corners, with the output zero at 0.0888 to 0.1049 V.
+The whole cycle's rows come from one transistor-level cycle at each corner, the logic in
+d_cosim, from the release of EN to 5 ms after SLP (README, Results).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Whole cycle: error of the cell resistance read from OUT (absolute), typical corner | | | | % | max 5 | not measured in this run |
-| Whole cycle: error of the cell resistance read from OUT (absolute), every corner | | | | % | max 8 | not measured in this run |
+| Whole cycle: error of the cell resistance read from OUT (absolute), typical corner | 1.466 | 1.466 | 1.466 | % | max 5 | schematic, extracted core |
+| Whole cycle: error of the cell resistance read from OUT (absolute), every corner | 1.466 | 1.466 | 1.954 | % | max 8 | schematic, extracted core |
 | Gain from the cell's drop to OUT, impedance path, on the extracted Gm-C core | 19.63 | 19.72 | 19.76 | V/V | min 19, max 21 | schematic, extracted core |
 | Input-referred offset after the start-up trim, worst of 30 mismatch samples (absolute) | 0.01702 | 0.1666 | 0.3669 | mV | max 1.0 | schematic, extracted core |
-| Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.04728 | 0.06436 | 0.07808 | % | max 0.5 | schematic, extracted core |
+| Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.0467 | 0.06416 | 0.08337 | % | max 0.5 | schematic, extracted core |
 | -3 dB frequency, on the extracted Gm-C core | 20.29 | 21.13 | 22.42 | Hz | min 15, max 30 | schematic, extracted core |
 | Active supply current, excluding the forced step | 0.5099 | 0.5099 | 0.5099 | uA | max 1.2 | schematic, extracted core |
-| Powered-down current | 9.012 |  | 9.012 | nA | max 50 | schematic, extracted core |
+| Powered-down current | 9.011 |  | 9.011 | nA | max 50 | schematic, extracted core |
 | Model's gain against the transistors' (absolute error) | 0.126 | 0.126 | 0.126 | % | max 2 | model and block schematics |
 | Input-referred offset before the trim, sigma of 30 mismatch samples (printed) | 3.689 | 3.689 | 3.689 | mV | printed | schematic, extracted core |
-| Voltage path: error of the 0.35 scale (printed) | -0.499 | -0.4496 | -0.4021 | % | printed | schematic, extracted core |
+| Voltage path: error of the 0.35 scale (printed) | -0.4992 | -0.4497 | -0.4027 | % | printed | schematic, extracted core |
 | Input-referred noise 1 to 21 Hz rms, both samples' kT/C included; an estimate from .noise | 44.07 | 48.39 | 52.7 | uV | max 60 | schematic, extracted core |
 | Phase margin of the Gm-C loop, impedance path | 89.55 | 89.55 | 89.56 | deg | min 60 | schematic, extracted core |
 | Phase margin of Gm1 as a unity follower, voltage path | 82.48 | 83.2 | 83.76 | deg | min 60 | schematic, extracted core |
@@ -145,11 +144,11 @@ Results). The fourth cut's run (commit 3fe0506) read a 5 kohm cell to 1.76 % at 
 | DR-8, P3-4: highest output of a shifter whose reset level is 0, while VDD is up and VDDL is 0 | 0.003883 | 0.005059 | 0.006482 | V | max 0.3 | schematic |
 | P3-4: lowest output of a T1R or T2R shifter (reset level 1, lvlshift1) while VDD is up and VDDL is 0, in % of VDD | 100 | 100 | 100 | % | min 95 | schematic |
 | P3-2: supply current with EN low (sleep with the counter cleared), I(VDD) + I(VDDD) + I(CELL), 200 clocks of the crystal's sine | 2.645 |  | 2.645 | nA | max 50 | schematic, extracted core |
-| P3-2: from the release of EN and RST_N to the logic's PD_N, the first cycle's start (the whole cycle, logic in d_cosim) | | | | ms | max 1 | not measured in this run |
-| P3-3: VDDL 5 ms after the logic's SLP, the header open (below vgood's lowest trip, 0.53 V) | | | | V | max 0.3 | not measured in this run |
-| P3-4: T2's reset switch held closed (the lvlshift1 output at VDD) 5 ms into sleep, VDDL collapsed | | | | V | min 2.6 | not measured in this run |
-| Highest of READY, RES1, RES0 and TRIM5..TRIM0 from 1 ms after SLP to the run's end (clamped to VSS in sleep) | | | | V | max 0.1 | not measured in this run |
-| Output zero read by the whole cycle (0.1 V +-15 %) | | | | V | min 0.085, max 0.115 | not measured in this run |
+| P3-2: from the release of EN and RST_N to the logic's PD_N, the first cycle's start (the whole cycle, logic in d_cosim) | 0.07344 | 0.07707 | 0.07812 | ms | max 1 | schematic, extracted core |
+| P3-3: VDDL 5 ms after the logic's SLP, the header open (below vgood's lowest trip, 0.53 V) | 2.17e-06 | 1.855e-05 | 5.637e-05 | V | max 0.3 | schematic, extracted core |
+| P3-4: T2's reset switch held closed (the lvlshift1 output at VDD) 5 ms into sleep, VDDL collapsed | 2.9 | 3.1 | 3.3 | V | min 2.6 | schematic, extracted core |
+| Highest of READY, RES1, RES0 and TRIM5..TRIM0 from 1 ms after SLP to the run's end (clamped to VSS in sleep) | 5.122e-20 | 2.718e-17 | 2.718e-17 | V | max 0.1 | schematic, extracted core |
+| Output zero read by the whole cycle (0.1 V +-15 %) | 0.08888 | 0.09658 | 0.1049 | V | min 0.085, max 0.115 | schematic, extracted core |
 | OUT at the 50 mV drop, within the ADC's 0.1-1.1 V | 1.075 | 1.088 | 1.097 | V | max 1.1 | schematic, extracted core |
 | Gm1/Gm2 - 1, sigma of 30 mismatch samples (core with the real bias, loop closed by the divider; slopes from +-5 mV steps on each OTA) | 0.5553 | 0.5553 | 0.5553 | % | max 0.9 | schematic, extracted core |
 | The amplifier's own input-referred offset at VZT = 30 mV, trim DAC off its drains, sigma of 30 mismatch samples (3 sigma inside the +-16 mV trim range) | 3.568 | 3.568 | 3.568 | mV | max 4 | schematic, extracted core |
@@ -163,11 +162,11 @@ Results). The fourth cut's run (commit 3fe0506) read a 5 kohm cell to 1.76 % at 
 | With STEP held on, the step ends by itself within 120 to 250 ms | 143.9 | 175 | 212.2 | ms | min 120, max 250 | schematic |
 | Change of the held drop T2 - T1 from the start of hold to READY (97.9 ms), either sign, worse of CELL 2.0 and 2.8 V | 0.0443 | 0.0443 | 0.09481 | % | max 0.2 | schematic |
 | The comparator's input offset at VZ = 0.6 V with the IP's source impedances, kickback included (bisection of the trip point), sigma of 30 mismatch samples | 1.889 | 1.889 | 1.889 | mV | max 3 | schematic |
-| Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | | | | mV | min -0.26, max 0.26 | not measured in this run |
+| Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | -0.1244 | -0.1136 | -0.05884 | mV | min -0.26, max 0.26 | schematic, extracted core |
 | Gain of the real-number model through cycles of cabimon_ctrl, its parameters from the block simulations at the corner: a block slip moves model and transistors together, which model_gain cannot see | 19.69 | 19.69 | 19.69 | V/V | min 19, max 21 | model and block schematics |
 | P3-1: the always-on domain's own VDDD current in sleep, counting on the 32.768 kHz sine, averaged over 32 clocks from 4 clocks after SLP | 6.796 |  | 6.796 | nA | max 20 | schematic |
-| Lowest VDDL below VDDD while awake, the logic's clock edges (3 pC scaled by VDDD) drawn from VDDL at each rising CLK | 33.4 | 34.77 | 37.4 | mV | max 50 | schematic |
-| RSTL_N rises after VDDL reaches 0.9 VDDD, the earlier of the wake at EN and the wake at the count's end | 0.7926 | 1.18 | 2.17 | us | min 0 | schematic |
+| Lowest VDDL below VDDD while awake, the logic's clock edges (3 pC scaled by VDDD) drawn from VDDL at each rising CLK | 33.34 | 34.83 | 37.44 | mV | max 50 | schematic |
+| RSTL_N rises after VDDL reaches 0.9 VDDD, the earlier of the wake at EN and the wake at the count's end | 0.7148 | 1.266 | 3.229 | us | min 0 | schematic |
 | P3-3: clocks from SLEEP's set by SLP to its clear; with the logic's 23662 clocks from RSTL_N's release to SLP the cycle is 49152 clocks +-1 % (the counter preset 48 clocks before its end, so the decode and the last stages run in transistors) | 2.56e+04 | 2.56e+04 | 2.56e+04 | clocks | min 24998, max 25982 | schematic |
 
 ## Current from VDDD

@@ -839,6 +839,14 @@ the whole sequence to 5 ms after SLP in 84 ms, about 7 minutes a corner.
   minutes is close to the bench's old 60-minute stop, so the stop is 90 minutes.
 - **RSTL_N in the supplies' rise, with VBAD's capacitor to VDDD:** 0.18 V at tt (2.9 us
   into the rise, VDDD at 0.35 V) and 0.10 V at ff in hand runs of the deck's first 1.2 ms;
-  the wakeup bench's rise gives 15, 20 and 10 mV at tt, ss and ff (85, 68 and 99 mV with
+  the wakeup bench's rise gives 15, 20 and 10 mV at tt, ss and ff (84, 68 and 99 mV with
   the capacitor to VSS). No row holds it: below about 0.4 V of VDDD no gate of the logic
   switches, and VDDL is off through the rise.
+- **CI with the whole cycle.** `.ci/run` on a clean clone of a76b02a with an empty HOME
+  (2026-12-25): 253 tests passed, SIGNOFF PASS on cabimon (43 of 43 rows) and on gmc_core,
+  the five planted faults caught; 4927 s on 8 cores and 438.5 core-minutes, over both aims
+  (ci_time stays listed). The cycle runs took 53, 44 and 67 minutes at tt, ss and ff, with
+  the same figures as the signoff sim runs above to the last digit; at ff the old 60-minute
+  stop would have failed the run. The supply runs took 39 and 33 minutes, transfer 15 to 19,
+  vpath 8 to 10, wakeup 6 to 7 a corner. Linearity at ff moved from 0.078 % to 0.083 %
+  (transfer bench, the whole IP; the only change to it is VBAD's capacitor).
