@@ -34,9 +34,11 @@
 .csparam cvo={cvo} csl={csl}
 .include $ROOT/build/xschem/cabimon.spice
 
-* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl.
+* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl. SLP stays low: the
+* bench ends before the sleep, so the wake-up block keeps VDDL up throughout.
 .subckt cabimon_ctrl VDDD VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0
++ TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
+Rslp SLP VSS 1k
 Vpd spd VSS pwl(0 0 {t0} 0 {t0+20n} {vddd} {t0+csl*tck} {vddd} {t0+csl*tck+20n} 0)
 Rpd spd PD_N 1k
 Vtm stm VSS pwl(0 0 {t0} 0 {t0+20n} {vddd} {t0+cse*tck} {vddd} {t0+cse*tck+20n} 0)

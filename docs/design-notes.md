@@ -850,3 +850,9 @@ the whole sequence to 5 ms after SLP in 84 ms, about 7 minutes a corner.
   stop would have failed the run. The supply runs took 39 and 33 minutes, transfer 15 to 19,
   vpath 8 to 10, wakeup 6 to 7 a corner. Linearity at ff moved from 0.078 % to 0.083 %
   (transfer bench, the whole IP; the only change to it is VBAD's capacitor).
+- **The settle bench no longer ran.** `signoff sim settle --corner ss_0C_2v9` at a76b02a
+  stopped at once: 'Too many parameters for subcircuit type "cabimon_ctrl"'. Cause: its
+  bench sequencer kept the logic's old ports, without SLP (no row uses the bench, so CI
+  did not run it). Fix: SLP added, held low through 1 kohm; the run then gave hold_ms 74.43
+  and OUT +0.055 % above its READY value 50 ms into the hold (hold_droop_in_cycle stays
+  listed), trial_ms 35.55, settle_ms 52.32, wake_ms 56.15, as before the wake-up block.
