@@ -1,8 +1,8 @@
 * cabimon cycle: the whole circuit with its logic, one measurement cycle (5 kohm, 2.4 V)
 * The top level cabimon with cabimon_ctrl in d_cosim (Icarus), every analog block as
 * transistors: it wakes from power-down, trims, settles and reads the zero (both T nodes
-* on VSS), steps, holds and reads the impedance, then reads the voltage. OUT is taken on
-* each READY's rising edge, as the chip's ADC would; RESULT says which reading it is.
+* on VSS), steps, holds and reads the impedance, then reads the voltage. Each reading is
+* the ADC's sample at READY's fall; RESULT says which reading it is.
 * The run starts with EN and RST_N low (sleep, VDDL down) and releases both at 1 ms: the
 * wake-up block closes the header at once and the first cycle starts. It ends 5 ms after
 * the logic's SLP, with the header open and VDDL collapsed. The clock stops at its first
@@ -96,7 +96,13 @@ Vbat bat 0 pwl(0.0u {vbat*0.00} 0.1u {vbat*0.01} 0.2u {vbat*0.02} 0.3u {vbat*0.0
 + 10.0u {vbat*1.00})
 Rcell bat CELL {rcell}
 Ccell CELL 0 1u
-Cadc OUT 0 2p
+* ADC: its pin and wire, and a 2 pF sampling capacitor switched onto OUT through 1 kohm
+* while READY is high. It holds its sample between READYs and starts at the previous
+* cycle's voltage reading, so the zero's READY pulls OUT from 0.84 V.
+Cpin OUT 0 0.5p
+Badc OUT adc I='(v(OUT)-v(adc))*(1f+1m*min(max((v(READY)-0.3*vddd)/(0.4*vddd),0),1))'
+Cadc adc 0 2p
+.ic v(adc)={0.35*vbat}
 
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
@@ -113,13 +119,13 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 * none. At 3e-14 the same 12 ms took 9518 (hand runs, design notes). It loosens the error
 * control only on charges under 30 fC; the held nodes (5 pF) and the rails keep reltol.
 .options reltol=1e-3 chgtol=3e-14
-.save v(OUT) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
+.save v(OUT) v(adc) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
 * The trim seen from the cycle (DR-4, DR-5): offset at mid code before the search, and at the zero's reading.
 .meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at={t_c0+c_trim*tck-1m}
-.meas tran offset_zero_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') when v(READY)='vddd/2' rise=1
-.meas tran out_zero_v find v(OUT) when v(READY)='vddd/2' rise=1
+.meas tran offset_zero_mv find par('1000*(v(adc)-v(xdut.VZ))/20') when v(READY)='vddd/2' fall=1
+.meas tran out_zero_v find v(adc) when v(READY)='vddd/2' fall=1
 * The code the logic's search chose, read at the zero's READY.
 .meas tran tb0 find v(TRIM0) when v(READY)='vddd/2' rise=1
 .meas tran tb1 find v(TRIM1) when v(READY)='vddd/2' rise=1
@@ -129,9 +135,9 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran tb5 find v(TRIM5) when v(READY)='vddd/2' rise=1
 .meas tran trim_code param='(tb0>vddd/2 ? 1 : 0)+2*(tb1>vddd/2 ? 1 : 0)+4*(tb2>vddd/2 ? 1 : 0)+8*(tb3>vddd/2 ? 1 : 0)+16*(tb4>vddd/2 ? 1 : 0)+32*(tb5>vddd/2 ? 1 : 0)'
 .meas tran res_zero find v(RES0) when v(READY)='vddd/2' rise=1
-.meas tran out_imp_v find v(OUT) when v(READY)='vddd/2' rise=2
+.meas tran out_imp_v find v(adc) when v(READY)='vddd/2' fall=2
 .meas tran res_imp find v(RES0) when v(READY)='vddd/2' rise=2
-.meas tran out_volt_v find v(OUT) when v(READY)='vddd/2' rise=3
+.meas tran out_volt_v find v(adc) when v(READY)='vddd/2' fall=3
 .meas tran res_volt find v(RES1) when v(READY)='vddd/2' rise=3
 .meas tran vcell_v find v(CELL) when v(READY)='vddd/2' rise=3
 .meas tran r_read_ohm param='(out_imp_v-out_zero_v)/(20*5u)'
@@ -171,4 +177,37 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran m_res max par('max(v(RES1),v(RES0))') from={t_slp+1m} to={t_end}
 .meas tran m_trim max par('max(max(max(v(TRIM5),v(TRIM4)),max(v(TRIM3),v(TRIM2))),max(v(TRIM1),v(TRIM0)))') from={t_slp+1m} to={t_end}
 .meas tran sleep_out_max_v param='max(max(m_ready,m_res),m_trim)'
+
+* Acquisition: from READY's rise to OUT's last entry into 0.25 mV of the sample, from
+* above for the zero (the capacitor comes from the previous voltage reading), from below
+* for the impedance and voltage readings
+.csparam vddd={vddd}
+.control
+run
+let thr = vddd/2
+meas tran tr1 when v(READY)=$&thr rise=1
+meas tran tf1 when v(READY)=$&thr fall=1
+meas tran tr2 when v(READY)=$&thr rise=2
+meas tran tf2 when v(READY)=$&thr fall=2
+meas tran tr3 when v(READY)=$&thr rise=3
+meas tran tf3 when v(READY)=$&thr fall=3
+meas tran s1 find v(adc) at=$&tf1
+meas tran s2 find v(adc) at=$&tf2
+meas tran s3 find v(adc) at=$&tf3
+let band1 = s1 + 0.25m
+let band2 = s2 - 0.25m
+let band3 = s3 - 0.25m
+meas tran ta1 when v(OUT)=$&band1 fall=last from=$&tr1 to=$&tf1
+meas tran ta2 when v(OUT)=$&band2 rise=last from=$&tr2 to=$&tf2
+meas tran ta3 when v(OUT)=$&band3 rise=last from=$&tr3 to=$&tf3
+let tacq_zero_us = 1e6*(ta1 - tr1)
+let tacq_imp_us = 1e6*(ta2 - tr2)
+let tacq_volt_us = 1e6*(ta3 - tr3)
+let tv = vector(3)
+let tv[0] = tacq_zero_us
+let tv[1] = tacq_imp_us
+let tv[2] = tacq_volt_us
+let tacq_us = vecmax(tv)
+print tacq_zero_us tacq_imp_us tacq_volt_us tacq_us
+.endc
 .end

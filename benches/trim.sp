@@ -71,7 +71,7 @@ xa VDD 0 VDDD CELL IBIAS PD_N TRIMM EN2 STEP T1R T2R B1C B2C CX MUXV HALF
 * solution, and with trim-mode hints one sample found none with TRIMM low. At ss_0C_2v9 the
 * operating point also depends on the VBNC hint, so each step retries a few (ns_vbnc).
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
-.nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(xa.fb)={0.005+0.025*tm}
+.nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.8+0.45*tm} v(xa.fb)={0.005+0.025*tm}
 .nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm} v(VR)=0.26 v(T1)=0.26 v(T2)=0.26
 .nodeset v(xa.xvg.a1)={vdd-(vdd-vddd)/3} v(xa.xvg.a2)={vdd-2*(vdd-vddd)/3} v(xa.xvg.d)=0
 .nodeset v(xa.xvg.x)={vdd-0.6} v(xa.xvg.b1)={vdd-0.6} v(xa.xvg.y)=0 v(xa.vgood)={vdd}
