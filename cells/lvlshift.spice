@@ -1,21 +1,14 @@
-* lvlshift: VDDL->VDD level shifter for one bit, forced to 0 while VDDL is low (cells/lvlshift.spice)
-* An inverter on VDDL makes INB; a cross-coupled PMOS latch on VDD is set by two NMOS
-* pull-downs driven by IN and INB. OUT = AND(latch, VGOOD) through a NAND and the output
-* inverter, so OUT is 0 whenever VGOOD is low, whatever the latch holds (DR-8). T1R and T2R,
-* whose reset level is 1, use lvlshift1 instead.
-* Every node swings rail to rail: no static current in either state (leakage only).
-* Pull-downs win at VDDL = 1.08 V, VDD = 3.3 V, ss 0 C: NMOS w/l = 4u/0.45u against PMOS
-* 0.35u/2u (current ratio > 10 at Vgs 1.08 against Vsg 3.3).
+* lvlshift: VDDL to VDD level shifter, 0 while VDDL is low
 .subckt lvlshift VDD VDDL VSS IN VGOOD OUT
 * input inverter on VDDL (hv devices, Vt ~0.7 V at ss: still > 0.35 V overdrive)
 XPI INB IN VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1
 XNI INB IN VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * latch: N2 is the VDD-level copy of IN
-XN1 N1 IN  VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1   ; pull-down, wide to beat XP1 at ss
+XN1 N1 IN  VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1   ; pull-down, wide to beat XP1 at ss (over 10x at VDDL 1.08 V)
 XN2 N2 INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XP1 N1 N2 VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1    ; weak cross-coupled pull-ups
 XP2 N2 N1 VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
-* safe gate: A = NAND(N2, VGOOD)
+* safe gate: A = NAND(N2, VGOOD), so OUT is 0 while VGOOD is low
 XPA A N2    VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XPB A VGOOD VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XNA A  N2    S1  VSS sg13_hv_nmos w=0.5u l=0.45u ng=1

@@ -1,4 +1,4 @@
-* lvlshift1: VDDL->VDD level shifter for one bit, forced to 1 while VDDL is low
+* lvlshift1: VDDL to VDD level shifter, 1 while VDDL is low
 .subckt lvlshift1 VDD VDDL VSS IN VGOOD OUT
 * input inverter on VDDL
 XPI INB IN VDDL VDDL sg13_hv_pmos w=1u l=0.45u ng=1

@@ -1,22 +1,7 @@
-* sh: sample-and-hold capacitors and switches of the impedance and voltage paths (cells/sh.spice)
-* C1, C2: 7 units each, Cx: 13 units of cap_cmim 21.77u x 21.77u (0.714 pF: 1.5 fF/um^2 area
-* plus 40 aF/um edge), so C2:Cx = 7:13 and T2 = 0.35*VCELL in the voltage path. Top plate
-* (PLUS) on T1, T2, TX; bottom plate (MINUS) on B1, B2 and, for Cx, VSS. The bottom plate's
-* parasitic to substrate (~10 % of C) sits on B1, B2 where the switches drive it.
-* Switches: minimum NMOS on the T nodes (charge injection ~0.1 mV on 5 pF, C_T small),
-* resetting them to VR (~0.27 V, from cells/vrst.spice) rather than to VSS, so that every off switch on a
-* held node has its gate 0.27 V below both of its ends. Hold loss at ff_70C_3v3 (hold bench):
-* 79 % with the resets to VSS, 0.09 % with VR (0.05 % at tt and ss_0C). T2's reset goes to VSS only in the voltage
-* phase (CX = 1), so T2 = 0.35 VCELL there as before, and Cx rests at VR, not VSS (DR-11);
-* PMOS 1u/0.45u from CELL to B (R_on ~10 kohm, tau 55 ns on 5.5 pF); NMOS B2 to VSS.
-* B2 (CELL or VSS) and TX (T2 or VSS) each come from one bit through a non-overlap
-* generator on VDD: a NAND/NOR pair whose each gate waits, through three inverters, for the
-* opposite gate to be off, so the two switches are never on together, also while the bit
-* ramps slowly. The feedback inverters are skewed toward the switch's own turn-off level.
-* Control bits arrive at 0/VDD from lvlshift; T1R, T2R and B1C get a local two-inverter
-* (or one-inverter) driver on VDD for clean edges at the switch.
+* sh: sample-and-hold capacitors and switches
 .subckt sh VDD VSS CELL T1 T2 T1R T2R B1C B2C CX VR
 * ---- capacitors: C1 (T1/B1), C2 (T2/B2), Cx (TX/VSS), repeated units for matching
+* unit 0.714 pF, top plate on the T side; C2:Cx = 7:13, so T2 = 0.35 VCELL in the voltage path
 XC1_1 T1 B1 cap_cmim w=21.77u l=21.77u
 XC1_2 T1 B1 cap_cmim w=21.77u l=21.77u
 XC1_3 T1 B1 cap_cmim w=21.77u l=21.77u
@@ -53,7 +38,8 @@ CWT2 T2 VSS 12f   ; estimated wire load of T2, in C_T, plus 2 fF for mux's INN1 
 XDT2 T2 VDD T2 VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 CWTX TX VSS 5f    ; estimated wire load of TX
 CWR2 R2 VSS 5f    ; estimated wire load of R2
-* ---- T1, T2 reset to VSS: minimum NMOS, two-inverter driver each
+* ---- T1, T2 reset: minimum NMOS, two-inverter driver each
+* Reset to VR, not VSS: every off switch on a held node has its gate 0.27 V below both ends.
 XP11 T1RB T1R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN11 T1RB T1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP12 G1R T1RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
@@ -64,10 +50,8 @@ XN21 T2RB T2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP22 G2R T2RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN22 G2R T2RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XS2R T2 G2R R2 VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; as XS1R, so the injections cancel
-* T2's reset level R2: VSS only while CX = 1 and the reset is on, so the voltage path reads
-* 0.35 VCELL from VSS; VR otherwise, also once T2R has opened in the voltage phase, so the
-* off reset sees T2 at 0.7-1 V with its gate 0.27 V below R2 (with R2 at VSS it leaked
-* ~1 pA onto Cx + C2 for 30 ms: -11.5 mV at ff, R-7).
+* T2's reset level R2: VSS only while CX = 1 and the reset is on (the voltage path reads
+* from VSS), VR otherwise, so the off reset's gate stays 0.27 V below R2
 * T2D = NOT G2R, skewed to trip low: it rises only once XS2R is off, so R2 leaves VSS after.
 XPT1 T2D G2R VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1
 XNT1 T2D G2R VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -83,11 +67,12 @@ XR2G R2 GR2G VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 * ---- B1 to CELL: PMOS, gate low when B1C=1
 XPB1 G1P B1C VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNB1 G1P B1C VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
-XS1C B1 G1P CELL VDD sg13_hv_pmos w=1u l=0.45u ng=1    ; Vsg = CELL >= 2 V when on
+XS1C B1 G1P CELL VDD sg13_hv_pmos w=1u l=0.45u ng=1    ; Vsg = CELL >= 2 V when on: ~10 kohm, 55 ns on 5.5 pF
 * ---- B2: PMOS to CELL (gate GP2 low when B2C=1), NMOS to VSS (GN2 high when B2C=0)
 * B2C is first squared by two inverters (B2I), so a slowly ramping bit reaches the NAND/NOR
 * as a fast edge and neither gate sits half on.
-* GP2 = NAND(B2I, GN2 off, delayed); GN2 = NOR(B2I, GP2 low, delayed)
+* GP2 = NAND(B2I, GN2 off, delayed); GN2 = NOR(B2I, GP2 low, delayed): the switches are
+* never on together
 XPI1 B2B B2C VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNI1 B2B B2C VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XPI2 B2I B2B VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
@@ -117,9 +102,8 @@ XNE2 GN2B GN2A VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XPE3 GN2D GN2B VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNE3 GN2D GN2B VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XS2C B2 GP2 CELL VDD sg13_hv_pmos w=1u l=0.45u ng=1    ; B2 to CELL
-XS2G B2 GN2 VSS VSS sg13_hv_nmos w=0.35u l=20u ng=1   ; B2 to VSS: slow on purpose (tau ~2 us) so
-*   T2, held by its minimum reset switch (tau ~0.15 us), dips < 0.1 V below VSS (DR-11)
-* ---- TX: NMOS to T2 (GA high when CX=1), NMOS to VSS (GB high when CX=0)
+XS2G B2 GN2 VSS VSS sg13_hv_nmos w=0.35u l=20u ng=1   ; B2 to VSS, slow (tau ~2 us): T2 dips < 0.1 V below VSS
+* ---- TX: NMOS to T2 (GA high when CX=1), NMOS to VR (GB high when CX=0)
 * GA = NOR(CXB2, GB delayed); GB = NOR(CXI, GA delayed); each delay chain starts with an
 * inverter that trips low (strong NMOS), so a gate is seen off only below the NMOS threshold
 * CX squared by three inverters: CXI = CX, CXB2 = NOT CX, with fast edges
@@ -148,5 +132,5 @@ XNG1 GBA GB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPG2 GBD GBA VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XNG2 GBD GBA VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XSXT TX GA T2  VSS sg13_hv_nmos w=0.35u l=0.45u ng=1   ; Cx onto T2: minimum, on T2 (C_T)
-XSXG TX GB VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; Cx held at VR outside its phase (DR-11)
+XSXG TX GB VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; Cx held at VR outside its phase
 .ends sh

@@ -1,38 +1,13 @@
-* trimdac: 6-bit + half-LSB current-steering offset trim DAC on Gm1's pair drains
-* (cells/trimdac.spice)
-* Each bit's PMOS current source (32, 16, 8, 4, 2, 1 units; HALF: half a unit) is steered
-* into TRIMP when its bit is 1 and into TRIMN when 0, so TRIMP + TRIMN is constant
-* (63.5 units) and I(TRIMP) - I(TRIMN) = (2 code - 63 + (HALF ? 0.5 : -0.5)) Iu.
-* A current into TRIMP raises OUT (see gmc_core), so a higher code raises OUT.
-* Unit current, by series-parallel division of the bias:
-*   8 NMOS units (w=1u l=20u) in series at VBN, cascoded at VBNC: 25 nA / 8 = 3.125 nA
-*   (drawn as one gate w=1u l=158u, which carries what 8 series units do, trimmed so; see
-*   gmc_core on series stacks in ngspice),
-*   into a PMOS diode VDAC of 46 parallel units:                   3.125 nA / 46 = 68 pA,
-*   so Iu = IBIAS / (4 x 8 x 46) = 100 nA / 1472 = 68 pA.
-* Derived from VBN in one mirror stage rather than from VBP (VBP is itself VBN mirrored
-* once): one mirror less and 7.6 nA in all instead of ~30 nA. Both lines are clamped in
-* power-down, and VDAC is clamped to VDD as well, so the DAC is off with PD_N = 0.
-* LSB at Gm1's input: one code moves the difference by 2 Iu, and a current into one pair
-* drain is referred to the input by one pair device's gm (4 Gm = 250 nS at tt):
-*   LSB = 2 x 68 pA / 250 nS = 0.54 mV by hand. The window is narrow (LSB <= 0.6 mV with
-*   31.5 LSB >= 16 mV: 0.508..0.6 mV) and the pair's gm/Id moves 13 % from ss_0C to
-*   ff_70C. On the schematic core 47 units fitted (dac bench: 0.551, 0.521, 0.591 mV at tt,
-*   ss, ff; 46 gave 0.604 mV at ff). The drawn core's pair (halves of w=0.5u) has a
-*   slightly higher gm: with 47 units the dac bench on the extracted core gave 0.538,
-*   0.507 and 0.578 mV, range 15.99 mV at ss_0C_2v9, so 46 units it is: 0.550, 0.518 and
-*   0.590 mV, range 17.3, 16.3 and 18.6 mV (dac bench, extracted core).
-* Unit PMOS w=2u l=20u (weak inversion, if ~ 0.03): sigma(Vt) = 4.5 mV um / sqrt(40 um^2)
-* = 0.71 mV, 1.9 % a unit, so the code-31/32 step has sigma ~ 0.15 LSB (DR-5).
-* Each bit is one instance of 2^k fingers (one mismatch draw a bit, by its area); HALF is
-* one unit of double length (w=2u l=40u: two units in series).
-* Steering: NMOS switches (gates at 0 / VDD) into the pair drains, which sit at ~0.65 V.
+* trimdac: 6-bit and half-LSB offset trim DAC
 .subckt trimdac VDD VSS TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF TRIMP TRIMN PD_N VBN VBNC VBP VBPC
-* reference: 3.125 nA into the VDAC diode
+* reference: 3.125 nA into the VDAC diode, so Iu = IBIAS / (4 x 8 x 46) = 68 pA
 XMrc VDAC VBNC R8 VSS sg13_hv_nmos w=1u l=4u       ; cascode
-XMr R8 VBN VSS VSS sg13_hv_nmos w=1u l=158u        ; 8 units in series (see above)
+XMr R8 VBN VSS VSS sg13_hv_nmos w=1u l=158u        ; 8 units in series, one gate: from VBN in one mirror stage
 XMd VDAC VDAC VDD VDD sg13_hv_pmos w=92u l=20u ng=46  ; 46 units w=2u l=20u, 3.125 nA: LSB window
 XMpd VDAC PD_N VDD VDD sg13_hv_pmos w=1u l=0.5u      ; VDAC to VDD in power-down
+* Each bit's source is one instance of 2^k units (one mismatch draw a bit), steered by NMOS
+* switches into the pair drains (~0.65 V): into TRIMP when the bit is 1, TRIMN when 0.
+* Unit sigma 1.9 % (2u/20u, 0.71 mV): the code 31 to 32 step has sigma ~0.15 LSB.
 * bit 5: 32 units, 2128 pA
 XMi5p TRIM5B TRIM5 VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMi5n TRIM5B TRIM5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -72,12 +47,10 @@ XMn0 S0 TRIM0B TRIMN VSS sg13_hv_nmos w=1u l=0.5u
 * HALF: half a unit, 33 pA
 XMihp HALFB HALF VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMihn HALFB HALF VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XMsh SH VDAC VDD VDD sg13_hv_pmos w=2u l=40u
+XMsh SH VDAC VDD VDD sg13_hv_pmos w=2u l=40u       ; two units in series
 XMph SH HALF TRIMP VSS sg13_hv_nmos w=1u l=0.5u
 XMnh SH HALFB TRIMN VSS sg13_hv_nmos w=1u l=0.5u
-* estimated wire loads: 5 fF a net (a few tens of um of Metal1/Metal2; kit cparasitic).
-* They also give every node some capacitance: without them floating inner nodes stalled
-* ngspice's time step while the bias starts (9 of 15 tolerance/corner sets failed).
+* wire loads, 5 fF a net (estimate); they also keep inner nodes from floating at start-up
 XCw_VDAC VDAC VSS cparasitic c=5f
 XCw_R8 R8 VSS cparasitic c=5f
 XCw_TRIM5B TRIM5B VSS cparasitic c=5f

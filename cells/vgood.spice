@@ -1,16 +1,8 @@
-* vgood: VDDL-good detector on the VDD side (cells/vgood.spice)
-* VGOOD = VDD when VDDL is up (trip 0.53-0.69 V over corners), VSS when VDDL is low,
-* also while VDD ramps with VDDL at 0 and when VDDL collapses with VDD up (DR-8).
-* No bias line: stage 1 is an inverter whose input is VDDL and whose pull-up is a stack of
-* two diode-connected PMOS above the PMOS that VDDL drives. The three PMOS share VDD - VDDL,
-* so with VDDL up each sees about (VDD - VDDL)/3 = 0.6 V, below |Vtp|: the good state draws
-* only subthreshold current (tens of pA at tt). With VDDL at 0 each sees VDD/3 and the stack
-* wins over the long NMOS, which is off. The trip sits where the NMOS (gate VDDL) matches the
-* stack: about VDD/4 plus a Vt difference that partly cancels over corners (both Vt move the
-* same way with process and temperature). D swings 0 to VDD - 2 diode drops at leakage, so
-* stage 2 has one diode above its PMOS and sees no crowbar from the partial high level.
+* vgood: VDDL-good detector on the VDD side
 .subckt vgood VDD VDDL VSS VGOOD
 * stage 1: D low when VDDL is up
+* No bias line: the three PMOS share VDD - VDDL, about 0.6 V each with VDDL up, so the
+* good state draws subthreshold current only. The trip is near VDD/4 plus a Vt difference.
 XP1 VDD A1 A1 VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; diode 1 of the stack; l=4u sets the stack weak
 XP2 A1  A2 A2 VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; diode 2
 XP3 A2 VDDL D VDD sg13_hv_pmos w=0.35u l=4u ng=1   ; driven by VDDL: off as VDDL rises

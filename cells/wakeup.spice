@@ -1,8 +1,7 @@
-* wakeup: always-on sleep timer, header and reset of the logic's rail (cells/wakeup.spice)
+* wakeup: always-on sleep timer, header and the logic's reset
 
-* Counter stage: static toggle flop, master-slave of transmission gates and weak keepers.
-* Q toggles when C rises; the next stage takes C = QB, CB = Q, so the chain counts up.
-* CLR (with C held high) clears Q: it pulls the opaque master low against its keeper.
+* counter stage: static toggle flop, Q toggles when C rises
+* CLR, with C held high, pulls the opaque master low against its keeper.
 .subckt wakeup_tff C CB Q QB CLR VDDD VSS
 * master, transparent while C is low
 XTMN MA CB QB VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
@@ -57,11 +56,8 @@ XSN3 s2    RST_N VSS  VSS  sg13_hv_nmos w=0.7u l=0.45u ng=1
 XAWP AWAKE SLEEP VDDD VDDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XAWN AWAKE SLEEP VSS  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
 XHDR VDDL SLEEP VDDD VDDD sg13_hv_pmos w=20u l=0.45u ng=4 ; 1.3 kohm at ss: 2.4 mV at 1.9 uA; 72 pA off at ff
-* MOS capacitor, gate on VDDL: 20000 um2 at 4.0-4.4 fF/um2 in inversion, 80-88 pF, so the
-* 3 pC of a clock edge droops VDDL by 33-37 mV. L = 10u keeps the channel's own resistance
-* near 10 ohm (about 1 ns with the capacitance), which the quasi-static model does not show.
-* The model adds a fixed 35 ohm gate resistance per instance: m=20 brings it to 1.8 ohm, as
-* the drawn array's many gate contacts do (one instance rolled off above 50 MHz).
+* decoupling MOS capacitor on VDDL, 80-88 pF: a clock edge's 3 pC droops VDDL 33-37 mV
+* L = 10u keeps the channel near 10 ohm; m=20 takes the model's 35 ohm gate resistance to 1.8 ohm.
 XDEC VSS VDDL VSS VSS sg13_hv_nmos w=100u l=10u ng=5 m=20
 XCK1 READY SLEEP VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XCK2 RES1  SLEEP VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
@@ -74,32 +70,26 @@ XCK8 TRIM1 SLEEP VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XCK9 TRIM0 SLEEP VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 
 * VDDL-good detector and the logic's reset: RSTL_N = AWAKE AND (VDDL above the trip)
-* The strong PMOS and long NMOS on VDDL put the trip at 0.62-0.92 V, 90-240 mV above
-* vgood's; AWAKE cuts the path while VDDL falls in sleep, so only leakage flows.
+* A strong PMOS against a long NMOS puts the trip at 0.62-0.92 V, 90-240 mV above vgood's.
 XGP1 VBAD VDDL  VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1
-XGP2 VBAD AWAKE VDDD VDDD sg13_hv_pmos w=1u l=0.45u ng=1
+XGP2 VBAD AWAKE VDDD VDDD sg13_hv_pmos w=1u l=0.45u ng=1   ; AWAKE cuts the path while VDDL falls in sleep
 XGN1 VBAD VDDL  g1   VSS  sg13_hv_nmos w=0.35u l=20u ng=1
 XGN2 g1   AWAKE VSS  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
-XGC  VBAD VDDD  cap_cmim w=18.3u l=18.3u  ; 0.5 pF: VBAD falls in 1-3 us, after VDDL has settled; to VDDD, so VBAD rises with the rail and RSTL_N stays low (to VSS, VBAD lagged and RSTL_N followed VDDD to 0.6 V, ss)
+* VBAD's capacitor to VDDD, so that RSTL_N stays low while the rail rises
+XGC  VBAD VDDD  cap_cmim w=18.3u l=18.3u  ; 0.5 pF: VBAD falls 1-3 us after VDDL settles
 XRSP RSTL_N VBAD VDDD VDDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XRSN RSTL_N VBAD VSS  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
 
 * CLK input: Schmitt trigger, enabled while SL is set
-* Short input devices keep the gate charge on CLK small; the long enable devices at the
-* stacks' ends limit the current. The feedback devices are diodes from Y into the stacks'
-* middle nodes, so every path they open runs through the limiters too: about 3 nA at
-* ff 70 C on the sine, with 150-370 mV of hysteresis over the corners.
-* Disabled (CLR high), both limiters are off and every node of the stacks is held at VSS,
-* so the sine moves no edge and no floating node (a floating stack doubled the timepoints
-* of an idle clock period).
-* Pass CLK to the trigger only while enabled. The pass gate's two diffusions are all that the
-* sine sees while the logic is awake: with the trigger's gates on the pin, the charge they
-* swing set the whole-cycle run's timestep (three times the timepoints in its first 5 ms).
+* The feedback diodes from Y feed the stacks' middle nodes, so every path they open runs
+* through the limiters. Disabled, every node of the stacks is held at VSS.
+* Pass CLK to the trigger only while enabled: the trigger's gates on the pin set the
+* whole-cycle run's timestep.
 XTGN CLKI SL  CLK  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1
 XTGP CLKI CLR CLK  VDDD sg13_hv_pmos w=0.35u l=0.45u ng=1
 XTGZ CLKI CLR VSS  VSS  sg13_hv_nmos w=0.35u l=0.45u ng=1  ; holds the trigger's input at VSS
 XCEP c0 CLR  VDDD VDDD sg13_hv_pmos w=0.35u l=100u ng=1 ; limiter: a few tens of nA at ff
-XCP1 c1 CLKI c0   VDDD sg13_hv_pmos w=0.35u l=1u ng=1
+XCP1 c1 CLKI c0   VDDD sg13_hv_pmos w=0.35u l=1u ng=1   ; short input devices: little gate charge on CLK
 XCP2 Y  CLKI c1   VDDD sg13_hv_pmos w=0.35u l=1u ng=1
 XCP3 Y  Y    c1   VDDD sg13_hv_pmos w=0.35u l=1u ng=1
 XCN2 Y  CLKI c2   VSS  sg13_hv_nmos w=0.35u l=1u ng=1
@@ -138,9 +128,7 @@ XQ13 QB12 Q12  Q13 QB13 CLR VDDD VSS wakeup_tff
 XQ14 QB13 Q13  Q14 QB14 CLR VDDD VSS wakeup_tff
 
 * count's end: DN low at the first count with every bit of K set
-* K = 25600 = bits 14, 13, 10 (10 repeated): with the logic's 23662 clocks from RSTL_N's
-* release to SLP, a cycle of 49262 clocks, 0.22 % over 49152. To change K, rewire the four
-* inputs (a bit may repeat).
+* K = 25600 = bits 14, 13, 10 (10 repeated). To change K, rewire the four inputs.
 XDN1 DN Q14 d1  VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XDN2 d1 Q13 d2  VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XDN3 d2 Q10 d3  VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
