@@ -1,21 +1,12 @@
-* cabimon ac: -3 dB frequency from the held differential input to OUT with the ADC's 2 pF
-* The signal chain of the IP (benches/include/chain.spice: bias, vref, gmc_core with its
-* follower, divider, mux, trimdac, comparator) in the hold configuration: Gm2 on, the mux on
-* T1, trim code 32. The input is presented as sh presents it in hold: each T node is the top
-* plate of a 7-unit MIM capacitor (the sh unit, 21.77 um square) whose bottom plate is driven,
-* with the T nodes at a 25 mV differential operating point (T2 = 25 mV, T1 = 0 V) set
-* through 1e15 H (a bias tee: a short at DC, 6e14 ohm at 0.1 Hz; resistors of 1e12 ohm or
-* more left the T nodes to the input pair's gate leakage, which lifted them by volts). The -3 dB point is taken from OUT over the drop (the
-* bottom-plate drive), relative to its value at 1 Hz (0.1 % below the DC gain for a 21 Hz
-* pole, 0.05 % above the high-pass corner).
+* cabimon ac: -3 dB frequency from the held input to OUT
 .param vdd=3.1 vddd=1.2
 .include $ROOT/benches/include/chain.spice
 
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
-* The chip's reference: 100 nA into IBIAS (the bench holds the IP powered up).
+* chip's reference
 Iref VDD IBIAS 100n
-* Static control levels (VDD level, as the level shifters deliver them).
+* control bits at VDD levels: hold configuration, code 32
 Vpd PD_N 0 {vdd}
 Vtm TRIMM 0 0
 Ven2 EN2 0 {vdd}
@@ -29,7 +20,7 @@ Vt1 TR1 0 0
 Vt0 TR0 0 0
 Vck CMPCK 0 0
 
-* Input: bottom plates driven +-1/2 (differential 1 V ac), common mode at the cell.
+* input as sh holds it: C1 and C2, 7 units each, bottom plates driven +-1/2
 Vb2 B2 0 dc 2.4 ac 0.5
 Vb1 B1 0 dc 2.4 ac 0.5 180
 XC2a T2 B2 cap_cmim w=21.77u l=21.77u
@@ -46,17 +37,18 @@ XC1d T1 B1 cap_cmim w=21.77u l=21.77u
 XC1e T1 B1 cap_cmim w=21.77u l=21.77u
 XC1f T1 B1 cap_cmim w=21.77u l=21.77u
 XC1g T1 B1 cap_cmim w=21.77u l=21.77u
-* Estimated T-node wiring and switch junctions (sh's budget C_T is 50 fF).
+* T-node wiring and switch junctions (estimate)
 CT2 T2 0 30f
 CT1 T1 0 30f
+* T nodes' DC (T2 - T1 = 25 mV) through inductors: resistors of 1e12 ohm or more left
+* them to the input pair's gate leakage, which lifted them by volts.
 Vop2 op2 VR 25m
 Vop1 op1 VR 0
-Lop2 op2 T2 1e15
+Lop2 op2 T2 1e15    ; bias tee: a short at DC, 6e14 ohm at 0.1 Hz
 Lop1 op1 T1 1e15
-Cadc OUT 0 2p
+Cadc OUT 0 2p       ; the ADC's sampling capacitor
 
-* Operating-point hints (the levels a powered-up transient settles to at tt): without them
-* ngspice's operating point stopped with the bias lines unstarted.
+* operating-point hints, the powered-up levels at tt: without them the bias stayed unstarted
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)=2.28 v(xa.vbpc)=2.17
 .nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.1 v(VZT)=0.005 v(T2)=0.29 v(T1)=0.265 v(VR)=0.265
 
@@ -64,6 +56,7 @@ xa VDD 0 VDDD PD_N TRIMM EN2 MUXV HALF TR5 TR4 TR3 TR2 TR1 TR0 CMPCK
 + T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
 .control
+* -3 dB point from the gain at 1 Hz
 ac dec 40 0.1 10k
 let gdb = db(v(OUT))
 let gmag = mag(v(OUT))

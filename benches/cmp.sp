@@ -1,24 +1,16 @@
-* cabimon cmp: the comparator's input offset, kickback included, by bisection
-* The comparator as the IP drives it in trim mode: INP from OUT (0.7 Mohm, the follower,
-* and the ADC's 2 pF), INN from VZ (15 Mohm, the vref string, and its 4 pF), VZ at 0.6 V.
-* CMPCK comes from a VDDD-level source (1 kohm, 20 ns edges) through the IP's level
-* shifter. Each trial starts from the op with CK low (sampling, every node settled, as
-* after 60 ms of a trim bit), raises CK at 1 us and reads Q at 3 us. The trial difference
-* OUT - VZ is bisected between -20 and +20 mV to 78 uV; both ends are checked first.
-* cmp_offset_mv is the difference at which Q turns to 1, positive when OUT must sit above
-* VZ for Q = 1.
+* cabimon cmp: the comparator's offset, kickback included, by bisection
 .param vdd=3.1 vddd=1.2
 .param vd=0
 
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
-* Sources of the IP
+* OUT and VZ as the IP drives them in trim mode
 Vout OUTS 0 {0.6+vd}
-Rout OUTS OUT 700k
-Cout OUT 0 2p
+Rout OUTS OUT 700k    ; the follower
+Cout OUT 0 2p         ; the ADC's 2 pF
 Vvz VZS 0 0.6
-Rvz VZS VZ 15meg
-Cvz VZ 0 4p
+Rvz VZS VZ 15meg      ; the vref string
+Cvz VZ 0 4p           ; its decoupling
 * Clock: VDDD level, 20 ns edges, 1 kohm, through the level shifter
 Vck CKS 0 pulse(0 {vddd} 1u 20n 20n 10u 20u)
 Rck CKS CKL 1k
@@ -26,8 +18,8 @@ xvg VDD VDDD 0 VGOOD vgood
 xls VDD VDDD 0 CKL VGOOD CMPCK lvlshift
 xcmp VDD VDDD 0 OUT VZ CMPCK Q comparator
 
-* Operating-point hints: the sampling state (CK low), latches included. Without them gmin
-* stepping failed and source stepping took about 20 s an op.
+* operating-point hints: the sampling state (CK low), latches included
+* Without them gmin stepping failed and source stepping took about 20 s an op.
 .nodeset v(VGOOD)={vdd} v(xvg.x)={vdd} v(xvg.y)=0 v(xvg.d)=0
 .nodeset v(xls.inb)={vddd} v(xls.n1)={vdd} v(xls.n2)=0 v(xls.a)={vdd} v(CMPCK)=0
 .nodeset v(xcmp.ckb)={vdd} v(xcmp.cki)=0 v(xcmp.ckr)=0 v(xcmp.ckrb)={vdd} v(xcmp.ckd)=0
@@ -36,6 +28,8 @@ xcmp VDD VDDD 0 OUT VZ CMPCK Q comparator
 .options noinit
 
 .control
+* Each trial starts from the op with CK low (settled, as after a trim bit's 60 ms), raises
+* CK at 1 us and reads Q at 3 us.
 set failed = 0
 set lo = -0.02
 set hi = 0.02
@@ -71,6 +65,7 @@ if $failed = 0
       set lo = "$mid"
     end
   end
+  * cmp_offset_mv is positive when OUT must sit above VZ for Q = 1
   let cmp_offset_mv = 1000 * ($lo + $hi) / 2
   print cmp_offset_mv
 else

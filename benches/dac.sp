@@ -1,16 +1,8 @@
-* cabimon dac: the trim DAC's LSB and range, referred to the input
-* The IP's signal chain (benches/include/chain.spice) in trim mode (VZ = 0.6 V, VZT =
-* 30 mV), both inputs at VSS, Gm2 on, the mux on T1, the half-LSB element on (HALF = 1, as
-* after the search). OUT is read by an op at codes 0, 31, 32 and 63; a 5 mV step on T2 at
-* code 32 gives the gain from the input to OUT, which refers every OUT change to the input:
-*   trim_lsb_mv     the code 31 to 32 step (the largest carry)
-*   trim_range_mv   the smaller of the two ends, code 63 and code 0, from the middle of
-*                   codes 31 and 32 (31.5 LSB each)
-*   half_lsb        the HALF element's step at code 32, in LSB (0.5)
+* cabimon dac: the trim DAC's LSB and range at the input
 .param vdd=3.1 vddd=1.2
 .include $ROOT/benches/include/chain.spice
 
-* Control levels: the code (bit k of it on TRk), HALF and the input step, by alterparam
+* trim mode, inputs at VR; the code (bit k on TRk), HALF and the input step by alterparam
 .param code=32 hf=1 vin=0
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
@@ -32,14 +24,15 @@ Cadc OUT 0 2p
 * Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
 xa VDD 0 VDDD PD_N HI HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
-* Operating-point hints; the VBNC hint is retried below (see benches/stab.sp)
+* operating-point hints; the VBNC hint is retried below
 .param ns_vbnc=0.89
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)=0.6 v(xa.xgm.x)=1.3 v(FB)=0.03 v(VZ)=0.6 v(VZT)=0.03 v(VR)=0.26
 
 .control
 set failed = 0
-* One op a case: 1..4 codes 0, 31, 32, 63; 5 code 32 with HALF = 0; 6 code 32 and 5 mV
+* One op a case: 1..4 codes 0, 31, 32, 63; 5 code 32 with HALF = 0; 6 code 32 and 5 mV.
+* Case 6 gives the gain from the input to OUT, which refers every OUT change to the input.
 foreach case 1 2 3 4 5 6
   if $case = 1
     alterparam code = 0
@@ -83,6 +76,8 @@ end
 
 if $failed = 0
   let gain_in = ($out_6 - $out_3) / 5m
+  * trim_lsb_mv: the code 31 to 32 step (the largest carry); trim_range_mv: the smaller
+  * end from the middle of codes 31 and 32 (31.5 LSB each); half_lsb: HALF's step in LSB
   let trim_lsb_mv = 1000 * ($out_3 - $out_2) / gain_in
   let middle = ($out_2 + $out_3) / 2
   let end_up_mv = 1000 * ($out_4 - middle) / gain_in

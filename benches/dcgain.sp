@@ -1,18 +1,8 @@
-* cabimon dcgain: gain and linearity of the trimmed signal chain, over mismatch
-* The IP's signal chain (benches/include/chain.spice) in the hold configuration: Gm2 on,
-* the mux on T1, the ADC's 2 pF on OUT. Each sample first nulls its own offset as the logic
-* does at start-up: trim mode (VZ = 0.6 V), both inputs at VSS, a 6-bit search MSB first
-* with the half-LSB element on the side that lowers OUT (HALF = 0), each trial kept unless
-* OUT > VZ; then HALF = 1 and the reference back at VZ = 0.1 V. The decisions come from an
-* op of OUT against VZ (the comparator's own offset is the cmp bench's). Gm1's pair then
-* sits at its own offset, as in the IP (DR-2). Last, a DC sweep of the held difference
-* T2 - T1 = 0, 10 ... 50 mV (T1 at VSS) prints drop_K and out_K for scripts/transfer_fit.tcl.
-* The held difference is applied as a level: sh's k_sh (C / (C + C_T), about 0.99) is not
-* in this gain; the transfer bench has it.
+* cabimon dcgain: gain and linearity of the trimmed chain, over mismatch
 .param vdd=3.1 vddd=1.2
 .include $ROOT/benches/include/chain.spice
 
-* Control levels: trim mode, HALF and the code, changed by alterparam
+* controls: trim mode, HALF and the code, by alterparam
 .param tm=1 hf=0 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
@@ -28,7 +18,7 @@ Vc3 TR3 0 {c3*vdd}
 Vc2 TR2 0 {c2*vdd}
 Vc1 TR1 0 {c1*vdd}
 Vc0 TR0 0 {c0*vdd}
-* Held inputs: T2 swept, T1 at VSS
+* held inputs: T2 swept, T1 at VR; a level, so sh's k_sh is not in this gain
 Vt2 T2 VR 0
 Vt1 T1 VR 0
 Cadc OUT 0 2p
@@ -36,8 +26,8 @@ Cadc OUT 0 2p
 * Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
 xa VDD 0 VDDD PD_N TRIMM HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
-* Operating-point hints: the PMOS lines from VDD, the loop's levels from the mode. The VBNC
-* hint is retried below (see benches/stab.sp).
+* operating-point hints: the PMOS lines from VDD, the loop's levels from the mode; the VBNC
+* hint is retried below
 .param ns_vbnc=0.89
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.8+0.5*tm} v(FB)={0.005+0.025*tm}
@@ -46,7 +36,7 @@ xa VDD 0 VDDD PD_N TRIMM HI LO HALF TR5 TR4 TR3 TR2 TR1 TR0 LO T2 T1 INN1 INN1 F
 .control
 set failed = 0
 
-* Trim search, MSB first
+* Trim search as the logic's, MSB first: a trial is kept unless OUT > VZ at its op
 foreach bit 5 4 3 2 1 0
   alterparam c$bit = 1
   set found = 0
@@ -69,10 +59,8 @@ foreach bit 5 4 3 2 1 0
   end
 end
 
-* Half-LSB moved, reference back, drop swept. The reference is brought back inside a
-* nested DC sweep (TRIMM from VDD to 0 in tenths, the drop swept at each), so that the
-* point of interest continues from the trim-mode one: ops at TRIMM = 0 failed outright in
-* 2 of 30 samples (gmin and source stepping, every VBNC hint).
+* Half-LSB moved, reference back, drop swept. Bring TRIMM down inside the drop's DC sweep,
+* so the op continues from trim mode: fresh ops at TRIMM = 0 failed in 2 of 30 samples.
 alterparam hf = 1
 set found = 0
 foreach level 0.89 0.93 0.97 0.85 1.0 0.82 1.05
@@ -93,7 +81,7 @@ if $found = 0
   set failed = 1
 end
 
-* The last six points: TRIMM = 0, drops 0 to 50 mV
+* The last six points: TRIMM = 0, drops 0 to 50 mV, for scripts/transfer_fit.tcl
 let first = length(v(OUT)) - 6
 if vecmax(abs(v(TRIMM)[first,first+5])) gt 1m
   set failed = 1

@@ -1,15 +1,10 @@
-lvlshift_safe: level shifters held at the logic's reset level by vgood while VDDL is low
-* VDD ramps with VDDL at 0 (every lvlshift OUT must stay at 0, every lvlshift1 OUT must
-* follow VDD to 1), VDDL ramps up and IN toggles (OUT follows), VDDL collapses with IN high
-* (lvlshift returns to 0) and with IN low (lvlshift1 returns to 1). Six shifters: lvlshift
-* with IN tied to VDDL, IN at 0, and two toggling in opposition; lvlshift1 (T1R, T2R) with
-* IN at 0 and toggling. Each OUT drives 200 fF of switch gates.
+lvlshift_safe: level shifters held at the logic's reset level while VDDL is low
 .param vdd=3.1 vddd=1.2
 .include $ROOT/cells/vgood.spice
 .include $ROOT/cells/lvlshift.spice
 .include $ROOT/cells/lvlshift1.spice
 
-* supplies: 10 us ramps, 1 ohm source resistance; VDDL is the logic's switched rail
+* supplies: 10 us ramps, 1 ohm; VDD up with VDDL at 0, VDDL up at 200 us, down at 800 us
 vdd  vdds  0 pwl(0 0 10u 0 20u {vdd})
 rdd  vdds  VDD 1
 vddl vddls 0 pwl(0 0 200u 0 210u {vddd} 800u {vddd} 810u 0)
@@ -24,12 +19,13 @@ bin3 in3 0 v=v(VDDL)*v(p3)
 bin4 in4 0 v=v(VDDL)*v(p4)
 
 xg  VDD VDDL 0 VGOOD vgood
-xs1 VDD VDDL 0 in1 VGOOD out1 lvlshift
-xs2 VDD VDDL 0 in2 VGOOD out2 lvlshift
-xs3 VDD VDDL 0 in3 VGOOD out3 lvlshift
-xs4 VDD VDDL 0 in4 VGOOD out4 lvlshift
-xs5 VDD VDDL 0 in2 VGOOD out5 lvlshift1
-xs6 VDD VDDL 0 in3 VGOOD out6 lvlshift1
+xs1 VDD VDDL 0 in1 VGOOD out1 lvlshift    ; IN at VDDL
+xs2 VDD VDDL 0 in2 VGOOD out2 lvlshift    ; IN low
+xs3 VDD VDDL 0 in3 VGOOD out3 lvlshift    ; toggling
+xs4 VDD VDDL 0 in4 VGOOD out4 lvlshift    ; toggling, opposite
+xs5 VDD VDDL 0 in2 VGOOD out5 lvlshift1   ; IN low
+xs6 VDD VDDL 0 in3 VGOOD out6 lvlshift1   ; toggling
+* loads: switch gates
 cl1 out1 0 200f
 cl2 out2 0 200f
 cl3 out3 0 200f

@@ -1,13 +1,7 @@
-* cabimon noise: input-referred noise over 1 to 21 Hz, an estimate from .noise plus kT/C
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the
-* noise of this clocked circuit is an estimate: the amplifier's noise is a .noise of the
-* hold configuration (the IP's signal chain, benches/include/chain.spice, driven as sh
-* presents it in hold: two 7-unit MIM capacitors onto T1 and T2), referred to the drop at
-* the bottom plates; both samples' kT/C is added, from the sampling capacitance of sh's
-* C1 and C2 (7 units each, measured here by ac at this corner) and the run's temperature.
-* KLU breaks .noise (known traps): the sparse solver is kept.
+* cabimon noise: input-referred noise over 1 to 21 Hz, .noise plus kT/C
 .param vdd=3.1 vddd=1.2
 .include $ROOT/benches/include/chain.spice
+* KLU breaks .noise: keep the sparse solver
 .options klu=0
 
 Vdd VDD 0 {vdd}
@@ -16,10 +10,11 @@ Iref VDD IBIAS 100n
 Vpd PD_N 0 {vdd}
 Vlo LO 0 0
 Vhi HI 0 {vdd}
-* Absolute temperature of the run, for kT/C.
+* the run's absolute temperature, for kT/C
 Btk TK 0 V='temper+273.15'
 Rtk TK 0 1meg
 
+* input as sh holds it: C1 and C2, 7 units each, the drop at the bottom plates
 Vb2 B2 0 dc 2.4 ac 1
 Vb1 B1 0 dc 2.4
 XC2a T2 B2 cap_cmim w=21.77u l=21.77u
@@ -36,22 +31,21 @@ XC1d T1 B1 cap_cmim w=21.77u l=21.77u
 XC1e T1 B1 cap_cmim w=21.77u l=21.77u
 XC1f T1 B1 cap_cmim w=21.77u l=21.77u
 XC1g T1 B1 cap_cmim w=21.77u l=21.77u
+* T-node wiring and switch junctions (estimate)
 CT2 T2 0 30f
 CT1 T1 0 30f
-* The T nodes' DC through 1e15 H (a bias tee, as in the ac bench): no noise of its own.
+* T nodes' DC through 1e15 H, a bias tee as in the ac bench, which adds no noise
 Vop2 op2 VR 25m
 Lop2 op2 T2 1e15
 Lop1 VR T1 1e15
 Cadc OUT 0 2p
-* Operating-point hints (the levels a powered-up transient settles to at tt).
+* operating-point hints, the powered-up levels at tt
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)=0.89 v(xa.vbp)=2.28 v(xa.vbpc)=2.17
 .nodeset v(OUT)=0.6 v(xa.xgm.x)=1.4 v(FB)=0.03 v(VZ)=0.1 v(VZT)=0.005 v(T2)=0.29 v(T1)=0.265 v(VR)=0.265
 xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2 T1 INN1 INN1 FB FB OUT VZ VZT IBIAS VR chain
 
-* The sampling capacitance: seven of sh's units (cap_cmim 21.77 um square, as in
-* cells/sh.spice) at this run's corner, driven by ac from one side with the other at VSS.
-* (Copies of the whole sh here stopped ngspice's operating point at ss_0C_2v9: its
-* non-overlap gates hold latches.)
+* sampling capacitance: seven sh units at this corner, by ac
+* Take only the units: a copy of sh stopped the op at ss_0C_2v9 (its non-overlap gates hold latches).
 Vcm CM 0 dc 0 ac 1
 XCm1 CM 0 cap_cmim w=21.77u l=21.77u
 XCm2 CM 0 cap_cmim w=21.77u l=21.77u
@@ -62,6 +56,7 @@ XCm6 CM 0 cap_cmim w=21.77u l=21.77u
 XCm7 CM 0 cap_cmim w=21.77u l=21.77u
 
 .control
+* amplifier's noise from .noise, referred to the drop; kT/C of both samples added
 op
 let tkv = v(TK)
 ac lin 1 1k 1k

@@ -1,30 +1,7 @@
-* cabimon settle: settling of each active phase of the cycle (phase lengths)
-* The whole IP (top level cabimon) through one cycle, with a bench sequencer in place of
-* the logic: every control bit is a VDDD-level source with 20 ns edges behind 1 kohm and
-* passes through the IP's level shifters. The sequencer sets the logic's states
-* (rtl/cabimon_ctrl.sv) at its clock counts (tck = 1/32768 s; an event at count k of a
-* phase that starts at S happens at S + k + 1), with the nominal die's search (bit 5
-* cleared, bits 4 to 0 kept: codes 32, 16, 24, 28, 30, 31). The measured phases are
-* longer than the logic's so that their final values are settled: wake 200 ms, the trial
-* of bit 4 (the 16-LSB step, 32 to 16) 120 ms, settle 200 ms, voltage 40 ms; the other
-* bits take 60 ms, step and hold 100 ms.
-* Each figure is the time from the phase's first edge to the last time OUT leaves a band
-* around its final value, taken where the logic reads it:
-*   wake_ms    PD_N's rise to 1 mV at OUT (0.05 mV at the input), final at the wake's end
-*   trial_ms   bit 4's trial set to 1 mV at OUT, final just before CMPCK rises
-*   settle_ms  TRIMM's fall and HALF's rise to 1 mV at OUT, final at READY
-*   hold_ms    B1C's close to 0.1 % of OUT, final at READY (97.9 ms)
-*   volt_ms    EN2's fall and MUXV's rise to 0.1 % of OUT, final at READY
-* trial_step_mv: the trial's step at the input, code 32 to 16.
-* hold_err_*_pct: OUT's distance from its value at READY 50 and 90 ms into the hold, in %
-* of it (the held drop's own droop is in the hold figure as well).
-* zero_offset_mv: (OUT - VZ)/20 at the zero's READY, with the bench's fixed code 31.
-* trial_err_*_uv: the trial's input-referred error 20, 30 and 40 ms after the bit's start
-* and at the logic's present sample (1903 clocks in). Note that the logic clears bit 5 63
-* clocks before bit 4's trial is set, so OUT first heads for code 0.
+* cabimon settle: settling of each active phase of the cycle
 .param vdd=3.1 vddd=1.2
 .param tck={1/32768} t0=1m
-* Phase lengths in clocks (bench)
+* phase lengths in clocks, longer than the logic's so that each final value settles
 .param nw=6554 nb=1966 nb4=3932 ns=6554 nst=3277 nh=3277 nv=1311
 * Phase starts in clocks after t0
 .param cb5={nw} cb4={cb5+nb} cb3={cb4+nb4} cb2={cb3+nb} cb1={cb2+nb} cb0={cb1+nb}
@@ -34,8 +11,9 @@
 .csparam cvo={cvo} csl={csl}
 .include $ROOT/build/xschem/cabimon.spice
 
-* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl. SLP stays low: the
-* bench ends before the sleep, so the wake-up block keeps VDDL up throughout.
+* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl, every bit a VDDD-level
+* source behind 1 kohm. An event at count k of a phase that starts at S is at S + k + 1.
+* SLP stays low: the bench ends before the sleep, so VDDL stays up throughout.
 .subckt cabimon_ctrl VDDD VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
 Rslp SLP VSS 1k
@@ -47,7 +25,8 @@ Vhf shf VSS pwl(0 0 {t0+cse*tck} 0 {t0+cse*tck+20n} {vddd} {t0+csl*tck} {vddd}
 + {t0+csl*tck+20n} 0)
 Rhf shf HALF 1k
 
-* Trim code: bit 5 cleared at its sample, bits 4 to 0 set at their trial and kept
+* Trim code, the nominal die's search: bit 5 cleared at its sample, 63 clocks before bit
+* 4's trial (so OUT first heads for code 0); bits 4 to 0 set at their trial and kept
 Vt5 st5 VSS pwl(0 0 {t0} 0 {t0+20n} {vddd} {t0+(cb4-63)*tck} {vddd}
 + {t0+(cb4-63)*tck+20n} 0)
 Rt5 st5 TRIM5 1k
@@ -100,19 +79,19 @@ Vmx smx VSS pwl(0 0 {t0+cvo*tck} 0 {t0+cvo*tck+20n} {vddd} {t0+csl*tck} {vddd}
 Rmx smx MUXV 1k
 .ends
 
-* Supplies: 1 ohm and 10 nF of on-chip decoupling each, as in the supply bench.
+* supplies: 1 ohm and 10 nF of on-chip decoupling each, as in the supply bench
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Cdd VDD 0 10n
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 Cddd VDDD 0 10n
-* The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
+* chip's reference: 100 nA while IREF_EN is high
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 Vclk CLK 0 0
 Vrst RST_N 0 {vddd}
 Ven EN 0 {vddd}
-* Bench cell: 2.4 V, 5 kohm, 1 uF.
+* bench cell: 2.4 V, 5 kohm, 1 uF
 Vbat bat 0 2.4
 Rcell bat CELL 5k
 Ccell CELL 0 1u
@@ -128,7 +107,9 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 set num_threads=1
 run
 
-* Wake: from PD_N's rise, band 1 mV, final at the wake's end
+* Each time runs from the phase's first edge to OUT's last exit from a band around its
+* final value, taken where the logic reads it.
+* Wake: from PD_N's rise, band 1 mV (0.05 mV at the input), final at the wake's end
 let tw0 = t0
 let tw1 = t0 + cb5*tck
 let tw2 = t0 + (cb4-67)*tck
@@ -139,7 +120,8 @@ meas tran tw when ew=1m cross=last from=$&tw0 to=$&tw1
 let wake_ms = 1000*(tw - tw0)
 let wake_drift_uv = 1e6*(vw5 - vw)/20
 
-* Trial of bit 4: from its set, band 1 mV, final just before CMPCK rises
+* Trial of bit 4 (code 32 to 16): from its set, band 1 mV, final just before CMPCK rises;
+* its error 20, 30 and 40 ms in and at the logic's sample (1903 clocks in)
 let tt0 = t0 + cb4*tck
 let tt1 = t0 + (cb3-67)*tck
 let t20 = tt0 + 20m
@@ -160,7 +142,7 @@ let trial_err_30ms_uv = 1e6*(vt30 - vt)/20
 let trial_err_40ms_uv = 1e6*(vt40 - vt)/20
 let trial_err_dec_uv = 1e6*(vtdec - vt)/20
 
-* Settle: from TRIMM's fall, band 1 mV, final at READY
+* Settle: from TRIMM's fall, band 1 mV, final at READY; the zero's offset at code 31
 let ts0 = t0 + cse*tck
 let ts1 = t0 + (cst-69)*tck
 meas tran vs find v(OUT) at=$&ts1
@@ -170,7 +152,8 @@ meas tran ts when es=1m cross=last from=$&ts0 to=$&ts1
 let settle_ms = 1000*(ts - ts0)
 let zero_offset_mv = 1000*(vs - vzs)/20
 
-* Hold: from B1C's close, band 0.1 % of OUT, final at READY
+* Hold: from B1C's close, band 0.1 % of OUT, final at READY (97.9 ms); OUT's error 50 and
+* 90 ms into the hold, the held drop's own droop included
 let th0 = t0 + cho*tck
 let th1 = t0 + (cvo-69)*tck
 meas tran vh find v(OUT) at=$&th1

@@ -1,13 +1,4 @@
-* cabimon stab: loop gain, its sign and its phase margin, in both modes (DR-1)
-* Two copies of the IP's signal chain (benches/include/chain.spice), each with its loop
-* opened by a 0 V source with ac 1 at a gate, where the node before it is driven by a
-* finite impedance and the node after it is a MOS gate, so the voltage injection reads the
-* loop gain T = -v(return)/v(forward) without loading error:
-*  a: impedance path (Gm2 on, mux on T1): opened between the divider's tap FB and Gm2's INN2;
-*  b: voltage path (Gm2 off, Gm1 a unity follower): opened between the mux output and INN1.
-* A loop with negative feedback has T > 0 at low frequency; its sign is printed (DR-1: a
-* Gm2 wired for positive feedback gives a negative sign). The phase margin is 180 deg plus
-* the continuous phase of T at |T| = 1, and is printed as -180 where the sign is wrong.
+* cabimon stab: loop gain, its sign and phase margin, in both modes
 .param vdd=3.1 vddd=1.2
 .include $ROOT/benches/include/chain.spice
 
@@ -18,7 +9,7 @@ Iref_b VDD IBb 100n
 Vpd PD_N 0 {vdd}
 Vlo LO 0 0
 Vhi HI 0 {vdd}
-* Held inputs: impedance path at a 25 mV drop; voltage path at 0.35 * 2.4 V.
+* held inputs: impedance path at a 25 mV drop; voltage path at 0.35 * 2.4 V
 Vt2a T2a VRa 25m
 Vt1a T1a VRa 0
 Vt2b T2b 0 0.84
@@ -26,24 +17,23 @@ Vt1b T1b VRb 0
 Cadc_a OUTa 0 2p
 Cadc_b OUTb 0 2p
 
-* Operating-point hints: the levels of a powered-up transient, the PMOS lines taken from
-* VDD (VDD - VBP = 0.74, 0.82, 0.90 V at ff, tt, ss). Where the op lands depends on the
-* VBNC hint in no orderly way (at ss_0C and 3.3 V: found with 0.93 or 1.0 V, not with 0.89,
-* 0.91 or 0.95 V; gmin and source stepping fail and the transient op leaves the bias
-* unstarted), so the control below tries a few VBNC hints until the op is the powered-up one.
+* operating-point hints, the powered-up levels, the PMOS lines from VDD
+* The op depends on the VBNC hint in no orderly way, so the control below tries a few.
 .param ns_vbnc=0.89
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(xb.vbn)=0.65 v(xb.vbnc)={ns_vbnc} v(xb.vbp)={vdd-0.82} v(xb.vbpc)={vdd-0.93}
 .nodeset v(OUTa)=0.6 v(xa.xgm.x)=1.3 v(FBa)=0.03 v(INN2a)=0.03 v(VZa)=0.1 v(VZTa)=0.005
 .nodeset v(OUTb)=0.84 v(xb.xgm.x)=1.6 v(INN1b)=0.84 v(MUXOb)=0.84 v(VZb)=0.1 v(VZTb)=0.005
-* The reset level: without this hint the op at ss_0C_2v9 fell to VBNC = 0 for every
-* VBNC hint (sign-off rehearsal with pivtol 1e-18).
+* reset level: without this hint the op at ss_0C_2v9 fell to VBNC = 0 for every VBNC hint
 .nodeset v(VRa)=0.26 v(VRb)=0.26
 
-* a: impedance path. Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
+* Each loop is opened by a 0 V source (ac 1) into a MOS gate from a node of finite
+* impedance, so T = -v(return)/v(forward) has no loading error.
+* a: impedance path, opened from FB to Gm2's INN2
+* Ports: VDD VSS VDDD PD_N TRIMM EN2 MUXV HALF TR5..TR0 CMPCK INP1 T1 MUXO INN1 FB INN2 OUT VZ VZT IBIAS
 xa VDD 0 VDDD PD_N LO HI LO LO HI LO LO LO LO LO LO T2a T1a INN1a INN1a FBa INN2a OUTa VZa VZTa IBa VRa chain
 Vinja INN2a FBa dc 0 ac 1
-* b: voltage path.
+* b: voltage path, Gm1 a follower, opened from the mux to INN1
 xb VDD 0 VDDD PD_N LO LO HI LO HI LO LO LO LO LO LO T2b T1b MUXOb INN1b FBb FBb OUTb VZb VZTb IBb VRb chain
 Vinjb INN1b MUXOb dc 0 ac 1
 
@@ -80,6 +70,7 @@ meas ac fc_imp_hz when ta_db=0 fall=1
 meas ac fc_volt_hz when tb_db=0 fall=1
 meas ac pha find ta_ph at=$&fc_imp_hz
 meas ac phb find tb_ph at=$&fc_volt_hz
+* T > 0 at low frequency with negative feedback; the margin is -180 where the sign is wrong
 let loop_sign_imp = ta_re/abs(ta_re)
 let loop_sign_volt = tb_re/abs(tb_re)
 if loop_sign_imp > 0

@@ -1,8 +1,4 @@
-cabimon step: the 5 uA load step and its time-out (stepgen with the bias cell)
-* stepgen and bias from IBIAS = 100 nA. STEP and PD_N come from VDD-level sources with 20 ns
-* edges and 1 kohm, as the level shifters drive them. Bench cell: 2.4 V, 5 kohm, 1 uF.
-* A 100 ms step from 10 ms: step_ua is the step's current at 60 ms. STEP low for 10 ms
-* (the timer re-arms), then held on from 120 ms: timeout_ms is when the step ends by itself.
+cabimon step: the 5 uA load step and its time-out
 .param vdd=3.1 vddd=1.2
 
 * supplies and the chip's reference
@@ -10,7 +6,8 @@ Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Iref VDD IBIAS pwl(0 0 10u 0 20u 100n)
 
-* control at VDD level
+* control at VDD level, 20 ns edges, 1 kohm
+* STEP on for 100 ms from 10 ms, off 10 ms to re-arm the timer, then on from 120 ms
 Vpdn spdn 0 pwl(0 0 20u 0 20.02u {vdd})
 Rpdn spdn PD_N 1k
 Vstp sstp 0 pwl(0 0 10m 0 10.00002m {vdd} 110m {vdd} 110.00002m 0 120m 0 120.00002m {vdd})
@@ -27,6 +24,7 @@ xstep VDD 0 CELLS STEP PD_N VBN VBNC stepgen
 
 .tran 20u 420m
 .save v(CELL) v(STEP) i(Vis) v(xstep.CT)
+* step_ua at 60 ms; timeout_ms: the step's own end after 120 ms
 .meas tran step_a find i(Vis) at=60m
 .meas tran step_ua param='step_a*1e6'
 .meas tran t_end when i(Vis)=2.5u fall=2

@@ -1,39 +1,23 @@
 * cabimon supply: active, sleep and EN-low current of the whole circuit
-* The whole IP (top level cabimon) through one cycle, with a bench sequencer in place of
-* the logic: every control bit is a source with 20 ns edges behind 1 kohm that passes
-* through the IP's level shifters, set bit by bit at the logic's clock counts
-* (rtl/cabimon_ctrl.sv, tck = 1/32768 s). The chip's power-on reset is released at 50 us,
-* so the wake-up block closes the header and VDDL rises; the cycle starts at t0. At its end
-* the sequencer puts every bit in its sleep state and raises SLP one clock later: the
-* wake-up block opens the header, VDDL collapses and its counter counts the chip's clock.
-* iactive_ua: the highest of the six phase averages of I(VDD) + I(VDDD), the chip
-* reference's 100 nA into IBIAS included (drawn from VDD here), the step's 5 uA from CELL not.
-* ipd_na: I(VDD) + I(VDDD) + I(CELL) in real sleep, averaged over navg clocks of the
-* crystal's sine from 10 ms after SLP, the counter counting from 4 clocks before.
-* ien_low_na: the same over 200 clocks with EN low, where the counter is cleared and its
-* clock input is off. vdd and vddd come from the corner (signoff, or a corner header).
+* vdd and vddd come from the corner
 .param tck={1/32768} t0=1m
 .include $ROOT/build/xschem/cabimon.spice
 
-* Phase lengths in clocks, as the logic counts them
+* phase lengths in clocks, as the logic counts them
 .param wake_len=2785 bit_len=1835 settle_len=2654 step_len=3277 hold_len=3277 volt_len=655
 .param ck_set={bit_len-67}
 .param c_trim={wake_len} c_settle={wake_len+6*bit_len} c_step={c_settle+settle_len}
 .param c_hold={c_step+step_len} c_volt={c_hold+hold_len} c_sleep={c_volt+volt_len}
 * SLP one clock after the sleep state; the sleep figure from 10 ms later, over navg clocks;
 * EN low after it, its figure from 1 ms later over 200 clocks.
-* navg = 32: the counter in transistors costs about 20 s of ngspice a clock in this
-* deck; the wakeup bench shows 32 clocks within 0.1 % of 256.
+* navg = 32: a counted clock costs about 20 s of ngspice in this deck.
 .param navg=32
 .param t_slp={t0+(c_sleep+1)*tck} t_pd={t_slp+10m} t_clk={t_pd-4*tck} t_en={t_pd+navg*tck}
 .param t_enlow={t_en+1m} t_end={t_enlow+200*tck}
 
-* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl. Its outputs are ideal
-* VDDD-level sources, as the cycle bench's d_cosim outputs are; in sleep they hold the logic's
-* reset levels (T1R and T2R high, SLP low again a microsecond after it rose). With T1R, T2R
-* and SLP scaled by VDDL, ngspice stopped with 'timestep too small' at node VDD as VDDL fell
-* through the shifters' thresholds (0.72306 s at ff_70C_3v3, 0.732831 s at tt_37C_3v1;
-* reltol 1e-3, chgtol 1e-16).
+* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl, set at its clock counts
+* Its outputs are ideal VDDD-level sources that hold the logic's reset levels in sleep.
+* Scaled by VDDL, they stopped ngspice as VDDL fell through the shifters' thresholds.
 .subckt cabimon_ctrl VDDL VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
 Vpd spd VSS pwl(0 0 {t0} 0 {t0+20n} {vddd} {t0+c_sleep*tck} {vddd} {t0+c_sleep*tck+20n} 0)
@@ -44,8 +28,7 @@ Vhf shf VSS pwl(0 0 {t0+c_settle*tck} 0 {t0+c_settle*tck+20n} {vddd} {t0+c_sleep
 + {t0+c_sleep*tck+20n} 0)
 Rhf shf HALF 1k
 * The trim code walks to 31: bit 5 tried from the wake and cleared at its sample, bits 4 to 0
-* set at the start of their trials and kept until SLP, when the wake-up block resets the
-* logic (held at 31 into sleep, each bit fought its pin's clamp through 1 kohm).
+* set at their trials and dropped at SLP (held into sleep, each fought its pin's clamp).
 Vt5 st5 VSS pwl(0 0 {t0} 0 {t0+20n} {vddd} {t0+(c_trim+ck_set+4)*tck} {vddd}
 + {t0+(c_trim+ck_set+4)*tck+20n} 0)
 Rt5 st5 TRIM5 1k
@@ -108,10 +91,8 @@ Vslp sslp VSS pwl(0 0 {t_slp} 0 {t_slp+20n} {vddd} {t_slp+1u} {vddd} {t_slp+1.02
 Rslp sslp SLP 1k
 .ends
 
-* Supplies: 1 ohm and 10 nF of on-chip decoupling each. Without the decoupling, ngspice
-* stopped with 'timestep too small' at node VDD on a comparator clock edge or on B2's
-* return to CELL (hand runs of this deck at tt, reltol 1e-3); the averages do not depend
-* on it.
+* supplies: 1 ohm and 10 nF of on-chip decoupling each
+* Without the decoupling ngspice stopped with 'timestep too small' at node VDD.
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Cdd VDD 0 10n
@@ -119,29 +100,25 @@ Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 Cddd VDDD 0 10n
 
-* The logic on VDDL: its leakage while awake and its clock's current, from the build
-* (build/logic/leakage.spice, one value a corner, taken by the corner's VDDD), as one
-* resistor, so that the load falls with the rail when the header opens.
+* the logic on VDDL: its leakage and clock current for the corner's VDDD
+* One resistor, so that the load falls with the rail when the header opens.
 .include $ROOT/build/logic/leakage.spice
 .param ilog_act={vddd > 1.25 ? ilogic_active_ff : (vddd < 1.15 ? ilogic_active_ss : ilogic_active_tt)}
 .param ilog_clk={vddd > 1.25 ? ilogic_clock_ff : (vddd < 1.15 ? ilogic_clock_ss : ilogic_clock_tt)}
 Rlogic xdut.VDDL 0 {vddd/(ilog_act+ilog_clk)}
 
-* The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
+* chip's reference: 100 nA while IREF_EN is high
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
-* The crystal's 32.768 kHz sine, as the cycle bench has it, from t_clk on, starting at 0 V
-* with zero slope: the sequencer needs no clock, and a clock in the active part would only
-* cost timepoints.
-* Start the sine on a breakpoint (the gate's corners). Without one, ngspice stepped over
-* t_clk with the quiet sleep's tens of microseconds, Newton failed, and the retry from its last
-* iterate left the counter at 91 instead of 0 before the first edge (tt, hand run).
+* crystal's 32.768 kHz sine from t_clk only: the sequencer needs no clock
+* Start the sine on a breakpoint: without one ngspice stepped over t_clk and the counter
+* was no longer at 0 before the first edge.
 Vckg ckg 0 pwl(0 0 {t_clk} 0 {t_clk+1n} 1)
 Bclk clks 0 v='v(ckg)*{vddd}/2*(1-cos(2*pi*32768*(time-{t_clk})))'
 Rclk clks CLK 1k
 Vrst RST_N 0 pwl(0 0 50u 0 50.02u {vddd})
 Ven ens 0 pwl(0 {vddd} {t_en} {vddd} {t_en+20n} 0)
 Ren ens EN 1k
-* Bench cell: 2.4 V, 5 kohm, 1 uF.
+* bench cell: 2.4 V, 5 kohm, 1 uF
 Vbat bat 0 2.4
 Rcell bat CELL 5k
 Ccell CELL 0 1u
@@ -151,12 +128,11 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 + TRIM1 TRIM0 cabimon
 
 .tran 20u {t_end} 0 200u
-* The project's options, also in this long run: the sleep counter's latch nodes carry a
-* few fF, so at looser tolerances a timestep of microseconds on the sine's flat part let
-* Newton land a latch in its other state (reltol 1e-3: count 1 to 103 in one 6 ns
-* step with the clock idle, tt; chgtol 1e-16: 31 to 35 at ff), and ngspice then stopped
-* with 'timestep too small' (trouble with node VDDD) on a clock edge.
+* Keep the project's tight options in this long run too: looser, a step on the sine's flat
+* part flipped a latch of the sleep counter.
 .save v(OUT) v(xdut.VDDL) i(Vdd) i(Vddd) i(Vbat)
+* iactive_ua: the highest phase average of I(VDD) + I(VDDD), IBIAS's 100 nA included, the
+* step's 5 uA from CELL not; ipd_na and ien_low_na include I(CELL)
 .meas tran i_wake avg par('-(i(Vdd)+i(Vddd))') from={t0} to={t0+c_trim*tck}
 .meas tran i_trim avg par('-(i(Vdd)+i(Vddd))') from={t0+c_trim*tck} to={t0+c_settle*tck}
 .meas tran i_settle avg par('-(i(Vdd)+i(Vddd))') from={t0+c_settle*tck} to={t0+c_step*tck}

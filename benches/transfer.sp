@@ -1,21 +1,11 @@
-* cabimon transfer: gain and linearity from the cell's drop to OUT, impedance path
-* The whole IP (top level cabimon) with a bench sequencer in place of the logic: the
-* sequencer's levels are VDDD-level sources with real edges and a 1 kohm source
-* resistance (a standard cell's output), so every control bit passes through the IP's own
-* level shifters. Six drops of 0, 10 ... 50 mV: each one samples V1 on C1, V2 = V1 - d on
-* C2, then holds (both bottom plates on CELL) and reads OUT 97.9 ms into the hold, where
-* the logic raises READY and the chip's ADC samples (R-3).
-* The trim code is held at mid-range (32): the gain and the linearity are slopes and
-* residues, which the offset does not move.
+* cabimon transfer: gain and linearity from the cell's drop to OUT
 .param vdd=3.1 vddd=1.2
 .param vc=2.4
 .include $ROOT/build/xschem/cabimon.spice
 
-* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl.
-* Cycle i starts at t0 = 100 ms + 110 ms * i: T1R opens at t0, B1C at t0+0.1 ms
-* (bottom-plate order), the source steps down at t0+0.2 ms, T2R opens at t0+5 ms, the
-* source returns at t0+5.2 ms, B1C closes at t0+5.5 ms (hold), OUT is read at
-* t0+103.4 ms (97.9 ms into the hold), both T nodes are reset at t0+105 ms.
+* Bench sequencer: same ports as the logic's wrapper cabimon_ctrl, every bit behind 1 kohm
+* (a standard cell's output) and through the IP's level shifters. Cycle i starts at
+* t0 = 100 ms + 110 ms * i.
 .subckt cabimon_ctrl VDDL VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
 Vslp SLP VSS 0
@@ -24,7 +14,7 @@ Vlo lo VSS 0
 Rpd hi PD_N 1k
 Rtm lo TRIMM 1k
 Rhf lo HALF 1k
-Rt5 hi TRIM5 1k
+Rt5 hi TRIM5 1k      ; code 32: the offset moves no slope or residue
 Rt4 lo TRIM4 1k
 Rt3 lo TRIM3 1k
 Rt2 lo TRIM2 1k
@@ -36,28 +26,28 @@ Rcx lo CX 1k
 Rmx lo MUXV 1k
 Rck lo CMPCK 1k
 Rb2 hi B2C 1k
-Vt1r st1r VSS pulse({vddd} 0 100m 20n 20n 105m 110m)
+Vt1r st1r VSS pulse({vddd} 0 100m 20n 20n 105m 110m)         ; T1R opens at t0, resets at t0+105 ms
 Rt1r st1r T1R 1k
-Vb1c sb1c VSS pulse({vddd} 0 100.1m 20n 20n 5.4m 110m)
+Vb1c sb1c VSS pulse({vddd} 0 100.1m 20n 20n 5.4m 110m)       ; B1C opens at t0+0.1 ms, closes at t0+5.5 ms
 Rb1c sb1c B1C 1k
-Vt2r st2r VSS pulse({vddd} 0 105m 20n 20n 100m 110m)
+Vt2r st2r VSS pulse({vddd} 0 105m 20n 20n 100m 110m)         ; T2R opens at t0+5 ms
 Rt2r st2r T2R 1k
 .ends
 
-* Supplies with a real source resistance and a 10 us ramp at start.
+* supplies: 1 ohm, 10 us ramp
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
-* The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
+* chip's reference: 100 nA while IREF_EN is high
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
-* Logic inputs are unused by the sequencer; held at their idle levels.
+* logic inputs, unused, at their idle levels
 Vclk CLK 0 0
-* The chip's power-on reset, released once the supplies are up: the wake-up block then
-* closes the header and VDDL rises.
+* chip's power-on reset, released once the supplies are up
 Vrst RST_N 0 pwl(0 0 50u 0 50.02u {vddd})
 Ven EN 0 {vddd}
-* Bench cell: source, 100 ohm series resistance, 1 uF; the source steps down by d.
+* bench cell: 100 ohm, 1 uF; six cycles, the source down by d = 0, 10 ... 50 mV from t0+0.2
+* to t0+5.2 ms, so C1 holds V1 and C2 holds V1 - d
 Vbat bat 0 pwl(0 {vc}
 + 100.2m {vc} 100.3m {vc-0.00} 105.2m {vc-0.00} 105.3m {vc}
 + 210.2m {vc} 210.3m {vc-0.01} 215.2m {vc-0.01} 215.3m {vc}
@@ -67,7 +57,7 @@ Vbat bat 0 pwl(0 {vc}
 + 650.2m {vc} 650.3m {vc-0.05} 655.2m {vc-0.05} 655.3m {vc})
 Rcell bat CELL 100
 Ccell CELL 0 1u
-* The chip's ADC sampling capacitor on OUT.
+* chip's ADC sampling capacitor
 Cadc OUT 0 2p
 
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
@@ -75,7 +65,7 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 
 .tran 20u 760m
 .save v(OUT) v(CELL)
-* The drop each capacitor saw: V1 when T1R opened, V2 when T2R opened.
+* the drop each capacitor saw: V1 when T1R opened, V2 when T2R opened
 .meas tran v1_0 find v(CELL) at=100m
 .meas tran v2_0 find v(CELL) at=105m
 .meas tran v1_1 find v(CELL) at=210m
@@ -94,6 +84,7 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran drop_3 param='v1_3-v2_3'
 .meas tran drop_4 param='v1_4-v2_4'
 .meas tran drop_5 param='v1_5-v2_5'
+* OUT 97.9 ms into each hold (t0+103.4 ms), where the logic raises READY
 .meas tran out_0 find v(OUT) at=203.4m
 .meas tran out_1 find v(OUT) at=313.4m
 .meas tran out_2 find v(OUT) at=423.4m

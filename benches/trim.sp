@@ -1,25 +1,4 @@
 * cabimon trim: offset before and after the start-up trim (one mismatch sample)
-* The top level's analog blocks in the top level's instance order (benches/include/
-* trimtop.spice), so that a sample is the same die as the cycle bench's sample of the
-* same seed, in the trim state the logic sets: both T nodes on VR through sh's closed reset
-* switches, both capacitors on the cell (2.4 V behind 5 kohm), Gm2 on, the mux on T1,
-* TRIMM = 1 (VZ = 0.6 V, VZT = 30 mV), the step off. The comparator's clock comes through
-* the IP's level shifter and VDDD-good detector from a VDDD-level source behind 1 kohm with
-* 20 ns edges; every other bit is static, at the VDD level that its shifter delivers.
-* The deck's control loop runs the logic's search (rtl/cabimon_ctrl.sv): HALF low (the
-* half unit lowers OUT), bits MSB first, each trial set and settled (the operating point
-* of the closed loop with that code), then the comparator clocked (CMPCK rises 20 us into
-* a transient, Q is read 91 us later, as the logic samples CMP) and the bit cleared when
-* Q = 1 (OUT > VZ). Then TRIMM falls and HALF rises, as after the logic's search, and the
-* residue is read. (The whole top level, logic and 19 shifters, has no operating point in
-* ngspice from the shifters' and detector's leakage-level nodes; a transient search of the
-* whole circuit is the cycle bench's.)
-* pretrim_mv, the amplifier's own offset (R-5): the mean of (OUT - VZ)/20 at code 32 with
-* HALF low (+0.5 Iu) and code 31 with HALF high (-0.5 Iu), where the DAC's differential
-* current averages to zero; taken in trim mode, so that OUT cannot clip at VSS.
-* out32_mv: (OUT - VZ)/20 at code 32 with HALF low, the cycle bench's pretrim_mv (its offset
-* at 150 ms, before the search), printed to compare the two benches' dies.
-* offset_mv: |OUT - VZ|/20 after the search with TRIMM low, as the zero is read.
 .param vdd=3.1 vddd=1.2
 .param tb5=1
 .param tb4=0
@@ -30,14 +9,17 @@
 .param hf=0
 .param tm=1
 .param ns_vbnc=0.89
+* trimtop: the same die as the cycle bench's sample of the same seed
 .include $ROOT/benches/include/trimtop.spice
 
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
-* The chip's reference: 100 nA into IBIAS (the IP is powered up throughout).
+* chip's reference
 Iref VDD IBIAS 100n
 Vpd PD_N 0 {vdd}
 Ven2 EN2 0 {vdd}
+* the logic's trim state: T nodes reset to VR, both capacitors on the cell, Gm2 on, mux on
+* T1, TRIMM high, the step off; every bit static at VDD levels
 Vstep STEP 0 0
 Vt1r T1R 0 {vdd}
 Vt2r T2R 0 {vdd}
@@ -53,23 +35,21 @@ Vt3 TR3 0 {tb3*vdd}
 Vt2 TR2 0 {tb2*vdd}
 Vt1 TR1 0 {tb1*vdd}
 Vt0 TR0 0 {tb0*vdd}
-* Bench cell, as in the cycle bench: 2.4 V behind 5 kohm with 1 uF.
+* bench cell, as in the cycle bench
 Vbat bat 0 2.4
 Rcell bat CELL 5k
 Ccell CELL 0 1u
 Cadc OUT 0 2p
-* Comparator clock: the logic's output (0 at the operating point, high from 20 us) into
-* the IP's level shifter.
+* comparator clock, the logic's output into the IP's level shifter (0 at the op, high from 20 us)
 Vck sck 0 pulse(0 {vddd} 20u 20n 20n 200u 400u)
 Rck sck CKL 1k
 
 xa VDD 0 VDDD CELL IBIAS PD_N TRIMM EN2 STEP T1R T2R B1C B2C CX MUXV HALF
 + TR5 TR4 TR3 TR2 TR1 TR0 CKL OUT VZ VZT T1 T2 VR Q trimtop
 
-* Operating-point hints, the levels of the powered-up chain in the mode that tm sets:
-* without them the detector's diode stack and the shifter's latch left ngspice with no
-* solution, and with trim-mode hints one sample found none with TRIMM low. At ss_0C_2v9 the
-* operating point also depends on the VBNC hint, so each step retries a few (ns_vbnc).
+* operating-point hints, the powered-up chain in the mode that tm sets
+* Without them vgood's diode stack and the shifter's latch had no solution. At ss_0C_2v9
+* the op also depends on the VBNC hint, so each step retries a few (ns_vbnc).
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)={0.1+0.5*tm} v(xa.xgm.x)={0.9+0.5*tm} v(xa.fb)={0.005+0.025*tm}
 .nodeset v(VZ)={0.1+0.5*tm} v(VZT)={0.005+0.025*tm} v(VR)=0.26 v(T1)=0.26 v(T2)=0.26
@@ -89,12 +69,10 @@ let res = vector(5)*0
 let st = vector(2)*0
 
 * Steps: 0 and 1 the amplifier's own offset (code 32 with HALF low, code 31 with HALF
-* high), 2 to 7 the search (bit 5 first), 8 the residue with TRIMM low and HALF high.
-* Each step is a transient from its operating point, whose first point is that operating
-* point; in a trial CMPCK rises at 20 us and CMP is read at 111 us, the pretrim steps stop
-* at 2 us. The residue's step starts from the trim-mode point with HALF high and sweeps
-* TRIMM down to 0 (DC continuation): a fresh operating point with TRIMM low failed in one
-* sample of 30 (sign-off rehearsal, tt).
+* high), 2 to 7 the logic's search (bit 5 first, HALF low), 8 the residue with TRIMM low
+* and HALF high. A trial is a transient from its op: CMPCK rises at 20 us, CMP is read at
+* 111 us as the logic samples it, and Q = 1 (OUT > VZ) clears the bit.
+* Sweep TRIMM down for the residue: a fresh op with TRIMM low failed in one sample of 30.
 while st[0] <= 8
   let n = st[0]
   if n = 0
@@ -203,6 +181,9 @@ if res[4] <> 6
   echo trim: $&res[4] trials ran, not 6
   quit 1
 end
+* pretrim_mv: the DAC's difference averages to zero over steps 0 and 1, in trim mode so
+* that OUT cannot clip at VSS; out32_mv: code 32 alone, the cycle bench's pretrim_mv;
+* offset_mv: after the search, with TRIMM low
 let pretrim_mv = (res[0] + res[1])/2
 let out32_mv = res[0]
 let trim_code = code[0] + 2*code[1] + 4*code[2] + 8*code[3] + 16*code[4] + 32*code[5]

@@ -1,13 +1,8 @@
 * cabimon vpath: the voltage path's 0.35 scale, CELL at 2.0 V and 2.8 V
-* The whole IP (top level cabimon) with a bench sequencer in place of the logic, every
-* control bit through the IP's level shifters (VDDD-level sources, 20 ns edges, 1 kohm).
-* The plan's phase order (DR-11): Gm2 off and Gm1 a unity follower (EN2 = 0, MUXV = 1),
-* T2 reset on, Cx onto T2, B2 from CELL to VSS (C2 discharged), T2 reset off, B2 back to
-* CELL: T2 = 0.35 * VCELL. Cx returns to VSS after each reading. The scale is the slope of
-* OUT between the two cell voltages; its error against 0.35 is printed in %.
 .param vdd=3.1 vddd=1.2
 .include $ROOT/build/xschem/cabimon.spice
 
+* bench sequencer: VDDD-level sources behind 1 kohm, through the IP's level shifters
 .subckt cabimon_ctrl VDDL VSS CLK RST_N EN CMP PD_N TRIMM HALF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 EN2 STEP T1R T2R B1C B2C CX MUXV CMPCK READY RES1 RES0 SLP
 Vslp SLP VSS 0
@@ -26,13 +21,13 @@ Rstp lo STEP 1k
 Rt1r hi T1R 1k
 Rb1c hi B1C 1k
 Rck lo CMPCK 1k
-* From 100 ms on: voltage mode.
+* from 100 ms on: voltage mode, Gm2 off and Gm1 a follower
 Ven2 sen2 VSS pwl(0 {vddd} 100m {vddd} 100.00002m 0)
 Ren2 sen2 EN2 1k
 Vmx smx VSS pwl(0 0 100m 0 100.00002m {vddd})
 Rmx smx MUXV 1k
 * Each reading k (at 100 ms and 200 ms): CX on at +0.1 ms for 35 ms, B2C to VSS from
-* +0.2 to +0.6 ms, T2R off from +0.5 ms for 39.5 ms.
+* +0.2 to +0.6 ms, T2R off from +0.5 ms for 39.5 ms: T2 = 0.35 VCELL.
 Vcx scx VSS pulse(0 {vddd} 100.1m 20n 20n 35m 100m)
 Rcx scx CX 1k
 Vb2c sb2c VSS pulse({vddd} 0 100.2m 20n 20n 0.4m 100m)
@@ -41,17 +36,17 @@ Vt2r st2r VSS pulse({vddd} 0 100.5m 20n 20n 39.5m 100m)
 Rt2r st2r T2R 1k
 .ends
 
+* supplies and the chip's reference
 Vdd vdds 0 pwl(0 0 10u {vdd})
 Rdd vdds VDD 1
 Vddd vddds 0 pwl(0 0 10u {vddd})
 Rddd vddds VDDD 1
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
 Vclk CLK 0 0
-* The chip's power-on reset, released once the supplies are up: the wake-up block then
-* closes the header and VDDL rises.
+* chip's power-on reset, released once the supplies are up
 Vrst RST_N 0 pwl(0 0 50u 0 50.02u {vddd})
 Ven EN 0 {vddd}
-* Bench cell: 2.0 V, then 2.8 V from 151 ms; 100 ohm and 1 uF.
+* bench cell: 2.0 V, then 2.8 V from 151 ms; 100 ohm and 1 uF
 Vbat bat 0 pwl(0 2.0 150m 2.0 151m 2.8)
 Rcell bat CELL 100
 Ccell CELL 0 1u
@@ -62,6 +57,7 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 
 .tran 20u 240m
 .save v(OUT) v(CELL)
+* scale: OUT's slope between the two cell voltages
 .meas tran out_lo find v(OUT) at=130m
 .meas tran vc_lo find v(CELL) at=130m
 .meas tran out_hi find v(OUT) at=230m

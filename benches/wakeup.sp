@@ -1,13 +1,11 @@
-wakeup: wake, VDDL droop, sleep entry, sleep current and the count's end of the always-on domain
+wakeup: the always-on domain's wake, droop, sleep and count
 .include $ROOT/cells/wakeup.spice
 
 * timing, in clocks of the 32.768 kHz sine
-* EN is low for navg + 4 clocks (ien_low_na over navg of them), the logic is awake for 20
-* clocks, SLP rises 5 ns after a rising edge, isleep_na is taken over navg clocks from 4
-* clocks after it, and the count ends navg + 16 clocks after SLP.
-* A transistor-level count costs about 5 s of ngspice a clock (design notes), so the bench
-* presets the counter to K - navg - 16 right after SLEEP's set and before the first
-* counted edge; preset = 0 runs the whole count (about 30 hours a corner).
+* EN is low for navg + 4 clocks, the logic is awake for 20 clocks, SLP rises 5 ns after a
+* rising edge, and the count ends navg + 16 clocks after SLP.
+* Preset the counter to K - navg - 16 after SLEEP's set: a counted clock costs about 5 s.
+* preset = 0 runs the whole count (about 30 hours a corner).
 .param f1=32768 t1={1/f1} navg=32 preset=1
 * K of the cell's decode: the preset and the run's length follow it
 .param kcount=25600
