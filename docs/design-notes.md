@@ -856,3 +856,334 @@ the whole sequence to 5 ms after SLP in 84 ms, about 7 minutes a corner.
   did not run it). Fix: SLP added, held low through 1 kohm; the run then gave hold_ms 74.43
   and OUT +0.055 % above its READY value 50 ms into the hold (hold_droop_in_cycle stays
   listed), trial_ms 35.55, settle_ms 52.32, wake_ms 56.15, as before the wake-up block.
+
+## Reasons moved from the cells' and benches' headers
+
+The cells and benches give the reasons for their sizes beside the devices. The longer
+reasons, the history and the hand-run figures from their old headers are kept here.
+
+### cells/bias.spice
+
+IBIAS (100 nA) is pushed into the pin from VDD by the chip's reference. A unit
+(sg13_hv_nmos w=1u l=20u) at 25 nA has an inversion level of about 10 at tt, with gm/Id of
+13 /V against 28.6 /V in weak inversion, and it is saturated (99.7 %) from |Vds| = 0.2 V.
+VBNC may lie between about 0.8 and 1.15 V, where the reference's cascode stays saturated
+under VBN = 0.65 V. N units in series with one gate act as one device of W/(N L), and the
+drawn stacks' lengths are trimmed to carry what the series units did. The generators' long
+diodes track the hv thresholds over the corners: VBNC - VBN was 0.24 to 0.26 V and
+VDD - VBPC 0.85 to 1.0 V at tt, ss and ff. The VBPC generator needs no cascode because an hv
+unit's current rises 2 % over 2 V of Vds, which moves VBPC by a millivolt.
+
+Every PMOS unit at VBP, cascoded at VBPC, carries 25 nA (24.99, 24.85 and 25.10 nA at tt,
+ss and ff). The VBP branch's missing cascodes cost well under 1 % each, which the lengths
+take out. With the branch cascoded, VBP waited for VBNC or ran free while VBPC was still
+high, the inner nodes of the PMOS cascodes it feeds went astray and ngspice stalled.
+Without the start-up diode the pin rose to the reference's compliance until VBNC was up,
+the generators overshot and ngspice stalled. Without the decoupling the fast VBPC generator
+overshot VBNC, and the pin node, with only femtofarads, stalled ngspice's time step. The
+cell draws 3 x 6.25 nA = 19 nA besides IBIAS (19.4 nA). These currents were measured at
+tt_37C_3v1 unless a corner is named. In power-down every branch has Vgs = 0 and only leaks.
+
+The 5 fF wire loads stand for a few tens of um of Metal1 and Metal2 (kit cparasitic).
+Without them floating inner nodes stalled ngspice's time step while the bias started, and
+9 of 15 tolerance and corner sets failed. stepgen, trimdac and vref carry them for the
+same reason.
+
+### cells/comparator.spice
+
+CK = 0 resets and samples, CK = 1 evaluates, and Q (1 when INP > INN) is held while CK = 1.
+No static current flows with CK at either level, because every path is a CMOS gate, an RC
+or a latch that cuts itself off after the decision. On CK's rise the switches open first
+(about 0.4 ns) and the tail turns on one RC delay later (6 to 14 ns over ss and ff). The
+common-mode charge that leaves the pair's gates when the tail node and the drains rise
+(about 80 fC, up to 130 fC when held) lands on GP and GN, not on the unequal sources (OUT
+at 0.7 Mohm and 2 pF, VZ at 10 to 20 Mohm and 2 to 4 pF). On CK's fall the tail turns off
+first (about 1 ns) and the switches close 8 to 17 ns later. The sampling switches inject
+about 0.6 fC a side, 1.2 mV of common mode on 0.5 pF. The gate kick moves GP and GN by
+70 mV of common mode at the decision and by 0.25 V when held.
+
+The offset budget is from Pelgrom's law, not from a Monte Carlo run (4.5 mV um for
+sg13_hv_pmos, 7 mV um for sg13_hv_nmos). The pair (8u x 2.5u) gives
+sqrt(2) x 4.5 / sqrt(20) = 1.42 mV, the latch PMOS 3.2 mV divided by 3 (1.1 mV) and the
+latch NMOS 3.5 mV divided by 3 (1.2 mV). The hold capacitors (1 % um over 18 um each, a
+0.08 % difference) on 70 mV of common-mode kick give about 0.1 mV, the switches' Vt
+mismatch on 0.6 fC of injection less than 0.05 mV, and kT/C on 0.5 pF a side 0.13 mV rms
+differential. The total is about 2.1 mV sigma, against a target of 3 mV.
+
+### cells/lvlshift.spice
+
+OUT is the AND of the latch and VGOOD, so it is 0 whenever VGOOD is low, whatever the latch
+holds (DR-8). T1R and T2R, whose reset level is 1, use lvlshift1. Every node swings rail to
+rail, so neither state draws static current. The pull-downs must win at VDDL = 1.08 V,
+VDD = 3.3 V and ss 0 C. The NMOS 4u/0.45u against the PMOS 0.35u/2u gives a current ratio
+above 10 at Vgs = 1.08 V against Vsg = 3.3 V.
+
+### cells/mux.spice
+
+With MUXV = 0, INN1 follows T1, which sits within 60 mV of VR (about 0.27 V). With MUXV = 1,
+INN1 follows OUT (0.1 to 1.1 V) and Gm1 is a unity follower. The T1 switch drives only
+Gm1's gate, so its R_on of about 10 kohm is plenty. In hold the T-switch's outer
+gate leaks into M, and the clamp returns M to VR. The capacitance that the mux adds on T1
+(two NMOS diffusions, two gate overlaps and wire) was 3.5 fF by .ac at tt and ff, on the
+first cut with the clamp at VSS, against a budget of 10 fF.
+
+### cells/stepgen.spice
+
+The mirror's 200 units (one device w=200u l=20u with 1 um fingers, so one mismatch draw)
+face the 4 units of the IBIAS diode, so the step is 50 x 100 nA = 5 uA. Its sigma is
+13 /V x 7 mV um / sqrt(80 um^2) = 1.0 %, and the diode's units dominate. The step bench gave
+4.91 to 5.09 uA over 10 samples at tt, almost all from the bias cell's 4 diode units. A
+larger diode there would widen the margin to +-2 %. The cascode (w=50u l=1u, ng=10) has
+the bias cascodes' density of 100 nA/sq at a fifth of the gate area of w=200u l=4u. VC
+comes from a local diode (25 nA into w=1u l=160u), so the mirror's units sit at a Vds of
+about 0.25 V like the IBIAS diode's. A first stack at about 1.35 V left them at 0.6 V,
++0.8 % at tt and +1.0 % at ss from the hv output conductance (step bench). The local
+branches (25 nA each) run only while the step is on.
+
+The time-out does not depend on the clock (DR-8). While STEP = 1 and PD_N = 1, 19.5 pA
+discharges CT from VDD. The 4 pF capacitor sits across VDD - CT with its bottom plate
+(about 60 fF to VSS) on CT, so the same charge law holds with VDD as the reference, and
+t = (C + C_par) x (VDD - VBP) / I is about 170 ms. TO ends the step and, as CT keeps
+falling, holds until STEP goes low, which precharges CT to VDD and turns the local branches
+off. A latch that pulled CT to VSS made the trip regenerative and stalled ngspice at ss,
+and it is not needed. With the capacitor's top plate on CT, ngspice took over 10 minutes
+for 3 ms of the block at ss_0C. A single long device for the 1/10 ratio (w=1u l=200u) came
+out 2x weaker than its W/L and far off over the corners. The step bench gave a time-out of
+175 ms at tt, 212 ms at ss_0C and 144 ms at ff_70C.
+
+### cells/trimdac.spice
+
+Each bit's source (32, 16, 8, 4, 2 and 1 units, and half a unit for HALF) is steered into
+TRIMP when its bit is 1 and into TRIMN when it is 0. TRIMP + TRIMN stays at 63.5 units, and
+I(TRIMP) - I(TRIMN) = (2 code - 63 + (HALF ? 0.5 : -0.5)) Iu. A current into TRIMP raises
+OUT, so a higher code raises OUT. Iu = IBIAS / (4 x 8 x 46) = 68 pA: 8 units in series at
+VBN give 3.125 nA into a diode of 46 units. Taking Iu from VBN in one mirror stage rather
+than from VBP (itself VBN mirrored once) saves a mirror and draws 7.6 nA in all instead of
+about 30 nA. In power-down both lines are clamped and VDAC is clamped to VDD as well.
+
+One code moves the difference by 2 Iu, and a current into one pair drain is referred to the
+input by one pair device's gm (4 Gm = 250 nS at tt), so LSB = 2 x 68 pA / 250 nS = 0.54 mV
+by hand. The window is narrow (at most 0.6 mV with 31.5 LSB of at least 16 mV, so 0.508 to
+0.6 mV), and the pair's gm/Id moves 13 % from ss_0C to ff_70C. On the schematic core 47
+units fitted (dac bench 0.551, 0.521 and 0.591 mV at tt, ss and ff, where 46 gave 0.604 mV
+at ff). The drawn core's pair (halves of w=0.5u) has a slightly higher gm. With 47 units
+the dac bench on the extracted core gave 0.538, 0.507 and 0.578 mV and a range of 15.99 mV
+at ss_0C_2v9, so the diode has 46 units: 0.550, 0.518 and 0.590 mV, range 17.3, 16.3 and
+18.6 mV (dac bench, extracted core). The unit (w=2u l=20u, weak inversion, inversion level
+about 0.03) has sigma(Vt) = 4.5 mV um / sqrt(40 um^2) = 0.71 mV, 1.9 % of its current
+(DR-5).
+
+### cells/vgood.spice
+
+VGOOD is VDD when VDDL is up (the trip is 0.53 to 0.69 V over the corners) and VSS when
+VDDL is low, also while VDD ramps with VDDL at 0 and when VDDL collapses with VDD up (DR-8).
+With VDDL up each PMOS of the stack sees about (VDD - VDDL)/3 = 0.6 V, below |Vtp|, and the
+good state draws tens of pA at tt. With VDDL at 0 each sees VDD/3 and the stack wins over
+the long NMOS, which is off. The trip's Vt difference partly cancels over the corners,
+because both Vt move the same way with process and temperature. D swings from 0 to VDD
+minus two diode drops at leakage.
+
+### cells/vref.spice
+
+Iz = 5 nA comes from one PMOS at VBP (5 units of 25 nA in series, as one gate). TRIMM = 1
+adds one unit of 25 nA, so Iz = 30 nA = 6 x 5 nA and the trim runs at mid-range (DR-4).
+VZ stays below 0.6 V, 2.3 V under VDD, where an hv unit's current moves 1 %/V, so no
+cascodes are needed. The string is of rppd, whose +-10 % and +170 ppm/K keep VZ = 0.1 V
+within +-15 % at every corner, against +-35 % with rhigh (DR-9). A unit is 1 Mohm at
+260 ohm/sq, w = 0.5 um (weff 0.506 um) and l = 1946 um, 20 Mohm in all, each with its body
+on VSS. The 4 pF on VZ holds the comparator's kickback (10 fC gives 2.5 mV, gone with
+tau = 20 Mohm x 4 pF = 80 us), and VZT's 2 pF gives tau = 0.95 Mohm x 2 pF = 1.9 us. After
+a change of TRIMM or power-up the settling is set by the bias's start-up and these time
+constants, well within 60 ms (measured below 1 ms). In power-down VBP = VDD turns Iz off,
+and VZ is also clamped to VSS.
+
+### cells/vrst.spice
+
+The T nodes, Cx and the mux's middle node rest at VR (about 0.27 V) instead of VSS. Every
+NMOS switch on a held node then has its gate at VSS when off and both ends at VR or above.
+Vgs <= -0.25 V cuts its subthreshold leakage about 1e4 times (hold bench, ff 70 C) against
+a switch with one end at VSS, which leaked 1.2 pA at 50 mV and lost the held drop. The
+junctions of the T nodes then sit at VR + 0 to 50 mV, where their leakage no longer depends
+on the drop. VR is the bias cascodes' source level. It is off in power-down with the lines
+(VBN and VBNC at VSS).
+
+### cells/wakeup.spice
+
+The counter stage is a master-slave toggle flop of transmission gates and weak keepers, and
+the next stage takes C = QB, CB = Q, so the chain counts up. The decoupling MOS capacitor
+has 20000 um^2 at 4.0 to 4.4 fF/um^2 in inversion. L = 10u keeps the channel's own
+resistance near 10 ohm (about 1 ns with the capacitance), which the quasi-static model does
+not show. The model's fixed 35 ohm gate resistance an instance is brought to 1.8 ohm by
+m=20, as the drawn array's many gate contacts do (one instance rolled off above 50 MHz).
+With VBAD's capacitor to VSS, VBAD lagged the rail's rise and RSTL_N followed VDDD to 0.6 V
+at ss. The clock's Schmitt trigger draws about 3 nA at ff 70 C on the sine, with 150 to
+370 mV of hysteresis over the corners. A floating stack doubled the timepoints of an idle
+clock period, so the disabled trigger holds every node at VSS. With the trigger's gates on
+the pin, the charge they swing set the whole-cycle run's timestep (three times the
+timepoints in its first 5 ms), so the sine sees only the pass gate's two diffusions while
+the logic is awake. With the logic's 23662 clocks from RSTL_N's release to SLP, K = 25600
+gives a cycle of 49262 clocks, 0.22 % over 49152.
+
+### cells/sh.spice
+
+The capacitor unit is cap_cmim 21.77 um square, 0.714 pF from 1.5 fF/um^2 of area and
+40 aF/um of edge. C1 and C2 have 7 units each and Cx has 13, with its bottom plate on VSS.
+The bottom plates' parasitic to the substrate (about 10 % of C) sits on B1 and B2, where the
+switches drive it. The T nodes' switches are minimum NMOS, for about 0.1 mV of injection on
+5 pF and a small C_T. B2's switch to VSS is slow (tau about 2 us) against T2's minimum
+reset switch (tau about 0.15 us), so that T2 dips less than 0.1 V below VSS. The hold loss at ff_70C_3v3 (hold bench) was 79 % with the resets to
+VSS and 0.09 % with VR (0.05 % at tt and ss_0C). T2's reset goes to VSS only in the voltage
+phase (CX = 1), so that T2 = 0.35 VCELL there as before, and Cx rests at VR (DR-11). With R2
+at VSS after T2R had opened in the voltage phase, the off reset saw T2 at 0.7 to 1 V and
+leaked about 1 pA onto Cx + C2 for 30 ms, -11.5 mV at ff (R-7). B2 (CELL or VSS) and TX (T2
+or VR) each come from one bit through a non-overlap generator on VDD, so the two switches
+are never on together, also while the bit ramps slowly. Its feedback inverters are skewed
+toward the switch's own turn-off level. The control bits arrive at 0 and VDD from the level
+shifters, and T1R, T2R and B1C get a local driver on VDD for clean edges at the switch.
+
+### benches/include/chain.spice
+
+The chain holds the IP's own blocks as the top level wires them: bias, vref, vrst,
+gmc_core, divider, mux, trimdac and the comparator on OUT and VZ. Its control bits are
+ports, so that a bench (ac, stab, noise, dac, dcgain) can hold them at static VDD levels
+and open a loop where it measures it.
+
+### benches/include/trimtop.spice
+
+The top level's order (build/xschem/cabimon.spice) is bias, vref, stepgen, vrst, sh, mux,
+gmc_core, divider, trimdac, comparator, vgood, then the level shifters. The logic and 18 of
+the 19 level shifters are left out. The comparator's clock shifter is not the top level's
+CMPCK shifter's die, which only times the clock's edge.
+
+### benches/ac.sp
+
+The chain is in the hold configuration (Gm2 on, the mux on T1, trim code 32), with the
+T nodes at T2 = 25 mV and T1 = 0 V above VR. The -3 dB point is taken from OUT over the
+drop, relative to its value at 1 Hz, which is 0.1 % below the DC gain for a 21 Hz pole and
+0.05 % above the high-pass corner. The 30 fF on each T node stands for wiring and switch
+junctions, against sh's C_T budget of 50 fF.
+
+### benches/cmp.sp
+
+The comparator is driven as in trim mode: INP from OUT through 0.7 Mohm with the ADC's
+2 pF, INN from VZ through 15 Mohm with 4 pF, VZ at 0.6 V. CMPCK comes from a VDDD-level
+source (1 kohm, 20 ns edges) through the IP's level shifter. OUT - VZ is bisected between
+-20 and +20 mV to 78 uV, after both ends are checked.
+
+### benches/core.sp
+
+The core is the extracted one of signoff/gmc_core.toml, closed by the divider's schematic
+and biased by the bias cell's schematic from IBIAS = 100 nA. The -3 dB point is taken
+relative to the gain at 1 Hz, as in the ac bench.
+
+### benches/dac.sp
+
+The chain is in trim mode (VZ = 0.6 V, VZT = 30 mV) with Gm2 on, the mux on T1 and
+HALF = 1, as after the search. The old header put both inputs at VSS. The deck has them on
+VR.
+
+### benches/dcgain.sp
+
+Each sample first nulls its own offset as the logic does at start-up: trim mode
+(VZ = 0.6 V), both inputs at VR, a 6-bit search MSB first with the half-LSB element on the
+side that lowers OUT (HALF = 0), then HALF = 1 and VZ back at 0.1 V. The decisions come from
+an op of OUT against VZ, so the comparator's own offset is the cmp bench's, and Gm1's pair
+then sits at its own offset as in the IP (DR-2). A DC sweep of T2 - T1 = 0, 10 ... 50 mV
+prints drop_K and out_K. sh's k_sh (C / (C + C_T), about 0.99) is in the transfer bench's
+gain, not in this one. Fresh ops at TRIMM = 0 failed outright in 2 of 30 samples (gmin and
+source stepping, every VBNC hint), so TRIMM steps from VDD to 0 in tenths with the drop
+swept at each.
+
+### benches/lvlshift_safe.sp
+
+VDD ramps with VDDL at 0, and every lvlshift OUT must stay at 0 while every lvlshift1 OUT
+follows VDD to 1. VDDL then ramps up and IN toggles. Last, VDDL collapses with IN high
+(lvlshift returns to 0) and with IN low (lvlshift1 returns to 1). Each OUT drives 200 fF of
+switch gates.
+
+### benches/noise.sp
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise of this clocked circuit is an estimate. The amplifier's noise is a .noise of the hold
+configuration, driven as sh presents it in hold and referred to the drop at the bottom
+plates. Both samples' kT/C is added, from the sampling capacitance of C1 and C2 measured by
+ac at the run's corner and from the run's temperature.
+
+### benches/settle.sp
+
+The sequencer sets the logic's states (rtl/cabimon_ctrl.sv) at its clock counts
+(tck = 1/32768 s), with the nominal die's search: bit 5 cleared and bits 4 to 0 kept, codes
+32, 16, 24, 28, 30 and 31. The phases are longer than the logic's so that their final values
+settle: wake 200 ms, the trial of bit 4 (the 16-LSB step from 32 to 16) 120 ms, settle
+200 ms, voltage 40 ms, the other bits 60 ms, step and hold 100 ms.
+
+### benches/stab.sp
+
+Loop a is the impedance path (Gm2 on, the mux on T1), loop b the voltage path (Gm2 off,
+Gm1 a unity follower). A Gm2 wired for positive feedback gives a negative sign (DR-1). The
+phase margin is 180 deg plus the continuous phase of T at |T| = 1. VDD - VBP is 0.74, 0.82
+and 0.90 V at ff, tt and ss. At ss_0C and 3.3 V the op was found with VBNC hints of 0.93 or
+1.0 V, not with 0.89, 0.91 or 0.95 V. gmin and source stepping fail there, and the
+transient op leaves the bias unstarted. The VR hint was found needed in a sign-off
+rehearsal with pivtol 1e-18.
+
+### benches/supply.sp
+
+The chip's power-on reset is released at 50 us, so the wake-up block closes the header and
+VDDL rises, and the cycle starts at t0. At its end the sequencer puts every bit in its sleep
+state and raises SLP one clock later. The wake-up block then opens the header, VDDL
+collapses and the counter counts the chip's clock. The chip reference's 100 nA is drawn
+from VDD here. ipd_na is averaged over navg clocks of the sine from 10 ms after SLP, with the
+counter counting from 4 clocks before. ien_low_na is averaged over 200 clocks with EN low,
+where the counter is cleared and its clock input is off. The wakeup bench shows 32 clocks
+within 0.1 % of 256, so navg is 32.
+
+The sequencer's ideal VDDD-level outputs are as the cycle bench's d_cosim outputs. In sleep
+T1R and T2R are high and SLP falls again a microsecond after it rose. With T1R, T2R and SLP
+scaled by VDDL, ngspice stopped with 'timestep too small' at node VDD at 0.72306 s at
+ff_70C_3v3 and 0.732831 s at tt_37C_3v1 (reltol 1e-3, chgtol 1e-16). Trim bits held at 31
+into sleep fought their pins' clamps through 1 kohm. Without the supplies' decoupling,
+hand runs of this deck at tt (reltol 1e-3) stopped on a comparator clock edge or on B2's
+return to CELL. The averages do not depend on the decoupling. The logic's load comes from
+build/logic/leakage.spice, one value a corner, chosen by the corner's VDDD.
+
+The sine starts at 0 V with zero slope, because a clock in the active part would only cost
+timepoints. Without a breakpoint at t_clk, ngspice stepped over t_clk with the quiet sleep's
+tens of microseconds, Newton failed, and the retry from its last iterate left the counter at
+91 instead of 0 before the first edge (tt, hand run). The sleep counter's latch nodes carry
+a few fF, so at looser tolerances a timestep of microseconds on the sine's flat part let
+Newton land a latch in its other state. With reltol 1e-3 the count went from 1 to 103 in one
+6 ns step with the clock idle (tt), and with chgtol 1e-16 from 31 to 35 (ff). ngspice then
+stopped with 'timestep too small' (trouble with node VDDD) on a clock edge.
+
+### benches/transfer.sp
+
+Each of the six drops (0, 10 ... 50 mV) samples V1 on C1 and V2 = V1 - d on C2, then holds
+with both bottom plates on CELL. OUT is read 97.9 ms into the hold, where the logic raises
+READY and the chip's ADC samples (R-3). The trim code is held at mid-range, 32, because the
+gain and the linearity are slopes and residues, which the offset does not move.
+
+### benches/trim.sp
+
+The whole top level (the logic and 19 shifters) has no operating point in ngspice from the
+shifters' and vgood's leakage-level nodes, so this bench runs the logic's search in its
+control loop on trimtop, and a transient search of the whole circuit is the cycle bench's.
+pretrim_mv (R-5) is the mean of (OUT - VZ)/20 at code 32 with HALF low (+0.5 Iu) and at
+code 31 with HALF high (-0.5 Iu). out32_mv is what the cycle bench prints as pretrim_mv,
+its offset at 150 ms before the search, to compare the two benches' dies. offset_mv is
+|OUT - VZ|/20 after the search with TRIMM low, as the zero is read. With trim-mode hints
+one sample found no op with TRIMM low. The fresh op with TRIMM low failed in one sample of
+30 in a sign-off rehearsal at tt.
+
+### benches/vpath.sp
+
+The voltage path's phases (DR-11): Gm2 off and Gm1 a unity follower, T2's reset on, Cx onto
+T2, B2 from CELL to VSS (C2 discharged), T2's reset off and B2 back to CELL, so that
+T2 = 0.35 VCELL. Cx returns to VR after each reading. The scale's error against 0.35 is
+printed in %.
+
+### benches/wakeup.sp
+
+ien_low_na is averaged over navg of the navg + 4 clocks with EN low, and isleep_na over
+navg clocks from 4 clocks after SLP. A transistor-level count costs about 5 s of ngspice a
+clock, so the counter is preset right after SLEEP's set and before the first counted edge.
