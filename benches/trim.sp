@@ -127,6 +127,9 @@ while st[0] <= 8
         else
           let vddv = @vdd[dc]
           let dstep = -vddv/20
+          * Skip the plain Newton start: a DC sweep takes no nodeset, and from the
+          * junctions' start one die found no first point without gmin stepping
+          option noopiter
           dc vtm $&vddv 0 $&dstep
         end
       else

@@ -44,7 +44,15 @@ XP11 T1RB T1R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN11 T1RB T1R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP12 G1R T1RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN12 G1R T1RB VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
-XS1R T1 G1R VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; minimum: injection ~0.1 mV on 5 pF
+XS1R T1 G1R R1 VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; minimum: injection ~0.1 mV on 5 pF
+* T1's reset level R1, a copy of R2's switches held at VR, and a copy of T2D's load on
+* G1R: both resets then open with alike gate edges and source sides, and their pedestals
+* cancel in T2 - T1 (the reading's floor fell from -63 to -13 uV, floor sequence, tt)
+XPT1c T1D G1R VDD VDD sg13_hv_pmos w=0.35u l=2u ng=1     ; as XPT1
+XNT1c T1D G1R VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1     ; as XNT1
+XR1V R1 VDD VR VSS sg13_hv_nmos w=0.35u l=0.45u ng=1     ; as XR2V, always on
+XR1G R1 VSS VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1    ; as XR2G, always off
+CWR1 R1 VSS 5f    ; as CWR2
 XP21 T2RB T2R VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1
 XN21 T2RB T2R VSS VSS sg13_hv_nmos w=0.35u l=0.45u ng=1
 XP22 G2R T2RB VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1

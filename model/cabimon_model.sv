@@ -39,11 +39,11 @@ module cabimon_model (
     real t_last;              // ns
 
     // ---- Parameters ----
-    localparam int NPAR = 25;
+    localparam int NPAR = 26;
     string par_name [NPAR] = '{
         "gm1_ns", "gm2_ns", "isat1_na", "isat2_na", "gm1_offset_mv", "gm2_offset_mv",
         "cx_pf", "a_sf", "sf_v0_v", "x_max_v", "div_ratio",
-        "k_sh", "c_sh_pf", "c_volt_pf", "vr_v",
+        "k_sh", "floor_uv", "c_sh_pf", "c_volt_pf", "vr_v",
         "vz_v", "vzt_mv", "vz_trim_v", "vzt_trim_mv",
         "dac_lsb_mv", "dac_half_lsb", "dac_mid_mv",
         "cmp_offset_mv", "istep_ua", "temp_c"};
@@ -51,7 +51,7 @@ module cabimon_model (
     bit  par_seen [NPAR];
 
     real gm1, gm2, isat1, isat2, off1, off2, cx, a_sf, sf_v0, x_max, div_ratio;
-    real k_sh, c_sh, c_t, c_volt, vr, vz_norm, vzt_norm, vz_trim, vzt_trim;
+    real k_sh, floor_v, c_sh, c_t, c_volt, vr, vz_norm, vzt_norm, vz_trim, vzt_trim;
     real dac_lsb, dac_half, dac_mid, cmp_offset, istep, temp_k;
 
     function automatic bit is_number(input string s);
@@ -224,6 +224,7 @@ module cabimon_model (
         x_max = p("x_max_v");
         div_ratio = p("div_ratio");
         k_sh = p("k_sh");
+        floor_v = 1.0e-6 * p("floor_uv");
         c_sh = 1.0e-12 * p("c_sh_pf");
         c_t = c_sh * (1.0 / k_sh - 1.0);
         c_volt = 1.0e-12 * p("c_volt_pf");
@@ -268,6 +269,9 @@ module cabimon_model (
         // kT/C: a top plate that opens samples the noise of its node
         if (q_t1r && T1R !== 1'b1) t1 = t1 + ktc(c_sh + c_t);
         if (q_t2r && T2R !== 1'b1) t2 = t2 + ktc(CX === 1'b1 ? c_sh + c_t + c_volt : c_sh + c_t);
+
+        // The resets' pedestals and leakage: T2 - T1 at zero drop, taken where T2 opens
+        if (q_t2r && T2R !== 1'b1 && CX !== 1'b1) t2 = t2 + floor_v;
 
         // Cx onto a floating T2: charge shared with Cx at VR
         if (!q_cx && CX === 1'b1 && T2R !== 1'b1)

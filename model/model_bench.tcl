@@ -134,7 +134,12 @@ foreach size $c1_units {
 
 # ---- sh: k_sh, the voltage path's ratio, the reset level ----
 lassign [need [run_deck sh [file join $here decks sh.sp] {} [list $chain_include]] \
-    {k_sh k_volt vr_v} sh] k_sh k_volt vr_v
+    {k_volt vr_v held_uv drop_v} sh] k_volt vr_v held_uv drop_v
+
+# The same sequence at zero drop: the held difference's own offset, the reading's floor
+lassign [need [run_deck sh_zero [file join $here decks sh.sp] [dict create drop 0] \
+    [list $chain_include]] {held_uv} sh_zero] floor_uv
+set k_sh [expr {1e-6 * ($held_uv - $floor_uv) / $drop_v}]
 
 # ---- Core: Gm1/Gm2, offset, follower, divider, pole, slew ----
 set core [run_deck core [file join $here decks core.sp] [dict create vcm $vr_v]]
@@ -193,7 +198,8 @@ set params [list \
     sf_v0_v       $sf_v0_v                  "X - OUT/A_SF in the hold (core)" \
     x_max_v       [expr {$env(SIGNOFF_VDD) - 0.3}] "VDD less 0.3 V, not simulated" \
     div_ratio     $div_ratio                "FB/OUT (core)" \
-    k_sh          $k_sh                     "(T2 - T1)/(V1 - V2) (sh)" \
+    k_sh          $k_sh                     "(T2 - T1)/(V1 - V2), less the floor (sh, sh_zero)" \
+    floor_uv      $floor_uv                 "T2 - T1 at zero drop (sh_zero)" \
     c_sh_pf       [expr {$c_sh * 1e12}]     "cap_cmim units on T1 (netlist, caps)" \
     c_volt_pf     [expr {($c_sh / $k_volt - $c_sh / $k_sh) * 1e12}] "from T2/CELL in the voltage path (sh)" \
     vr_v          $vr_v                     "VR (sh)" \
@@ -252,6 +258,7 @@ foreach {name value} [list \
         vz_v $vz_v vzt_mv $vzt_mv vz_trim_v $vz_trim_v vzt_trim_mv $vzt_trim_mv \
         dac_lsb_mv $dac_lsb_mv dac_step_mv $dac_step_mv dac_half_lsb $dac_half_lsb \
         pretrim_mv $pretrim_mv cmp_offset_mv $cmp_offset_mv istep_ua $istep_ua \
-        c_sh_pf [expr {$c_sh * 1e12}] k_volt $k_volt vr_v $vr_v trim_code_chain $trim_code] {
+        c_sh_pf [expr {$c_sh * 1e12}] k_volt $k_volt vr_v $vr_v floor_uv $floor_uv \
+        trim_code_chain $trim_code] {
     puts [format "%s = %.6g" $name $value]
 }

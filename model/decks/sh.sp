@@ -5,7 +5,9 @@
 * 10 ohm with 1 uF (tau 10 us), stepped down by 50 mV while C2 tracks.
 * Impedance path: T1 opens at 1.0 ms (V1), B1 at 1.1 ms, the source falls 50 mV at 1.2 ms,
 * T2 opens at 2.0 ms (V2), the source returns at 2.1 ms, B1 back on CELL at 2.2 ms; at
-* 2.6 ms k_sh = (T2 - T1) / (V1 - V2). The reset level VR is a follower of 6.25 nA: it
+* 2.6 ms the held difference T2 - T1 (held_uv) and V1 - V2 (drop_v). The model bench runs
+* it at 50 mV and at zero drop: the second is the floor, and k_sh is the difference of the
+* two over V1 - V2. The reset level VR is a follower of 6.25 nA: it
 * takes some 0.5 ms to take back C2's charge after the cell moves, so T2 opens 0.8 ms later.
 * Voltage path: T2 reset at 2.7 ms, Cx on T2 at 2.8 ms, B2 to VSS at 2.9 ms, T2 opens at
 * 3.5 ms, B2 back on CELL at 3.6 ms; at 4.0 ms k_volt = (T2 - VSS) / CELL.
@@ -53,8 +55,9 @@ meas tran held find held_v at=2.6m
 meas tran vr_v find v(VR) at=0.95m
 meas tran t2_volt find v(T2) at=4.0m
 meas tran cell_volt find v(CELL) at=4.0m
-let k_sh = held / (v1 - v2)
 let k_volt = t2_volt / cell_volt
-print k_sh k_volt vr_v
+let held_uv = 1e6 * held
+let drop_v = v1 - v2
+print k_volt vr_v held_uv drop_v
 .endc
 .end
