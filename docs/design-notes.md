@@ -857,6 +857,56 @@ the whole sequence to 5 ms after SLP in 84 ms, about 7 minutes a corner.
   and OUT +0.055 % above its READY value 50 ms into the hold (hold_droop_in_cycle stays
   listed), trial_ms 35.55, settle_ms 52.32, wake_ms 56.15, as before the wake-up block.
 
+## Sixth cut: the reading's floor, its centre and its load
+
+Hand runs below are the floor bench's sequence (benches/floor.sp) as `signoff sim` writes
+it, with the trim search left out and code 31 set, in a scratch folder on one thread
+(2026-12-25). "Long" is the logic's sequence (T1 floats 200 ms, T2 98 ms); "short" has a
+5 ms step and a 50 ms hold. "Plain C" replaces sh's 27 cap_cmim units by plain capacitors
+of the corner's value (0.714 pF at typ, +-10 % at wcs and bcs).
+
+- **The reading's floor came from unequal reset pedestals.** At zero drop the first cut
+  read -63 uV (short) at tt: T2's reset switch opens onto R2 (a 5 fF node behind XR2V) and
+  its gate G2R carries T2D's inverter, while T1's reset opened straight onto VR with an
+  unloaded gate, so the two pedestals differed. Fix: T1's reset goes through a copy of
+  R2's switches (XR1V always on, XR1G always off, 5 fF) and G1R carries a copy of T2D's
+  inverter. Short runs: -13 uV at tt. Long runs, plain C: -4.7 uV at tt, -9.1 uV at ss and
+  -9.2 uV at ff (the first cut: -55 uV at tt).
+- **The kit's cap_cmim drifts a floating island in ngspice.** With the kit's capacitor the
+  long runs read +81 uV (first cut) and +133 uV (the fix) at tt, -93 uV at ff and SS_CMIM at
+  ss, while T1 moved 1.4 mV during the step against 0.09 mV with plain C. While B1 floats,
+  C1 and its two plates form an island, and each cap_cmim unit has 55 mohm in series with
+  its capacitor. A 55 mohm resistor in series with a plain capacitor drifts the same way
+  (+180 uV), so the drift is the simulation's, not the circuit's: the island's charge
+  cannot move through a series resistor. It depends on the integration, not on the
+  tolerances: reltol 1e-5 +82 uV (first cut, against +81), KLU in place of Sparse +133 uV
+  (unchanged), trapezoidal -74 uV, gear with a 1 ms step limit -78 uV. No setting made the
+  kit's capacitor agree with the plain-capacitor control, so the floor rows read the kit's
+  capacitor and stay listed with these figures (signoff/pending).
+- **The channel's gain is centred at 20.** sh passes C/(C + C_T) of the drop, about 0.985,
+  so with FB = OUT/20 the gain from the cell's drop was 19.63 to 19.76. The divider now
+  takes FB three units up a string of 61 (20.33), and vref's string has the same 61/3, so
+  the trim still nulls OUT - VZ. The FB leg keeps 999 um of unit length, so FB/OUT's sigma
+  is 0.129 % (div_dc, 30 samples, tt; 0.138 % before). The model bench at tt: model gain
+  20.04 V/V, 0.128 % from the transistors'.
+- **The new string moved every later block's mismatch draw.** vref's 41 more rppd units
+  shift the seeds' draws of every block after it in the top level's order, so the trim
+  bench's 30 samples are new dies. One of them (sample 28) found no operating point at the
+  first VBNC hint: with X's hint at 1.4 V in trim mode the plain Newton start failed, and at
+  1.25 V it converged; its residue's DC sweep takes no nodeset and failed at every hint
+  until the sweep skipped the plain Newton start (`option noopiter`). signoff voids a run
+  on any ngspice error, so the retries that had always followed a failed hint could not
+  save it. After both changes: 30 of 30 samples, worst offset 0.323 mV (trim bench, tt).
+- **The ADC's sampling capacitor.** The cycle bench now loads OUT with 0.5 pF of pin and
+  wire and a 2 pF capacitor switched on through 1 kohm while READY is high, holding its
+  sample in between and starting at the previous cycle's voltage reading (0.84 V). Each
+  reading is the capacitor's sample at READY's fall. At the zero the follower's sink must
+  pull the capacitor's charge down to 0.1 V: the sink's two cascoded units carry 45.0,
+  45.9 and 44.2 nA at OUT = 0.1 V (tt, ss, ff; 50 nA at 0.6 V; hand DC sweep of the bias
+  cell and the sink's four devices), because the bottom units, strong inversion at VBN, need
+  about 0.15 V. A sink that keeps 50 nA there needs a lower inversion level or a third unit,
+  a change to the drawn core that waits for the next layout work with R-10 (signoff/pending).
+
 ## Reasons moved from the cells' and benches' headers
 
 The cells and benches give the reasons for their sizes beside the devices. The longer
@@ -989,9 +1039,10 @@ Iz = 5 nA comes from one PMOS at VBP (5 units of 25 nA in series, as one gate). 
 adds one unit of 25 nA, so Iz = 30 nA = 6 x 5 nA and the trim runs at mid-range (DR-4).
 VZ stays below 0.6 V, 2.3 V under VDD, where an hv unit's current moves 1 %/V, so no
 cascodes are needed. The string is of rppd, whose +-10 % and +170 ppm/K keep VZ = 0.1 V
-within +-15 % at every corner, against +-35 % with rhigh (DR-9). A unit is 1 Mohm at
-260 ohm/sq, w = 0.5 um (weff 0.506 um) and l = 1946 um, 20 Mohm in all, each with its body
-on VSS. The 4 pF on VZ holds the comparator's kickback (10 fC gives 2.5 mV, gone with
+within +-15 % at every corner, against +-35 % with rhigh (DR-9). A unit is 333 kohm at
+260 ohm/sq, w = 0.5 um (weff 0.506 um) and l = 649 um, 61 units and 20.3 Mohm in all, each
+with its body on VSS, and VZT is taken three units above VSS (61/3, the divider's ratio; the
+first cut had 20 units of 1 Mohm and VZT one unit up). The 4 pF on VZ holds the comparator's kickback (10 fC gives 2.5 mV, gone with
 tau = 20 Mohm x 4 pF = 80 us), and VZT's 2 pF gives tau = 0.95 Mohm x 2 pF = 1.9 us. After
 a change of TRIMM or power-up the settling is set by the bias's start-up and these time
 constants, well within 60 ms (measured below 1 ms). In power-down VBP = VDD turns Iz off,

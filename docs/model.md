@@ -11,7 +11,7 @@ long for ngspice, and the logic's bench uses it as its circuit. It needs Icarus 
 | part | model |
 |---|---|
 | cell | source `cell_v`, series `cell_r`, `cell_c` across CELL; the step sinks `istep_ua` while STEP and PD_N are high |
-| sh | a top plate at its reset level while T1R (T2R) is high; once open it follows its bottom plate by `k_sh`, and by C2/(C2 + C_T + Cx) while Cx is on T2; each opening adds kT/C of its node from the seeded generator |
+| sh | a top plate at its reset level while T1R (T2R) is high; once open it follows its bottom plate by `k_sh`, and by C2/(C2 + C_T + Cx) while Cx is on T2; each opening adds kT/C of its node from the seeded generator, and T2's opening in the impedance path adds the floor `floor_uv`, T2 - T1 at zero drop |
 | Gm1, Gm2 | I = Isat tanh(Gm vin / Isat); Gm1's input adds its offset, the bench's `offset_mv` and the trim DAC; Gm2 is off while EN2 is low |
 | X | C_X dX/dt = I1 - I2, held between VSS and `x_max_v`, at VSS in power-down |
 | follower, divider | OUT = A_SF (X - `sf_v0_v`), not below VSS; FB = `div_ratio` OUT |
@@ -54,7 +54,7 @@ folder and runs six cycles of `cabimon_ctrl` on the model, with the cell's drop 
 | deck | what it gives |
 |---|---|
 | caps (written by the script) | C_X and C1 from the cap_cmim units and wires of the netlist, each unit's value by ac |
-| model/decks/sh.sp | k_sh, the voltage path's ratio (hence Cx), VR |
+| model/decks/sh.sp | run at 50 mV and at zero drop: the floor (T2 - T1 at zero drop), k_sh (the two runs' difference over V1 - V2), the voltage path's ratio (hence Cx), VR |
 | model/decks/core.sp | Gm1/Gm2, the amplifier's own offset, A_SF, the divider ratio, the pole (Gm2), the slew (Isat) |
 | model/decks/chain.sp | the DAC's LSB, HALF and mid-code, VZ and VZT in both modes, the trimmed chain's gain of the held difference |
 | model/decks/step.sp | the step current |
