@@ -863,7 +863,9 @@ Hand runs below are the floor bench's sequence (benches/floor.sp) as `signoff si
 it, with the trim search left out and code 31 set, in a scratch folder on one thread
 (2026-12-25). "Long" is the logic's sequence (T1 floats 200 ms, T2 98 ms); "short" has a
 5 ms step and a 50 ms hold. "Plain C" replaces sh's 27 cap_cmim units by plain capacitors
-of the corner's value (0.714 pF at typ, +-10 % at wcs and bcs).
+of the corner's value (0.714 pF at typ, +-10 % at wcs and bcs). These runs had the divider
+and vref at 61/3 (the attempt below); the floor is T2 - T1 and moves with the strings only
+through OUT's scale, 1.7 %.
 
 - **The reading's floor came from unequal reset pedestals.** At zero drop the first cut
   read -63 uV (short) at tt: T2's reset switch opens onto R2 (a 5 fF node behind XR2V) and
@@ -883,20 +885,28 @@ of the corner's value (0.714 pF at typ, +-10 % at wcs and bcs).
   (unchanged), trapezoidal -74 uV, gear with a 1 ms step limit -78 uV. No setting made the
   kit's capacitor agree with the plain-capacitor control, so the floor rows read the kit's
   capacitor and stay listed with these figures (signoff/pending).
-- **The channel's gain is centred at 20.** sh passes C/(C + C_T) of the drop, about 0.985,
-  so with FB = OUT/20 the gain from the cell's drop was 19.63 to 19.76. The divider now
-  takes FB three units up a string of 61 (20.33), and vref's string has the same 61/3, so
-  the trim still nulls OUT - VZ. The FB leg keeps 999 um of unit length, so FB/OUT's sigma
-  is 0.129 % (div_dc, 30 samples, tt; 0.138 % before). The model bench at tt: model gain
-  20.04 V/V, 0.128 % from the transistors'.
-- **The new string moved every later block's mismatch draw.** vref's 41 more rppd units
-  shift the seeds' draws of every block after it in the top level's order, so the trim
-  bench's 30 samples are new dies. One of them (sample 28) found no operating point at the
-  first VBNC hint: with X's hint at 1.4 V in trim mode the plain Newton start failed, and at
-  1.25 V it converged; its residue's DC sweep takes no nodeset and failed at every hint
-  until the sweep skipped the plain Newton start (`option noopiter`). signoff voids a run
-  on any ngspice error, so the retries that had always followed a failed hint could not
-  save it. After both changes: 30 of 30 samples, worst offset 0.323 mV (trim bench, tt).
+- **Centring the gain at 20 breaks the output range at ss.** sh passes C/(C + C_T) of the
+  drop, about 0.983, so with FB = OUT/20 the gain from the cell's drop is 19.63 to 19.76.
+  The attempt: the divider took FB three units up a string of 61 (20.33) and vref's string
+  the same 61/3, so the trim still nulled OUT - VZ. The transfer bench at tt then read
+  OUT = 1.1057 V at the 50 mV drop, over the 1.1 V of output_full_scale (signoff sim
+  transfer, tt, 2026-12-25), and the model bench's gain was 20.04. The cause is the zero's
+  spread, not the gain: OUT at 10 kohm is the zero plus 20 x 50 mV once the gain is 20, so
+  the zero must stay within 0.085 to 0.1 V at every corner, a 16 % window, while rppd's
+  +-10 % corners spread it over 18 % (0.0889 V at ff to 0.1049 V at ss, CI run of
+  a76b02a). Any gain above 19.76 at ss puts ss over 1.1 V, since its full scale was already
+  1.097 V. The divider and vref are back at 20/1, and the row reading_tt_centred stays
+  listed: centring the gain needs a zero whose spread is under about +-7 %, for example Iz
+  taken from a voltage across the same rppd, so that VZ no longer follows the resistor's
+  corner. (The 61/3 strings also showed that vref's 41 more units move the mismatch draw of
+  every block after vref in the top level's order: the trim bench's sample 28 became a die
+  that found no operating point at the first VBNC hint; see the next point.)
+- **The trim bench's operating points.** On that die, X's hint of 1.4 V in trim mode failed
+  the plain Newton start and 1.25 V converged; the residue's DC sweep takes no nodeset and
+  failed at every hint until the sweep skipped the plain Newton start (`option noopiter`).
+  signoff voids a run on any ngspice error, so the retries that follow a failed hint could
+  not save it. Both changes stay in the trim bench: with 61/3, 30 of 30 samples ran (worst
+  offset 0.323 mV, tt); with the strings back at 20/1, TRIM4_RESULT.
 - **The ADC's sampling capacitor.** The cycle bench now loads OUT with 0.5 pF of pin and
   wire and a 2 pF capacitor switched on through 1 kohm while READY is high, holding its
   sample in between and starting at the previous cycle's voltage reading (0.84 V). Each
@@ -1039,10 +1049,9 @@ Iz = 5 nA comes from one PMOS at VBP (5 units of 25 nA in series, as one gate). 
 adds one unit of 25 nA, so Iz = 30 nA = 6 x 5 nA and the trim runs at mid-range (DR-4).
 VZ stays below 0.6 V, 2.3 V under VDD, where an hv unit's current moves 1 %/V, so no
 cascodes are needed. The string is of rppd, whose +-10 % and +170 ppm/K keep VZ = 0.1 V
-within +-15 % at every corner, against +-35 % with rhigh (DR-9). A unit is 333 kohm at
-260 ohm/sq, w = 0.5 um (weff 0.506 um) and l = 649 um, 61 units and 20.3 Mohm in all, each
-with its body on VSS, and VZT is taken three units above VSS (61/3, the divider's ratio; the
-first cut had 20 units of 1 Mohm and VZT one unit up). The 4 pF on VZ holds the comparator's kickback (10 fC gives 2.5 mV, gone with
+within +-15 % at every corner, against +-35 % with rhigh (DR-9). A unit is 1 Mohm at
+260 ohm/sq, w = 0.5 um (weff 0.506 um) and l = 1946 um, 20 Mohm in all, each with its body
+on VSS. The 4 pF on VZ holds the comparator's kickback (10 fC gives 2.5 mV, gone with
 tau = 20 Mohm x 4 pF = 80 us), and VZT's 2 pF gives tau = 0.95 Mohm x 2 pF = 1.9 us. After
 a change of TRIMM or power-up the settling is set by the bias's start-up and these time
 constants, well within 60 ms (measured below 1 ms). In power-down VBP = VDD turns Iz off,
@@ -1238,3 +1247,13 @@ printed in %.
 ien_low_na is averaged over navg of the navg + 4 clocks with EN low, and isleep_na over
 navg clocks from 4 clocks after SLP. A transistor-level count costs about 5 s of ngspice a
 clock, so the counter is preset right after SLEEP's set and before the first counted edge.
+
+### cells/divider.spice
+
+FB = OUT/20 from 19 + 1 units of rhigh, 1 Mohm each (1360 ohm/sq, w = 1.4 um, weff
+1.36 um, l = 1000 um), 20 Mohm in all: 5 to 55 nA at OUT = 0.1 to 1.1 V (DR-13). The width
+is set by the ratio's matching (DR-7): 5 % / sqrt(weff x l) = 0.136 % a unit, and FB/OUT
+moves by sqrt(19/20) of that, 0.132 % (budget 0.15 %); div_dc gave 0.138 % (30 samples,
+tt). The first cut's units (w = 1 um, l = 706 um) gave 0.196 % there. Each unit is its own
+instance with its body on VSS. The loop gain is set by the unit count, so Ru's spread
+(+-25 %, -2300 ppm/K) only moves the current.
