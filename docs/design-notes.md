@@ -856,3 +856,60 @@ the whole sequence to 5 ms after SLP in 84 ms, about 7 minutes a corner.
   did not run it). Fix: SLP added, held low through 1 kohm; the run then gave hold_ms 74.43
   and OUT +0.055 % above its READY value 50 ms into the hold (hold_droop_in_cycle stays
   listed), trial_ms 35.55, settle_ms 52.32, wake_ms 56.15, as before the wake-up block.
+
+## Gm-C core: loop and sizes (cells/gmc_core.spice)
+
+The core integrates on X and closes its loop through the divider:
+C_X dX/dt = Gm1 (INP1 - INN1) - Gm2 (INN2 - INP2), and OUT = X - Vgs of the follower. With
+INN2 = FB = OUT/20 and INP2 = VZT, OUT = 20 VZT + 20 (Gm1/Gm2) (INP1 - INN1), with its pole
+at f = A_SF Gm2 / (2 pi 20 C_X) = 0.77 x 62.8 nS / (2 pi x 20 x 18.4 pF) = 21 Hz at tt.
+Raising INP1 or INP2 raises X, and raising INN1 or INN2 lowers it.
+
+| Part | Size | Reason |
+|---|---|---|
+| Tail | 2 units w=2u l=40u at VBP, 25 nA each | the bias unit's W/L at four times its area, so the tails set Gm1/Gm2 |
+| Pair | w=1u l=14u, bulk at VDD | a quarter of the first cut's gate on the T nodes; inversion level about 14, 1.6 % compression at 60 mV (1.7 % at ss_0C_2v9) |
+| Loads | w=2u l=80u under a w=1u l=4u cascode at VBNC | inversion level about 20 for the 4:1 mirrors' matching |
+| 1/4 units | one gate w=2u l=320u | four load units in series, so Gm = gm_pair / 4 = 63 nS at tt |
+| PMOS mirror | w=2u l=160u, cascoded at VBPC | 6.25 nA at the density of a VBP unit |
+| X | 4 x cap_cmim 55.4 um (18.4 pF) | the 21 Hz pole |
+| Follower | w=4u l=2u, bulk at VSS, 50 nA sink | A_SF about 0.8 |
+
+The tail has no cascode. The netlist's comment said it was cascoded at VBPC, which the
+drawn core never was.
+
+## Benches at the IP's operating point (R-11)
+
+- **core_dc held Gm1's inputs at VSS.** In the IP the T nodes hold them at VR (0.25 to
+  0.28 V). Fix: the bench takes VR from a vrst cell and steps INP1 about it, INN1 on VR.
+  The deck still closes Gm2's loop through the divider, with VZT at its trim level of
+  30 mV (at 5 mV an offset below -5 mV clipped OUT at VSS), the ADC's 2 pF on OUT and the
+  trim DAC off the pair's drains. With the loop closed,
+  FB = VZT + (Gm1/Gm2) (Vd1 + Vos1) - Vos2, so gm_ratio_pct = 100 (dFB/dVd1 / dFB/dVZT - 1),
+  each slope from +-5 mV steps, and pretrim_mv = (FB - VZT) / (dFB/dVd1) at Vd1 = 0. The
+  vrst instance stands last in the deck, so every sample keeps the draws of the earlier
+  bench and the two compare die by die.
+
+  | Figure, tt_37C_3v1, 30 samples | Inputs at VSS | Inputs at VR |
+  |---|---|---|
+  | sigma(Gm1/Gm2 - 1), row gm_ratio (max 0.9 %) | 0.555 % | 0.558 % |
+  | mean(Gm1/Gm2 - 1) | -0.129 % | +0.247 % |
+  | sigma of the own offset, row pretrim_sigma (max 4 mV) | 3.57 mV | 3.56 mV |
+  | mean of the own offset | -0.31 mV | -0.31 mV |
+
+  Every sample's Gm1/Gm2 moved by +0.376 % (0.007 % spread), and its offset by 1 uV on
+  average (12 uV spread). Both rows are still met. Command:
+  `signoff sim signoff/cabimon.toml core_dc --corner tt_37C_3v1 --out DIR`, on the commit
+  before and after the change; the means are taken from the samples' run.log.
+- **Gm1/Gm2 at VR is 0.3 to 0.4 % high.** Without mismatch (`--samples 0`) Gm1/Gm2 - 1
+  reads -0.042, -0.050 and -0.037 % with the inputs at VSS, and +0.331, +0.379 and
+  +0.307 % at VR (tt, ss, ff). The tail is not the cause. Gm1's sources sit 0.18 V above
+  Gm2's (1.618 V against 1.442 V at tt), and its tail carries 47.363 nA against
+  47.368 nA (-0.012 %, 2u/40u units at 15 pS). The pair's own gm is what moves. At the
+  same current (11.84 nA) each Gm1 half reads 127.15 nS at VR against 126.68 nS at VSS
+  (+0.37 %) and 126.75 nS in Gm2, with its source 0.2 V closer to its bulk at VDD (hand
+  run of the core_dc deck on the extracted core, op at input levels 0 and 0.265 V). A
+  tail cascode would not remove it. The channel's gain is 20 Gm1/Gm2, so it is 0.3 to
+  0.4 % above what Gm1 = Gm2 would give. The ac, dcgain and transfer benches already hold
+  the T nodes at VR, so their gains include it, and it narrows the 1.2 to 1.8 % shortfall
+  of R-12.
