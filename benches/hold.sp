@@ -1,21 +1,4 @@
-cabimon hold: loss of the held drop and injection offset, sh and mux with Gm1's first stage
-* sh, mux, stepgen and bias, with Gm1's input stage (tail, PMOS pair 1u/14u with bulk at
-* VDD, cascoded diode loads, as in gmc_core) loading T2 and INN1. Control bits come at VDD
-* level with 20 ns edges and 1 kohm, as the level shifters drive them, in the logic's order
-* (one 32.768 kHz clock, 30.5 us, between dependent edges). OUT is the follower's output
-* at its full-scale 1.1 V through 0.7 Mohm. Bench cell: source, 10 kohm, 1 uF, so the
-* 5 uA step drops it by 50 mV.
-* Three cycles of 300 ms from 100 ms (the cell settles after the supplies ramp): CELL 2.0 V and 2.8 V with the step, then 2.4 V without it.
-* Each cycle from t0: T1R off, B1C off, STEP on; T2R off at t0 + 100 ms, then STEP off and
-* B1C on (hold starts at th = t0 + 100 ms); READY at th + 97.9 ms; T nodes reset at
-* t0 + 199.5 ms; the cell moves at t0 + 200 ms, 12 tau before the next cycle. The loss is
-* taken from th + 0.5 ms to READY; hold_loss_pct is the larger of the two cycles' changes,
-* either sign (a held drop that grows is as wrong as one that leaks).
-* Note that the kit's cap_cmim has 55 mohm in series with each unit: with 7 units on a T
-* node, ngspice's rounding leaves some 30 fA of error current on the node (a hand run with
-* plain capacitors held T1 and T2 within 0.03 mV where these drooped 0.13 mV in 28 ms at
-* ss_0C). hold_offset_mv (0.6-0.8 mV) is mostly T1's droop of that kind while it floats
-* alone for the 100 ms step; the loss figures carry some of it too.
+* hold: loss of the held drop on the core
 .param vdd=3.1 vddd=1.2
 .param tck=30.5u
 
@@ -27,12 +10,13 @@ Iref VDD IBIAS pwl(0 0 10u 0 20u 100n)
 * control bits at VDD level: 1 kohm, 20 ns edges
 Vpdn spdn 0 pwl(0 0 20u 0 20.02u {vdd})
 Rpdn spdn PD_N 1k
-Vt1r st1r 0 pulse({vdd} 0 100m 20n 20n 199.5m 300m)
+Vt1r st1r 0 pulse({vdd} 0 100m 20n 20n 199.5m 300m)           ; T1 samples at t0
 Rt1r st1r T1R 1k
-Vb1c sb1c 0 pulse({vdd} 0 {100m+tck} 20n 20n {100m-tck} 300m)
+Vb1c sb1c 0 pulse({vdd} 0 {100m+tck} 20n 20n {100m-tck} 300m) ; B1 off CELL for the step
 Rb1c sb1c B1C 1k
-Vt2r st2r 0 pulse({vdd} 0 {200m-tck} 20n 20n {99.5m+tck} 300m)
+Vt2r st2r 0 pulse({vdd} 0 {200m-tck} 20n 20n {99.5m+tck} 300m) ; T2 samples at t0 + 100 ms
 Rt2r st2r T2R 1k
+* 5 uA step from t0 + 2 clocks to the hold
 Vstp sstp 0 pwl(0 0 {100m+2*tck} 0 {100m+2*tck+20n} {vdd} 200m {vdd} 200.00002m 0
 + {400m+2*tck} 0 {400m+2*tck+20n} {vdd} 500m {vdd} 500.00002m 0)
 Rstp sstp STEP 1k
@@ -42,55 +26,56 @@ Vcx scx 0 0
 Rcx scx CX 1k
 Vmx smx 0 0
 Rmx smx MUXV 1k
+Ven2 sen2 0 {vdd}
+Ren2 sen2 EN2 1k
 
-* bench cell: 2.0 V, 2.8 V, 2.4 V, each changed while both T nodes are reset
+* bench cell: 2.0, 2.8, 2.4 V, each move while both T nodes are reset
+* The 5 uA step drops it by 50 mV through 10 kohm.
 Vbat bat 0 pwl(0 2.0 300m 2.0 301m 2.8 600m 2.8 601m 2.4)
 Rcell bat CELL 10k
 Ccell CELL 0 1u
 
-* follower output into the mux's OUT branch
-Vout souts 0 1.1
-Rout souts OUT 700k
+* Gm2's reference, as the vref tap drives it in hold
+Vzt szt 0 5m
+Rzt szt VZT 0.95meg
+Czt VZT 0 2p
 
+* the IP's blocks as the top level wires them
 xbias VDD 0 IBIAS PD_N VBN VBNC VBP VBPC bias
 xstep VDD 0 CELL STEP PD_N VBN VBNC stepgen
 xvr VDD 0 VBN VBNC VR vrst
 xsh VDD 0 CELL T1 T2 T1R T2R B1C B2C CX VR sh
 xmux VDD 0 T1 OUT INN1 MUXV VR mux
+xgm VDD 0 T2 INN1 VZT FB OUT TRIMP TRIMN EN2 PD_N VBN VBNC VBP VBPC gmc_core ; trim DAC left off
+xdiv OUT FB 0 divider
+Cadc OUT 0 2p
 
-* Gm1's input stage, as in gmc_ota (tail switch on)
-XMsw TV 0 VDD VDD sg13_hv_pmos w=1u l=1u
-XMt1 S VBP TV VDD sg13_hv_pmos w=2u l=40u
-XMt2 S VBP TV VDD sg13_hv_pmos w=2u l=40u
-XM1 DB T2 S VDD sg13_hv_pmos w=1u l=14u
-XM2 DA INN1 S VDD sg13_hv_pmos w=1u l=14u
-XMdac DA VBNC NA1 0 sg13_hv_nmos w=1u l=4u
-XMda NA1 DA 0 0 sg13_hv_nmos w=2u l=40u
-XMdbc DB VBNC NB1 0 sg13_hv_nmos w=1u l=4u
-XMdb NB1 DB 0 0 sg13_hv_nmos w=2u l=40u
-XMdas DA DA NA1 0 sg13_hv_nmos w=1u l=4u
-XMdbs DB DB NB1 0 sg13_hv_nmos w=1u l=4u
-Cws S 0 5f
-Cwa NA1 0 5f
-Cwb NB1 0 5f
-
-* Tighten abstol: the T nodes integrate femtoamperes for 100 ms
+* Tighten abstol: the T nodes integrate femtoamperes for 100 ms.
+* The T nodes' cap_cmim units leave up to 0.45 % of the held drop as numerical error,
+* which no tolerance tried removes; plain capacitors there give the circuit's own figure.
 .options abstol=1e-16
 .tran 20u 801m
-.save v(T1) v(T2) v(CELL) v(INN1) v(VR)
-* held difference at the start of hold (th + 0.5 ms) and at READY (th + 97.9 ms)
+.save v(T1) v(T2) v(CELL) v(INN1) v(VR) v(OUT)
+
+* held difference at hold start (th + 0.5 ms) and at READY (th + 97.9 ms)
 .meas tran d0a find par('v(T2)-v(T1)') at=200.5m
 .meas tran d1a find par('v(T2)-v(T1)') at=297.9m
 .meas tran d0b find par('v(T2)-v(T1)') at=500.5m
 .meas tran d1b find par('v(T2)-v(T1)') at=597.9m
 .meas tran d0c find par('v(T2)-v(T1)') at=800.5m
+
+* worse cycle's change, either sign
 .meas tran loss_lo_pct param='100*(1-d1a/d0a)'
 .meas tran loss_hi_pct param='100*(1-d1b/d0b)'
 .meas tran hold_loss_pct param='max(abs(loss_lo_pct),abs(loss_hi_pct))'
 .meas tran drop_lo_mv param='1000*d0a'
 .meas tran drop_hi_mv param='1000*d0b'
 .meas tran hold_offset_mv param='1000*d0c'
-* reset level at T1's and at T2's sampling instants (the step is on at the second)
+
+* the core's output at READY, the 50 mV drop
+.meas tran out_hi_v find v(OUT) at=597.9m
+
+* reset level at T1's and at T2's sampling instants (the step on at the second)
 .meas tran vr1 find v(VR) at=99.9m
 .meas tran vr2 find v(VR) at=199.9m
 .meas tran vr_v param='vr1'

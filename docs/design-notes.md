@@ -913,3 +913,95 @@ drawn core never was.
   0.4 % above what Gm1 = Gm2 would give. The ac, dcgain and transfer benches already hold
   the T nodes at VR, so their gains include it, and it narrows the 1.2 to 1.8 % shortfall
   of R-12.
+- **The hold bench loaded T2 and INN1 with a copy of Gm1's first stage** (2u/40u loads,
+  OUT fixed at 1.1 V through 0.7 Mohm). Fix: the bench instances the extracted gmc_core
+  as the top level wires it (INP1 = T2, INN1 from the mux, Gm2 on, the divider closing
+  the loop, VZT = 5 mV through 0.95 Mohm and 2 pF, the ADC's 2 pF), so OUT comes from the
+  core and sits near 0.1 V while T1 floats, as in the IP.
+
+  | hold_loss (max 0.2 %) | tt_37C_3v1 | ss_0C_2v9 | ff_70C_3v3 |
+  |---|---|---|---|
+  | copy of Gm1's first stage | 0.044 % | 0.060 % | 0.095 % |
+  | the core | 0.166 % | 0.197 % | 0.236 % (missed) |
+  | the core, T nodes on plain capacitors | 0.071 % | 0.063 % | 0.101 % |
+
+  The row now misses at ff_70C_3v3. The plain-capacitor control (next section) shows
+  that 0.10 to 0.14 % of each figure is numerical error of the cap_cmim units. What is
+  left is mostly the extracted wiring. INP1 carries 3.5 fF more than INN1 (21.7 fF
+  against 18.2 fF besides their mutual 4.7 fF), and the cell's 50 mV recovery in hold
+  moves both T nodes, so T2 follows about 0.07 % less than T1: 35 and 32 uV expected at
+  tt and ss, 35 and 31 uV seen; at ff leakage adds about 10 uV to the expected 39 uV.
+  Open: sh's padding of T2 was sized for the copy. The planted fault (T2's reset to VSS)
+  still fails the row at ff_70C_3v3 (5.62 %). Commands:
+  `signoff sim signoff/cabimon.toml hold --corner CORNER --out DIR`, and for the fault
+  the same in a copy of the worktree after
+  `patch -p1 < tests/faults/sh_t2_reset_to_vss.patch`.
+
+## Hold bench at zero drop: numerics and leakage
+
+The hold bench runs three cycles of 300 ms from t0 = 100 ms. The bench cell (a source,
+10 kohm and 1 uF) stands at 2.0 and 2.8 V with the 5 uA step, a 50 mV drop, and at 2.4 V
+without it. At t0 T1's reset opens, B1 leaves CELL and the step starts. T2's reset opens
+at t0 + 100 ms, then the step ends and B1 returns to CELL, which starts the hold (th).
+READY comes at th + 97.9 ms, both resets close at t0 + 199.5 ms, and the cell moves at
+t0 + 200 ms. The control bits come at VDD level through 1 kohm with 20 ns edges, one
+32.768 kHz clock apart, as the level shifters drive them. hold_loss_pct is the larger
+change of T2 - T1 from th + 0.5 ms to READY in the first two cycles, either sign.
+
+The third cycle holds no drop, so its hold_offset_mv (T2 - T1 at th + 0.5 ms) is what the
+T nodes gather from their resets and while T1 floats alone for 100 ms. To separate the
+simulator's part from the circuit's, you can run the bench with T1's and T2's 14 cap_cmim
+units replaced by plain capacitors of the same value (21.77 x 21.77 um x cap_carea plus
+4 x 21.77 um x 40 aF/um, so the corner's 10 % follows), and with tighter tolerances.
+
+| Bench, corner | cap_cmim | plain C | reltol 1e-5 |
+|---|---|---|---|
+| copy of Gm1's first stage, tt_37C_3v1 | 0.773 mV | 0.141 mV | 0.773 mV |
+| copy, ss_0C_2v9 | 0.628 mV | 0.127 mV | 0.628 mV |
+| copy, ff_70C_3v3 | 0.689 mV | -0.035 mV | 0.688 mV |
+| the core, tt_37C_3v1 | 0.106 mV | -0.033 mV | 0.106 mV |
+| the core, ss_0C_2v9 | 0.131 mV | -0.025 mV | 0.131 mV |
+| the core, ff_70C_3v3 | -0.129 mV | -0.053 mV | -0.130 mV |
+
+The held drop's droop over the 97.4 ms of each hold (cycles at 2.0 and 2.8 V):
+
+| Bench, corners | cap_cmim | plain C | reltol 1e-5 |
+|---|---|---|---|
+| copy, tt, ss, ff | -20/-22, -28/-30, -41/-48 uV | +28/+28, +25/+24, -14/-14 uV | -19/-22, -25/-29, -40/-44 uV |
+| the core, tt, ss, ff | -78/-82, -96/-97, -111/-116 uV | -35/-35, -31/-31, -50/-50 uV | -80/-79, -96/-95, -112/-113 uV |
+
+- The 0.6 to 0.8 mV of the copy's bench was numerics (0.50 to 0.72 mV) plus about
+  0.13 mV at tt and ss that the copy's bench adds to the core's, most likely through the
+  mux's open OUT branch, held at 1.1 V while T1 floated. With the core, OUT sits near
+  0.1 V there, and the plain-capacitor figure is -0.025 to -0.053 mV at every corner.
+  That is the circuit's own zero-drop floor in this bench (injection and leakage
+  together).
+- Tighter tolerances do not move the cap_cmim figures: reltol 1e-5 (table), and at
+  ff_70C_3v3 chgtol 1e-20 (-0.129 mV, loss 0.235 %), vntol 1e-9 (-0.129 mV, 0.234 %) and
+  pivrel 0.5 (-0.128 mV, 0.235 %). The error follows the time step and the solver
+  instead. At ff_70C_3v3 the loss read 0.541, 0.283, 0.236, 0.301 and 0.110 % at a
+  maximum step of 500, 100, 20, 10 and 5 us (tt at 5 us: 0.228 %), 0.404 % with KLU,
+  0.530 % with trap and 0.365 % with the bench's VSS at -0.27 V from ground (the T nodes
+  near 0 V), while the plain capacitors read 0.101 % at 20 us and at 500 us. The plain capacitors' droop is the same in both
+  cycles to 0.1 uV, the cap_cmim droop is not.
+- The likely cause is the unit's 55 mohm series resistor. Its 18 S stands beside the
+  capacitor's companion conductance of about 50 nS at a 20 us step, so eliminating the
+  inner node keeps about seven digits, and each step leaves a small charge error on the
+  floating node. No setting tried removes it, and a smaller step is not a fix (5 us cut it
+  at ff and raised it at tt).
+- Consequence: on floating T nodes the cap_cmim units put up to about 0.45 % of a 50 mV
+  held drop into a 100 ms hold as numerical error (0.10 to 0.14 % at the bench's own
+  settings), the size of the hold_loss limit (0.2 %).
+
+Commands, from a copy of the worktree (one folder for each variant, one `--out` for each
+run): `signoff sim signoff/cabimon.toml hold --corner CORNER --out DIR`, with the variant
+made in the copy:
+
+| Variant | Change in the copy |
+|---|---|
+| cap_cmim | none |
+| plain C | `sed -i -E 's/^X(C[12]_[1-7]) (T[12]) (B[12]) cap_cmim w=21.77u l=21.77u/\1 \2 \3 {21.77*21.77*cap_carea + 4*21.77*40e-18}/' cells/sh.spice` |
+| reltol 1e-5 | `.options abstol=1e-16 reltol=1e-5` in benches/hold.sp |
+| chgtol, vntol, pivrel, KLU, trap | the same line with `chgtol=1e-20`, `vntol=1e-9`, `pivrel=0.5`, `klu` or `method=trap` |
+| maximum step | `.tran 20u 801m 0 TMAX` in benches/hold.sp |
+| copy of Gm1's first stage | benches/hold.sp of commit 56529ed |
