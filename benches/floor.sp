@@ -54,7 +54,9 @@ Cadc OUT 0 2p
 xa VDD 0 VDDD CELL IBIAS PD_N TRIMM EN2 STEP T1R T2R B1C B2C CX MUXV HALF
 + TR5 TR4 TR3 TR2 TR1 TR0 CKL OUT VZ VZT T1 T2 VR Q trimtop
 
-* Operating-point hints, as in the trim bench (trim mode)
+* Operating-point hints, as in the trim bench (trim mode). Skip the plain Newton start: at
+* ss_0C_2v9 it failed at every VBNC hint, and gmin stepping from the hints finds the chain up.
+.options noopiter
 .nodeset v(xa.vbn)=0.65 v(xa.vbnc)={ns_vbnc} v(xa.vbp)={vdd-0.82} v(xa.vbpc)={vdd-0.93}
 .nodeset v(OUT)=0.6 v(xa.xgm.x)=1.25 v(xa.fb)=0.03
 .nodeset v(VZ)=0.6 v(VZT)=0.03 v(VR)=0.26 v(T1)=0.26 v(T2)=0.26

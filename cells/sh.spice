@@ -31,7 +31,7 @@ XCX_12 TX VSS cap_cmim w=21.77u l=21.77u
 XCX_13 TX VSS cap_cmim w=21.77u l=21.77u
 CPB1 B1 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C1 (estimate)
 CPB2 B2 VSS 0.5p  ; MIM bottom-plate parasitic to substrate, ~10 % of C2 (estimate)
-CWT1 T1 VSS 10f   ; estimated wire load of T1 (top plate to mux and Gm1), in C_T
+CWT1 T1 VSS 13.5f ; estimated wire load of T1, plus 3.5 fF to match INP1's extra wire in the extracted core
 CWT2 T2 VSS 12f   ; estimated wire load of T2, in C_T, plus 2 fF for mux's INN1 wire on T1
 * T2's copy of the mux's on switch on T1, so both T nodes carry alike C_T (k_sh) and
 * junctions: the cell's recovery in hold then moves T1 and T2 alike

@@ -3,8 +3,8 @@ Cabimon review table
 
 This is the one record of every finding made in the reviews of cabimon: the design review
 of the plan (DR-1 to DR-15), the second reading of the plan (cases 1 and 2) and the review
-of the first cut (R-1 to R-7) and the review of the plan's third version, the power domains
-(P3-1 to P3-4). Each row gives the failing case, its severity, the fix (or
+of the first cut (R-1 to R-7), the review of the second cut (R-8 to R-12) and the review of
+the plan's third version, the power domains (P3-1 to P3-4). Each row gives the failing case, its severity, the fix (or
 the reason for none), the bench, test or run that would fail if the fault came back, and
 its latest figure with the run that made it.
 
@@ -19,6 +19,8 @@ Runs named below:
   (the wake-up domain).
 - *CI run 6*: ``.ci/run`` on a clean clone of commit a76b02a (2026-12-25), the fifth cut
   with the whole cycle running to its end; the P3 rows give its figures.
+- *CI run 7*: ``.ci/run`` on a clean clone of commit CI7_COMMIT (2026-12-25), the sixth cut (the
+  reading's floor, its centre and its load).
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
 - *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
@@ -272,3 +274,48 @@ margin or bookkeeping.
        sleep_entry_resets (bench cycle, T2's reset held closed 5 ms into sleep).
      - safe1_min_pct 100 % at tt, ss, ff (lvlshift_safe); T2's reset at VDD 5 ms into
        sleep, 3.1, 2.9, 3.3 V at tt, ss, ff (limit 2.6; cycle bench) (CI run 6)
+   * - R-8
+     - The impedance reading carries the channel's own offset (the two resets' pedestals and
+       the T nodes' drift), which no row held.
+     - serious
+     - T1's reset goes through a copy of T2's reset-level switch and carries a copy of T2D's
+       gate load, so both pedestals match. The model carries the floor (T2 - T1 at zero
+       drop, from its sh deck). The hold bench's zero-drop figure is split into numerics and
+       leakage with a plain-capacitor control (design notes, sixth cut).
+     - rows reading_floor (bench floor, three corners) and reading_floor_mc (10 samples);
+       listed unmet in signoff/pending, because the kit's cap_cmim drifts C1's floating
+       island in ngspice.
+     - FLOOR_FIG
+   * - R-9
+     - No bench loaded OUT as a sampling ADC does.
+     - margin
+     - The cycle bench switches a 2 pF sampling capacitor onto OUT while READY is high,
+       holding the previous reading in between; every reading is its sample at READY's
+       fall. The sink's 50 nA at the 0.1 V zero is not built (45 nA at tt; listed).
+     - row adc_acquisition (bench cycle); sink_at_zero in signoff/pending.
+     - TACQ_FIG
+   * - R-10
+     - Gm1 and Gm2 are drawn mirrored, not interleaved, so a threshold gradient moves
+       Gm1/Gm2.
+     - margin
+     - Open: waits for the next layout work of the Gm-C core.
+     - none yet
+     - open
+   * - R-11
+     - core_dc held Gm1's inputs at 0 V, the hold bench copied the first cut's Gm1 stage, and
+       gmc_core's comment gave the tail a cascode that is not drawn.
+     - minor
+     - R11_FIX
+     - R11_SHOWN
+     - R11_FIG
+   * - R-12
+     - The channel's gain from the cell's drop is 19.63 to 19.76, so every reading is 1.2 to
+       1.8 % low.
+     - margin
+     - Not fixed. Centring the gain at 20 (divider and vref at 61/3, gain 20.05 at tt) put
+       OUT at the 50 mV drop over 1.1 V (1.1057 V at tt), because the zero spreads 18 % over
+       the corners with rppd while the output window leaves it 16 %. Taken back; centring
+       needs a zero that does not follow the resistor's corner.
+     - row reading_tt_centred (bench cycle, at most 1 % at tt), listed unmet in
+       signoff/pending.
+     - CENTRED_FIG

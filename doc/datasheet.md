@@ -79,6 +79,24 @@ Sample OUT while READY is high. Take the cell's series resistance as
 from the same cycle, and the cell voltage as OUT_voltage / 0.35. The zero reading carries
 the residual offset and the zero reference, so subtracting it removes both.
 
+The ADC's sampling capacitor (2 pF) loads OUT when it connects at READY's rise, and the
+follower's sink pulls it down to the zero at about 45 nA. Acquire for at least TACQ_DS
+after READY rises (cycle bench, the longest of the three readings, the capacitor starting
+at the previous reading; READY stays high 2 ms).
+
+The impedance reading has a floor of its own, the held difference T2 - T1 at zero drop: the
+two reset switches' pedestals and the T nodes' drift over the step and the hold. With ideal
+capacitors in the logic's whole sequence it is -4.7, -9.1 and -9.2 uV at tt, ss and ff, so
+the reading sits 0.9 to 1.8 ohm low (hand runs of the floor bench's sequence with plain
+capacitors, 2026-12-25); the model takes -13.8 uV (2.8 ohm) at tt from its short sh deck.
+With the kit's MIM capacitor model the floor bench reads FLOOR_DS, which is the simulator's
+drift of a floating capacitor island, not the circuit's (signoff/pending, reading_floor).
+
+The channel's gain from the cell's drop is 19.63 to 19.76 (transfer bench), so R read with
+the nominal 20 is 1.2 to 1.8 % low; multiply by 20 / 19.7 if you need the centre. The gain
+is not centred at 20, because the zero's corner spread would then put OUT above 1.1 V at
+the 50 mV drop (signoff/pending, reading_tt_centred).
+
 ![One cycle](../docs/img/cycle.png)
 
 *One cycle of the whole circuit at tt_37C_3v1 with a 2.4 V, 5 kohm bench cell: OUT and
