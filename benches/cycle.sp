@@ -107,7 +107,7 @@ Cadc adc 0 2p
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
 
-.tran 20u {t_end} 0 15u
+* The transient runs from the control section below (tran 20u t_end 0 15u).
 * reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
 * costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
 * tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed.
@@ -122,9 +122,7 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .save v(OUT) v(adc) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
-* The trim seen from the cycle (DR-4, DR-5): offset at mid code before the search, and at the zero's reading.
-.meas tran pretrim_mv find par('1000*(v(OUT)-v(xdut.VZ))/20') at={t_c0+c_trim*tck-1m}
-.meas tran offset_zero_mv find par('1000*(v(adc)-v(xdut.VZ))/20') when v(READY)='vddd/2' fall=1
+* The zero's reading (the trim's offsets are in the control section)
 .meas tran out_zero_v find v(adc) when v(READY)='vddd/2' fall=1
 * The code the logic's search chose, read at the zero's READY.
 .meas tran tb0 find v(TRIM0) when v(READY)='vddd/2' rise=1
@@ -144,24 +142,6 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran r_error_pct param='abs(r_read_ohm/rcell-1)*100'
 .meas tran vread_v param='out_volt_v/0.35'
 .meas tran vread_error_pct param='100*(vread_v/vcell_v-1)'
-* Currents from the logic's own states, a cross-check of the supply bench's sequencer:
-* phase averages of I(VDD) + I(VDDD), and the sleep after SLP with the counter clocked.
-.meas tran iwake_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+1m} to={t_c0+c_trim*tck}
-.meas tran itrim_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_trim*tck+1m} to={t_c0+c_settle*tck}
-.meas tran isettle_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_settle*tck+1m} to={t_c0+c_step*tck}
-.meas tran istep_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_step*tck+1m} to={t_c0+c_hold*tck}
-.meas tran ihold_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_hold*tck+1m} to={t_c0+c_volt*tck}
-.meas tran ivolt_ua avg par('-1e6*(i(Vdd)+i(Vddd))') from={t_c0+c_volt*tck+1m} to={t_c0+c_sleep*tck}
-* ipd_na here is the sleep with the clock stopped (the counter's clocked current apart: the
-* supply bench's ipd_na has it), for the cycle's average below.
-.meas tran ipd_na avg par('-1e9*(i(Vdd)+i(Vddd)+i(Vbat))') from={t_slp+3m} to={t_end}
-* Average over a whole 1.5 s cycle: the active part as simulated (release to SLP), the sleep
-* that fills the cycle at ipd_na; the charge the cell's source delivers during the step is
-* shown apart, averaged over the cycle too.
-.meas tran q_active integ par('-(i(Vdd)+i(Vddd))') from={t_rel} to={t_slp}
-.meas tran q_step integ par('-i(Vbat)') from={t_c0+c_step*tck} to={t_c0+c_hold*tck}
-.meas tran icycle_ua param='1e6*(q_active + 1e-9*ipd_na*(1.5-(t_slp-t_rel)))/1.5'
-.meas tran istep_avg_ua param='1e6*q_step/1.5'
 * The first cycle from the release (the logic's PD_N), and the sleep entry: SLP, VDDL below
 * the shifters' good level, the logic held in reset, every clamped output at VSS.
 .meas tran t_pdn when v(xdut.l_pdn)='vddd/2' rise=1
@@ -173,18 +153,85 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran sleep_vgood_v find v(xdut.VGOOD) at={t_end}
 .meas tran sleep_t1r_v find v(xdut.t1r) at={t_end}
 .meas tran sleep_t2r_v find v(xdut.t2r) at={t_end}
-.meas tran m_ready max v(READY) from={t_slp+1m} to={t_end}
-.meas tran m_res max par('max(v(RES1),v(RES0))') from={t_slp+1m} to={t_end}
-.meas tran m_trim max par('max(max(max(v(TRIM5),v(TRIM4)),max(v(TRIM3),v(TRIM2))),max(v(TRIM1),v(TRIM0)))') from={t_slp+1m} to={t_end}
-.meas tran sleep_out_max_v param='max(max(m_ready,m_res),m_trim)'
+
+.csparam vddd={vddd} tck={tck} t_rel={t_rel} t_c0={t_c0} t_slp={t_slp} t_end={t_end}
+.csparam c_trim={c_trim} c_settle={c_settle} c_step={c_step} c_hold={c_hold} c_volt={c_volt}
+.csparam c_sleep={c_sleep}
+.control
+tran 20u $&t_end 0 15u
+let thr = vddd/2
+
+* The trim seen from the cycle: offset at mid code before the search, and at the zero's reading
+let off_out = 1000*(v(OUT)-v(xdut.VZ))/20
+let off_adc = 1000*(v(adc)-v(xdut.VZ))/20
+let t_pre = t_c0 + c_trim*tck - 1m
+meas tran pretrim_mv find off_out at=$&t_pre
+meas tran offset_zero_mv find off_adc when v(READY)=$&thr fall=1
+
+* Currents from the logic's own states, a cross-check of the supply bench's sequencer:
+* phase averages of I(VDD) + I(VDDD)
+let i_act = -1e6*(i(Vdd)+i(Vddd))
+let ta = t_c0 + 1m
+let tb = t_c0 + c_trim*tck
+meas tran iwake_ua avg i_act from=$&ta to=$&tb
+let ta = t_c0 + c_trim*tck + 1m
+let tb = t_c0 + c_settle*tck
+meas tran itrim_ua avg i_act from=$&ta to=$&tb
+let ta = t_c0 + c_settle*tck + 1m
+let tb = t_c0 + c_step*tck
+meas tran isettle_ua avg i_act from=$&ta to=$&tb
+let ta = t_c0 + c_step*tck + 1m
+let tb = t_c0 + c_hold*tck
+meas tran istep_ua avg i_act from=$&ta to=$&tb
+let ta = t_c0 + c_hold*tck + 1m
+let tb = t_c0 + c_volt*tck
+meas tran ihold_ua avg i_act from=$&ta to=$&tb
+let ta = t_c0 + c_volt*tck + 1m
+let tb = t_c0 + c_sleep*tck
+meas tran ivolt_ua avg i_act from=$&ta to=$&tb
+
+* Sleep with the clock stopped (the counter's clocked current is the supply bench's)
+let i_pd = -1e9*(i(Vdd)+i(Vddd)+i(Vbat))
+let ta = t_slp + 3m
+meas tran ipd_na avg i_pd from=$&ta to=$&t_end
+
+* Average over a whole 1.5 s cycle: the active part as simulated, the sleep at ipd_na; the
+* charge that the cell's source delivers during the step apart
+let q_dd = -(i(Vdd)+i(Vddd))
+let q_bat = -i(Vbat)
+meas tran q_active integ q_dd from=$&t_rel to=$&t_slp
+let ta = t_c0 + c_step*tck
+let tb = t_c0 + c_hold*tck
+meas tran q_step integ q_bat from=$&ta to=$&tb
+let icycle_ua = 1e6*(q_active + 1e-9*ipd_na*(1.5-(t_slp-t_rel)))/1.5
+let istep_avg_ua = 1e6*q_step/1.5
+
+* Clamped outputs from 1 ms after SLP to the end
+let ta = t_slp + 1m
+meas tran m_ready max v(READY) from=$&ta to=$&t_end
+meas tran m_res1 max v(RES1) from=$&ta to=$&t_end
+meas tran m_res0 max v(RES0) from=$&ta to=$&t_end
+meas tran m_trim5 max v(TRIM5) from=$&ta to=$&t_end
+meas tran m_trim4 max v(TRIM4) from=$&ta to=$&t_end
+meas tran m_trim3 max v(TRIM3) from=$&ta to=$&t_end
+meas tran m_trim2 max v(TRIM2) from=$&ta to=$&t_end
+meas tran m_trim1 max v(TRIM1) from=$&ta to=$&t_end
+meas tran m_trim0 max v(TRIM0) from=$&ta to=$&t_end
+let mv = vector(9)
+let mv[0] = m_ready
+let mv[1] = m_res1
+let mv[2] = m_res0
+let mv[3] = m_trim5
+let mv[4] = m_trim4
+let mv[5] = m_trim3
+let mv[6] = m_trim2
+let mv[7] = m_trim1
+let mv[8] = m_trim0
+let sleep_out_max_v = vecmax(mv)
 
 * Acquisition: from READY's rise to OUT's last entry into 0.25 mV of the sample, from
 * above for the zero (the capacitor comes from the previous voltage reading), from below
 * for the impedance and voltage readings
-.csparam vddd={vddd}
-.control
-run
-let thr = vddd/2
 meas tran tr1 when v(READY)=$&thr rise=1
 meas tran tf1 when v(READY)=$&thr fall=1
 meas tran tr2 when v(READY)=$&thr rise=2
@@ -208,6 +255,9 @@ let tv[0] = tacq_zero_us
 let tv[1] = tacq_imp_us
 let tv[2] = tacq_volt_us
 let tacq_us = vecmax(tv)
+
+print pretrim_mv offset_zero_mv iwake_ua itrim_ua isettle_ua istep_ua ihold_ua ivolt_ua
+print ipd_na q_active q_step icycle_ua istep_avg_ua sleep_out_max_v
 print tacq_zero_us tacq_imp_us tacq_volt_us tacq_us
 .endc
 .end

@@ -19,8 +19,6 @@ Runs named below:
   (the wake-up domain).
 - *CI run 6*: ``.ci/run`` on a clean clone of commit a76b02a (2026-12-25), the fifth cut
   with the whole cycle running to its end; the P3 rows give its figures.
-- *CI run 7*: ``.ci/run`` on a clean clone of commit CI7_COMMIT (2026-12-25), the sixth cut (the
-  reading's floor, its centre and its load).
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
 - *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
@@ -285,7 +283,9 @@ margin or bookkeeping.
      - rows reading_floor (bench floor, three corners) and reading_floor_mc (10 samples);
        listed unmet in signoff/pending, because the kit's cap_cmim drifts C1's floating
        island in ngspice.
-     - FLOOR_FIG
+     - the logic's whole sequence with plain capacitors: -4.7, -9.1 and -9.2 uV at tt, ss
+       and ff (first cut: -55 uV at tt); with the kit's capacitor +133, +150 and -91 uV
+       (hand runs and block sim floor, 2026-12-25)
    * - R-9
      - No bench loaded OUT as a sampling ADC does.
      - margin
@@ -293,7 +293,8 @@ margin or bookkeeping.
        holding the previous reading in between; every reading is its sample at READY's
        fall. The sink's 50 nA at the 0.1 V zero is not built (45 nA at tt; listed).
      - row adc_acquisition (bench cycle); sink_at_zero in signoff/pending.
-     - TACQ_FIG
+     - tacq_us 52.6 us at tt and 58.0 us at ss, at the zero (block sim cycle with the divider
+       at 61/3, 2026-12-25; limit 1000 us)
    * - R-10
      - Gm1 and Gm2 are drawn mirrored, not interleaved, so a threshold gradient moves
        Gm1/Gm2.
@@ -305,9 +306,15 @@ margin or bookkeeping.
      - core_dc held Gm1's inputs at 0 V, the hold bench copied the first cut's Gm1 stage, and
        gmc_core's comment gave the tail a cascode that is not drawn.
      - minor
-     - R11_FIX
-     - R11_SHOWN
-     - R11_FIG
+     - core_dc holds Gm1's inputs at VR from a vrst cell; the hold bench instances the
+       extracted core in its loop; gmc_core's comment says the tail has no cascode (Gm1/Gm2
+       at VR is 0.3 to 0.4 % high from the pair's own gm, which a cascode would not move).
+       The real core showed 3.5 fF more wire on INP1 than on INN1, so sh's wire load on T1
+       takes 3.5 fF more and both T nodes carry alike C_T.
+     - rows gm_ratio and pretrim_sigma (bench core_dc at VR), hold_loss (bench hold on the
+       core's own cells).
+     - gm_ratio 0.558 %, pretrim 3.56 mV at tt (block sim core_dc); hold_loss 0.072, 0.115
+       and 0.130 % at tt, ss and ff (block sim hold, 2026-12-25)
    * - R-12
      - The channel's gain from the cell's drop is 19.63 to 19.76, so every reading is 1.2 to
        1.8 % low.
@@ -318,4 +325,5 @@ margin or bookkeeping.
        needs a zero that does not follow the resistor's corner.
      - row reading_tt_centred (bench cycle, at most 1 % at tt), listed unmet in
        signoff/pending.
-     - CENTRED_FIG
+     - reading 1.47 % at tt (CI run 6); with 61/3, 0.25 % at tt and 0.16 % at ss, and OUT
+       1.1057 V at the 50 mV drop at tt (block sim cycle and transfer, 2026-12-25)

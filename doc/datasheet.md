@@ -80,16 +80,17 @@ from the same cycle, and the cell voltage as OUT_voltage / 0.35. The zero readin
 the residual offset and the zero reference, so subtracting it removes both.
 
 The ADC's sampling capacitor (2 pF) loads OUT when it connects at READY's rise, and the
-follower's sink pulls it down to the zero at about 45 nA. Acquire for at least TACQ_DS
-after READY rises (cycle bench, the longest of the three readings, the capacitor starting
-at the previous reading; READY stays high 2 ms).
+follower's sink pulls it down to the zero at about 45 nA. Acquire for at least 60 us
+after READY rises (cycle bench: 52.6 us at tt and 58.0 us at ss at the zero, the longest of the three
+readings, with the divider at 61/3, 2026-12-25; the capacitor starts at the previous
+reading; READY stays high 2 ms).
 
 The impedance reading has a floor of its own, the held difference T2 - T1 at zero drop: the
 two reset switches' pedestals and the T nodes' drift over the step and the hold. With ideal
 capacitors in the logic's whole sequence it is -4.7, -9.1 and -9.2 uV at tt, ss and ff, so
 the reading sits 0.9 to 1.8 ohm low (hand runs of the floor bench's sequence with plain
 capacitors, 2026-12-25); the model takes -13.8 uV (2.8 ohm) at tt from its short sh deck.
-With the kit's MIM capacitor model the floor bench reads FLOOR_DS, which is the simulator's
+With the kit's MIM capacitor model the floor bench reads +133, +150 and -91 uV at tt, ss and ff, which is the simulator's
 drift of a floating capacitor island, not the circuit's (signoff/pending, reading_floor).
 
 The channel's gain from the cell's drop is 19.63 to 19.76 (transfer bench), so R read with

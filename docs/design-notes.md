@@ -875,7 +875,7 @@ through OUT's scale, 1.7 %.
   inverter. Short runs: -13 uV at tt. Long runs, plain C: -4.7 uV at tt, -9.1 uV at ss and
   -9.2 uV at ff (the first cut: -55 uV at tt).
 - **The kit's cap_cmim drifts a floating island in ngspice.** With the kit's capacitor the
-  long runs read +81 uV (first cut) and +133 uV (the fix) at tt, -93 uV at ff and SS_CMIM at
+  long runs read +81 uV (first cut) and +133 uV (the fix) at tt, -93 uV at ff and +150 uV at
   ss, while T1 moved 1.4 mV during the step against 0.09 mV with plain C. While B1 floats,
   C1 and its two plates form an island, and each cap_cmim unit has 55 mohm in series with
   its capacitor. A 55 mohm resistor in series with a plain capacitor drifts the same way
@@ -895,7 +895,9 @@ through OUT's scale, 1.7 %.
   the zero must stay within 0.085 to 0.1 V at every corner, a 16 % window, while rppd's
   +-10 % corners spread it over 18 % (0.0889 V at ff to 0.1049 V at ss, CI run of
   a76b02a). Any gain above 19.76 at ss puts ss over 1.1 V, since its full scale was already
-  1.097 V. The divider and vref are back at 20/1, and the row reading_tt_centred stays
+  1.097 V. The whole cycle with 61/3 read the 5 kohm cell 0.25 % off at tt and 0.16 % at
+  ss (signoff sim cycle, the first cut's sh), so the centring itself works. The divider and
+  vref are back at 20/1, and the row reading_tt_centred stays
   listed: centring the gain needs a zero whose spread is under about +-7 %, for example Iz
   taken from a voltage across the same rppd, so that VZ no longer follows the resistor's
   corner. (The 61/3 strings also showed that vref's 41 more units move the mismatch draw of
@@ -906,7 +908,8 @@ through OUT's scale, 1.7 %.
   failed at every hint until the sweep skipped the plain Newton start (`option noopiter`).
   signoff voids a run on any ngspice error, so the retries that follow a failed hint could
   not save it. Both changes stay in the trim bench: with 61/3, 30 of 30 samples ran (worst
-  offset 0.323 mV, tt); with the strings back at 20/1, TRIM4_RESULT.
+  offset 0.323 mV, tt); with the strings back at 20/1 and the sh of this cut (whose four new
+  devices move the draws of the blocks after sh), 30 of 30, worst 0.382 mV (trim bench, tt).
 - **The ADC's sampling capacitor.** The cycle bench now loads OUT with 0.5 pF of pin and
   wire and a 2 pF capacitor switched on through 1 kohm while READY is high, holding its
   sample in between and starting at the previous cycle's voltage reading (0.84 V). Each
@@ -916,6 +919,17 @@ through OUT's scale, 1.7 %.
   cell and the sink's four devices), because the bottom units, strong inversion at VBN, need
   about 0.15 V. A sink that keeps 50 nA there needs a lower inversion level or a third unit,
   a change to the drawn core that waits for the next layout work with R-10 (signoff/pending).
+  The cycle with 61/3 and the first cut's sh took 52.6 us at tt and 58.0 us at ss from
+  READY's rise to OUT within 0.25 mV of the sample at the zero, and 4 to 5 us at the
+  impedance and voltage readings, where the follower drives the capacitor up.
+- **A deck with a control section and a .tran line runs twice in batch mode.** The first
+  cycle deck with the acquisition measures kept its `.tran` line and added a control
+  section that called `run`: ngspice ran the transient from the control section, then ran
+  the `.tran` again as a batch analysis, with d_cosim's logic already spent (its inputs and
+  outputs counted 0), for another hour. The `.meas` lines with `par()` also failed under
+  `run`, since `.save` keeps only the listed vectors. Fix: the transient is the control
+  section's `tran`, and the measures that need expressions are the control section's
+  `meas` on `let` vectors; the plain `.meas` lines still run after it.
 
 ## Reasons moved from the cells' and benches' headers
 
@@ -1332,7 +1346,10 @@ drawn core never was.
   against 18.2 fF besides their mutual 4.7 fF), and the cell's 50 mV recovery in hold
   moves both T nodes, so T2 follows about 0.07 % less than T1: 35 and 32 uV expected at
   tt and ss, 35 and 31 uV seen; at ff leakage adds about 10 uV to the expected 39 uV.
-  Open: sh's padding of T2 was sized for the copy. The planted fault (T2's reset to VSS)
+  Fix: sh's wire load on T1 takes those 3.5 fF (CWT1 13.5 fF), so both T nodes carry
+  alike C_T again. With T1's reset also made a copy of T2's (sixth cut), the row reads
+  0.072, 0.115 and 0.130 % at tt, ss and ff (signoff sim hold, 2026-12-25), met. The
+  planted fault (T2's reset to VSS)
   still fails the row at ff_70C_3v3 (5.62 %). Commands:
   `signoff sim signoff/cabimon.toml hold --corner CORNER --out DIR`, and for the fault
   the same in a copy of the worktree after
