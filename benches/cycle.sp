@@ -1,36 +1,19 @@
-* cabimon cycle: the whole circuit with its logic, one measurement cycle (5 kohm, 2.4 V)
-* The top level cabimon with cabimon_ctrl in d_cosim (Icarus), every analog block as
-* transistors: it wakes from power-down, trims, settles and reads the zero (both T nodes
-* on VSS), steps, holds and reads the impedance, then reads the voltage. Each reading is
-* the ADC's sample at READY's fall; RESULT says which reading it is.
-* The run starts with EN and RST_N low (sleep, VDDL down) and releases both at 1 ms: the
-* wake-up block closes the header at once and the first cycle starts. It ends 5 ms after
-* the logic's SLP, with the header open and VDDL collapsed. The clock stops at its first
-* high after SLP: the count is the wakeup bench's, the clocked sleep the supply bench's.
-* r_error_pct = |(OUT_impedance - OUT_zero)/(20 * 5 uA)/R - 1| * 100, both from this run.
+* cabimon cycle: one measurement cycle of the whole circuit (5 kohm, 2.4 V)
 .param vdd=3.1 vddd=1.2
 .param rcell=5k vbat=2.4
 .include $ROOT/build/xschem/cabimon.spice
 .include $ROOT/rtl/cabimon_ctrl_cosim.spice
 
-* Phase lengths in clocks, as the logic counts them. The logic starts its wake phase four
-* clock edges after the release (its reset and EN synchronisers), about t_c0, and raises SLP
-* on rising edge k_slp: the first after the release, then three, then c_sleep (hand runs
-* with short phases: edge 2586 for c_sleep = 2550).
+* Phase lengths in clocks, as the logic counts them; wake starts four edges after the release
 .param tck={1/32768} t_rel=1m t_c0={t_rel+4*tck}
 .param wake_len=2785 bit_len=1835 settle_len=2654 step_len=3277 hold_len=3277 volt_len=655
 .param c_trim={wake_len} c_settle={wake_len+6*bit_len} c_step={c_settle+settle_len}
 .param c_hold={c_step+step_len} c_volt={c_hold+hold_len} c_sleep={c_volt+volt_len}
 .param k_slp={ceil(t_rel*32768)+c_sleep+3} t_slp={k_slp*tck} t_end={t_slp+5m}
-* The clock's stop: the sine's maximum a quarter period after SLP's edge, where it rests at
-* VDDD with zero slope
+* The clock stops at the sine's first maximum after SLP, at VDDD with zero slope
 .param t_cs={(k_slp+0.25)*tck}
 
-* Supplies rise in 10 us, written as 100 segments: each corner is a breakpoint where ngspice
-* restarts its step at first order. With one segment, the rise stopped with 'timestep too
-* small' at ss_0C_2v9 and ff_70C_3v3 at this deck's chgtol (2 to 6 us into it, as the
-* level shifters and the wake-up latch resolve); so did 100 us and 800 us rises (hand runs,
-* design notes).
+* Supplies rise in 10 us as 100 segments: one segment stopped ngspice at ss and ff
 Vdd vdds 0 pwl(0.0u {vdd*0.00} 0.1u {vdd*0.01} 0.2u {vdd*0.02} 0.3u {vdd*0.03} 0.4u {vdd*0.04} 0.5u {vdd*0.05} 0.6u {vdd*0.06} 0.7u {vdd*0.07} 0.8u {vdd*0.08} 0.9u {vdd*0.09}
 + 1.0u {vdd*0.10} 1.1u {vdd*0.11} 1.2u {vdd*0.12} 1.3u {vdd*0.13} 1.4u {vdd*0.14} 1.5u {vdd*0.15} 1.6u {vdd*0.16} 1.7u {vdd*0.17} 1.8u {vdd*0.18} 1.9u {vdd*0.19}
 + 2.0u {vdd*0.20} 2.1u {vdd*0.21} 2.2u {vdd*0.22} 2.3u {vdd*0.23} 2.4u {vdd*0.24} 2.5u {vdd*0.25} 2.6u {vdd*0.26} 2.7u {vdd*0.27} 2.8u {vdd*0.28} 2.9u {vdd*0.29}
@@ -55,34 +38,23 @@ Vddd vddds 0 pwl(0.0u {vddd*0.00} 0.1u {vddd*0.01} 0.2u {vddd*0.02} 0.3u {vddd*0
 + 9.0u {vddd*0.90} 9.1u {vddd*0.91} 9.2u {vddd*0.92} 9.3u {vddd*0.93} 9.4u {vddd*0.94} 9.5u {vddd*0.95} 9.6u {vddd*0.96} 9.7u {vddd*0.97} 9.8u {vddd*0.98} 9.9u {vddd*0.99}
 + 10.0u {vddd*1.00})
 Rddd vddds VDDD 1
-* The chip's reference (bench model): 100 nA from VDD into IBIAS while IREF_EN is high.
+* chip's reference, 100 nA while IREF_EN is high
 Bref VDD IBIAS I='100n*min(max((v(IREF_EN)-0.3*{vdd})/(0.4*{vdd}),0),1)'
-* 32.768 kHz clock: the crystal oscillator's sine at VDDD levels through a 1 kohm source
-* resistance; the logic's input squares it at VDDD/2. (A pulse source's four breakpoints a
-* period cost ngspice twice the run time, with no figure of this bench depending on the
-* clock's edge rate.) Reset and EN released at t_rel. The clock stops at t_cs, before
-* the wake-up block's trigger sees an edge: at this deck's tolerances its trigger and counter
-* stopped ngspice within two clocks of SLP ('timestep too small' at tt and ff, hand runs with
-* short phases, design notes), as the supply bench's counter did at loose ones. The sine's
-* swing follows VDDD, as the oscillator's does: held at VDDD/2 from t = 0, CLK stood at
-* 0.6 V on the pass gate's PMOS drain while its well, VDDD, was still at 0 V.
+* 32.768 kHz crystal sine through 1 kohm, its swing from VDDD. It stops at t_cs, before the
+* wake-up block's trigger sees an edge: at this deck's tolerances the counter stopped ngspice.
 Bclk clks 0 v='v(vddds)/2*(1+sin(2*pi*32768*min(time,{t_cs})))'
 Rclk clks CLK 1k
 Vrst rsts 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vddd})
 Rrst rsts RST_N 1k
 Ven ens 0 pwl(0 0 {t_rel} 0 {t_rel+20n} {vddd})
 Ren ens EN 1k
-* The logic's own current on VDDL: its leakage while awake and its clock's current, from the
-* build (build/logic/leakage.spice, taken by the corner's VDDD), as one resistor, so that it
-* falls with the rail in sleep. d_cosim itself draws nothing.
+* the logic's VDDL current (leakage and clock, from the build) as one resistor; d_cosim draws none
 .include $ROOT/build/logic/leakage.spice
 .param ilog_act={vddd > 1.25 ? ilogic_active_ff : (vddd < 1.15 ? ilogic_active_ss : ilogic_active_tt)}
 .param ilog_clk={vddd > 1.25 ? ilogic_clock_ff : (vddd < 1.15 ? ilogic_clock_ss : ilogic_clock_tt)}
 Rlogic xdut.VDDL 0 {vddd/(ilog_act+ilog_clk)}
-* Bench cell: source, series resistance, 1 uF. The source rises with the supplies: held at
-* 2.4 V from t = 0 it drove 234 uA through CELL's junctions into VDD while VDD was still
-* near 0 V, and the power-up stopped with 'timestep too small' (hand runs, design notes).
-* CELL follows in 5 ms (5 kohm, 1 uF), long before the step.
+* Bench cell: source, series resistance, 1 uF. The source rises with the supplies, so
+* CELL's junctions never drive VDD while VDD is still low.
 Vbat bat 0 pwl(0.0u {vbat*0.00} 0.1u {vbat*0.01} 0.2u {vbat*0.02} 0.3u {vbat*0.03} 0.4u {vbat*0.04} 0.5u {vbat*0.05} 0.6u {vbat*0.06} 0.7u {vbat*0.07} 0.8u {vbat*0.08} 0.9u {vbat*0.09}
 + 1.0u {vbat*0.10} 1.1u {vbat*0.11} 1.2u {vbat*0.12} 1.3u {vbat*0.13} 1.4u {vbat*0.14} 1.5u {vbat*0.15} 1.6u {vbat*0.16} 1.7u {vbat*0.17} 1.8u {vbat*0.18} 1.9u {vbat*0.19}
 + 2.0u {vbat*0.20} 2.1u {vbat*0.21} 2.2u {vbat*0.22} 2.3u {vbat*0.23} 2.4u {vbat*0.24} 2.5u {vbat*0.25} 2.6u {vbat*0.26} 2.7u {vbat*0.27} 2.8u {vbat*0.28} 2.9u {vbat*0.29}
@@ -107,24 +79,16 @@ Cadc adc 0 2p
 xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 cabimon
 
-* The transient runs from the control section below (tran 20u t_end 0 15u).
-* reltol 1e-3 (ngspice's default) in this long whole-circuit run: the project's 1e-4
-* costs 1.5 times the run time; the figures here are read to 0.1 %, not 0.01 %.
-* tmax 15 us keeps a timepoint in every half period of the clock, so no edge is missed.
-* chgtol 3e-14 C (the project's 1e-18 elsewhere): any charge on CLK, which the sine swings,
-* enters ngspice's truncation-error control, and the wake-up block's CLK pass gate (two
-* 0.35u diffusions) cut the timestep to about 2.5 us: 12 ms at tt took 23578 Newton
-* iterations at 3e-15 against 10321 with wakeup's CLK on VSS, and a linear 1 fF, 0.1 fF or
-* 0.01 fF on CLK cost 4056, 2615 and 1621 timepoints in the first 5 ms against 1618 for
-* none. At 3e-14 the same 12 ms took 9518 (hand runs, design notes). It loosens the error
-* control only on charges under 30 fC; the held nodes (5 pF) and the rails keep reltol.
+* Looser than the project's options, to fit the run in its stop: reltol 1e-3 (figures read
+* to 0.1 %), and chgtol 3e-14, since any charge on the sine-driven CLK held the step near
+* 2.5 us. tmax 15 us (in tran below) keeps a point in every half period of the clock.
 .options reltol=1e-3 chgtol=3e-14
 .save v(OUT) v(adc) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
 * The zero's reading (the trim's offsets are in the control section)
 .meas tran out_zero_v find v(adc) when v(READY)='vddd/2' fall=1
-* The code the logic's search chose, read at the zero's READY.
+* the search's code, at the zero's READY
 .meas tran tb0 find v(TRIM0) when v(READY)='vddd/2' rise=1
 .meas tran tb1 find v(TRIM1) when v(READY)='vddd/2' rise=1
 .meas tran tb2 find v(TRIM2) when v(READY)='vddd/2' rise=1
@@ -142,8 +106,7 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .meas tran r_error_pct param='abs(r_read_ohm/rcell-1)*100'
 .meas tran vread_v param='out_volt_v/0.35'
 .meas tran vread_error_pct param='100*(vread_v/vcell_v-1)'
-* The first cycle from the release (the logic's PD_N), and the sleep entry: SLP, VDDL below
-* the shifters' good level, the logic held in reset, every clamped output at VSS.
+* first cycle and sleep entry
 .meas tran t_pdn when v(xdut.l_pdn)='vddd/2' rise=1
 .meas tran first_cycle_ms param='1e3*(t_pdn-t_rel)'
 .meas tran t_slp_meas when v(xdut.SLP)='vddd/2' rise=1
@@ -168,7 +131,6 @@ let t_pre = t_c0 + c_trim*tck - 1m
 meas tran pretrim_mv find off_out at=$&t_pre
 meas tran offset_zero_mv find off_adc when v(READY)=$&thr fall=1
 
-* Currents from the logic's own states, a cross-check of the supply bench's sequencer:
 * phase averages of I(VDD) + I(VDDD)
 let i_act = -1e6*(i(Vdd)+i(Vddd))
 let ta = t_c0 + 1m

@@ -1,4 +1,4 @@
-cabimon floor: the impedance reading at zero drop
+* cabimon floor: the impedance reading at zero drop
 .param vdd=3.1 vddd=1.2
 .param tb5=1 tb4=0 tb3=0 tb2=0 tb1=0 tb0=0
 .param hf=0 ns_vbnc=0.89

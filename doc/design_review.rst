@@ -203,7 +203,8 @@ margin or bookkeeping.
        -7 mV) and VZ's spread at bcs, not the hold leakage. The hold leakage itself is fixed
        (below).
      - row output_zero (cycle) at every corner; bench hold for the leakage.
-     - hold_loss_pct 0.044, 0.060, 0.095 % at tt, ss, ff (rehearsal; limit 0.2)
+     - hold_loss_pct 0.072, 0.115, 0.130 % at tt, ss, ff on the core's own cells (block sim
+       hold, 2026-12-25; limit 0.2)
    * - R-7
      - The voltage path's offset was -11.5 mV at ff with no mismatch.
      - lesser
@@ -217,7 +218,8 @@ margin or bookkeeping.
      - T nodes, Cx and the mux's middle node rest at VR (cells/vrst.spice).
      - row hold_loss (hold); planted fault tests/faults/sh_t2_reset_to_vss.patch must fail
        it.
-     - 79 % lost on the first-cut cells at ff; 0.095 % now (rehearsal)
+     - 79 % lost on the first-cut cells at ff; 0.130 % at ff on the core's own cells (block
+       sim hold, 2026-12-25)
    * - P3-1
      - The always-on CLK input on the crystal's sine: a plain hv inverter on 1.32 V draws
        about 137 nA of crowbar at ff_70C_3v3, three times the powered-down limit.

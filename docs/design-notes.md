@@ -1262,6 +1262,33 @@ ien_low_na is averaged over navg of the navg + 4 clocks with EN low, and isleep_
 navg clocks from 4 clocks after SLP. A transistor-level count costs about 5 s of ngspice a
 clock, so the counter is preset right after SLEEP's set and before the first counted edge.
 
+### benches/cycle.sp
+
+The top level with cabimon_ctrl in d_cosim (Icarus) and every analog block as transistors
+wakes from power-down, trims, settles and reads the zero, steps, holds and reads the
+impedance, then reads the voltage. The run starts with EN and RST_N low and releases both
+at 1 ms; it ends 5 ms after the logic's SLP with the header open. The logic starts its wake
+phase four clock edges after the release (its reset and EN synchronisers) and raises SLP on
+rising edge k_slp (hand runs with short phases: edge 2586 for c_sleep = 2550). The clock
+stops at its first high after SLP, so the count in sleep is the wakeup bench's and the
+clocked sleep the supply bench's. A pulse clock's four breakpoints a period cost twice the
+run time, and no figure depends on the clock's edge rate, so the clock is the crystal's
+sine. With the sine held at VDDD/2 from t = 0, CLK stood at 0.6 V on the pass gate's PMOS
+drain while its well, VDDD, was still at 0 V; its swing now follows VDDD. The supplies rise
+in 10 us as 100 segments: with one segment the rise stopped with 'timestep too small' at
+ss_0C_2v9 and ff_70C_3v3 (2 to 6 us in, as the level shifters and the wake-up latch
+resolve), and so did 100 us and 800 us rises. The cell's source rises with the supplies:
+held at 2.4 V from t = 0 it drove 234 uA through CELL's junctions into VDD. CELL follows in
+5 ms, long before the step. The logic's VDDL current (its leakage and clock current from
+build/logic/leakage.spice at the corner's VDDD) is one resistor, so it falls with the rail
+in sleep. reltol 1e-3 costs two thirds of the project's 1e-4. chgtol 3e-14 C: the wake-up
+block's CLK pass gate (two 0.35u diffusions) cut the step to about 2.5 us; 12 ms at tt took
+23578 Newton iterations at 3e-15 against 10321 with wakeup's CLK on VSS, a linear 1 fF,
+0.1 fF or 0.01 fF on CLK cost 4056, 2615 and 1621 timepoints in the first 5 ms against 1618
+for none, and at 3e-14 the same 12 ms took 9518. It loosens the error control only on
+charges under 30 fC. r_error_pct = |(OUT_impedance - OUT_zero)/(20 x 5 uA)/R - 1| x 100,
+both readings from the same run.
+
 ### cells/divider.spice
 
 FB = OUT/20 from 19 + 1 units of rhigh, 1 Mohm each (1360 ohm/sq, w = 1.4 um, weff
