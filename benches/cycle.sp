@@ -68,10 +68,12 @@ Vbat bat 0 pwl(0.0u {vbat*0.00} 0.1u {vbat*0.01} 0.2u {vbat*0.02} 0.3u {vbat*0.0
 + 10.0u {vbat*1.00})
 Rcell bat CELL {rcell}
 Ccell CELL 0 1u
-* ADC: its pin and wire, and a 2 pF sampling capacitor switched onto OUT through 1 kohm
-* while READY is high. It holds its sample between READYs and starts at the previous
-* cycle's voltage reading, so the zero's READY pulls OUT from 0.84 V.
-Cpin OUT 0 0.5p
+* ADC: 2 pF of wire and input on OUT, as in every bench, and a 2 pF sampling capacitor
+* switched on through 1 kohm while READY is high. It holds its sample between READYs and
+* starts at the previous cycle's voltage reading, so the zero's READY pulls OUT from 0.84 V.
+* With 0.5 pF in place of the fixed 2 pF, the run stopped at ss_0C_2v9 at vgood's trip,
+* 0.86 us after the release ('timestep too small').
+Cpin OUT 0 2p
 Badc OUT adc I='(v(OUT)-v(adc))*(1f+1m*min(max((v(READY)-0.3*vddd)/(0.4*vddd),0),1))'
 Cadc adc 0 2p
 .ic v(adc)={0.35*vbat}
