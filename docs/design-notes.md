@@ -910,8 +910,8 @@ through OUT's scale, 1.7 %.
   not save it. Both changes stay in the trim bench: with 61/3, 30 of 30 samples ran (worst
   offset 0.323 mV, tt); with the strings back at 20/1 and the sh of this cut (whose four new
   devices move the draws of the blocks after sh), 30 of 30, worst 0.382 mV (trim bench, tt).
-- **The ADC's sampling capacitor.** The cycle bench now loads OUT with 0.5 pF of pin and
-  wire and a 2 pF capacitor switched on through 1 kohm while READY is high, holding its
+- **The ADC's sampling capacitor.** The cycle bench now loads OUT with 2 pF of wire and
+  input (as every bench) and a 2 pF capacitor switched on through 1 kohm while READY is high, holding its
   sample in between and starting at the previous cycle's voltage reading (0.84 V). Each
   reading is the capacitor's sample at READY's fall. At the zero the follower's sink must
   pull the capacitor's charge down to 0.1 V: the sink's two cascoded units carry 45.0,
@@ -922,6 +922,12 @@ through OUT's scale, 1.7 %.
   The cycle with 61/3 and the first cut's sh took 52.6 us at tt and 58.0 us at ss from
   READY's rise to OUT within 0.25 mV of the sample at the zero, and 4 to 5 us at the
   impedance and voltage readings, where the follower drives the capacitor up.
+- **The release stopped again at ss.** With 0.5 pF in place of the fixed 2 pF on OUT, the
+  cycle at ss_0C_2v9 stopped with 'timestep too small, cause unrecorded' 0.86 us after the
+  release, as VDDL reached VDDD and vgood began to trip (CI run of edaadb2, reproduced by a
+  hand run that wrote the saved vectors: READY and the sampling capacitor were quiet).
+  The fixed 2 pF, a 100 ns release edge, or both passed the event in hand runs; the deck
+  keeps the fixed 2 pF, the load of every other bench, and the 20 ns edge.
 - **A deck with a control section and a .tran line runs twice in batch mode.** The first
   cycle deck with the acquisition measures kept its `.tran` line and added a control
   section that called `run`: ngspice ran the transient from the control section, then ran
