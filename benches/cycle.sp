@@ -88,43 +88,47 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .save v(OUT) v(adc) v(CELL) v(READY) v(RES1) v(RES0) v(xdut.VZ) i(Vdd) i(Vddd) i(Vbat)
 .save v(xdut.VDDL) v(xdut.RSTL_N) v(xdut.SLP) v(xdut.l_pdn) v(xdut.VGOOD) v(xdut.t1r) v(xdut.t2r)
 .save v(TRIM5) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
-* The zero's reading (the trim's offsets are in the control section)
-.meas tran out_zero_v find v(adc) when v(READY)='vddd/2' fall=1
-* the search's code, at the zero's READY
-.meas tran tb0 find v(TRIM0) when v(READY)='vddd/2' rise=1
-.meas tran tb1 find v(TRIM1) when v(READY)='vddd/2' rise=1
-.meas tran tb2 find v(TRIM2) when v(READY)='vddd/2' rise=1
-.meas tran tb3 find v(TRIM3) when v(READY)='vddd/2' rise=1
-.meas tran tb4 find v(TRIM4) when v(READY)='vddd/2' rise=1
-.meas tran tb5 find v(TRIM5) when v(READY)='vddd/2' rise=1
-.meas tran trim_code param='(tb0>vddd/2 ? 1 : 0)+2*(tb1>vddd/2 ? 1 : 0)+4*(tb2>vddd/2 ? 1 : 0)+8*(tb3>vddd/2 ? 1 : 0)+16*(tb4>vddd/2 ? 1 : 0)+32*(tb5>vddd/2 ? 1 : 0)'
-.meas tran res_zero find v(RES0) when v(READY)='vddd/2' rise=1
-.meas tran out_imp_v find v(adc) when v(READY)='vddd/2' fall=2
-.meas tran res_imp find v(RES0) when v(READY)='vddd/2' rise=2
-.meas tran out_volt_v find v(adc) when v(READY)='vddd/2' fall=3
-.meas tran res_volt find v(RES1) when v(READY)='vddd/2' rise=3
-.meas tran vcell_v find v(CELL) when v(READY)='vddd/2' rise=3
-.meas tran r_read_ohm param='(out_imp_v-out_zero_v)/(20*5u)'
-.meas tran r_error_pct param='abs(r_read_ohm/rcell-1)*100'
-.meas tran vread_v param='out_volt_v/0.35'
-.meas tran vread_error_pct param='100*(vread_v/vcell_v-1)'
-* first cycle and sleep entry
-.meas tran t_pdn when v(xdut.l_pdn)='vddd/2' rise=1
-.meas tran first_cycle_ms param='1e3*(t_pdn-t_rel)'
-.meas tran t_slp_meas when v(xdut.SLP)='vddd/2' rise=1
-.meas tran slp_ms param='1e3*t_slp_meas'
-.meas tran sleep_vddl_v find v(xdut.VDDL) at={t_end}
-.meas tran sleep_rstl_v find v(xdut.RSTL_N) at={t_end}
-.meas tran sleep_vgood_v find v(xdut.VGOOD) at={t_end}
-.meas tran sleep_t1r_v find v(xdut.t1r) at={t_end}
-.meas tran sleep_t2r_v find v(xdut.t2r) at={t_end}
 
-.csparam vddd={vddd} tck={tck} t_rel={t_rel} t_c0={t_c0} t_slp={t_slp} t_end={t_end}
+.csparam rcell={rcell} vddd={vddd} tck={tck} t_rel={t_rel} t_c0={t_c0} t_slp={t_slp} t_end={t_end}
 .csparam c_trim={c_trim} c_settle={c_settle} c_step={c_step} c_hold={c_hold} c_volt={c_volt}
 .csparam c_sleep={c_sleep}
 .control
 tran 20u $&t_end 0 15u
 let thr = vddd/2
+let t_last = time[length(time)-1]
+
+* Readings: the ADC's samples at READY's fall; RES and the cell at READY's rise
+meas tran out_zero_v find v(adc) when v(READY)=$&thr fall=1
+meas tran out_imp_v find v(adc) when v(READY)=$&thr fall=2
+meas tran out_volt_v find v(adc) when v(READY)=$&thr fall=3
+meas tran res_zero find v(RES0) when v(READY)=$&thr rise=1
+meas tran res_imp find v(RES0) when v(READY)=$&thr rise=2
+meas tran res_volt find v(RES1) when v(READY)=$&thr rise=3
+meas tran vcell_v find v(CELL) when v(READY)=$&thr rise=3
+let r_read_ohm = (out_imp_v - out_zero_v)/(20*5u)
+let r_error_pct = abs(r_read_ohm/rcell - 1)*100
+let vread_v = out_volt_v/0.35
+let vread_error_pct = 100*(vread_v/vcell_v - 1)
+
+* The search's code, at the zero's READY
+meas tran tb0 find v(TRIM0) when v(READY)=$&thr rise=1
+meas tran tb1 find v(TRIM1) when v(READY)=$&thr rise=1
+meas tran tb2 find v(TRIM2) when v(READY)=$&thr rise=1
+meas tran tb3 find v(TRIM3) when v(READY)=$&thr rise=1
+meas tran tb4 find v(TRIM4) when v(READY)=$&thr rise=1
+meas tran tb5 find v(TRIM5) when v(READY)=$&thr rise=1
+let trim_code = (tb0 gt thr) + 2*(tb1 gt thr) + 4*(tb2 gt thr) + 8*(tb3 gt thr) + 16*(tb4 gt thr) + 32*(tb5 gt thr)
+
+* First cycle and sleep entry, at the run's last point (5 ms after SLP)
+meas tran t_pdn when v(xdut.l_pdn)=$&thr rise=1
+let first_cycle_ms = 1e3*(t_pdn - t_rel)
+meas tran t_slp_meas when v(xdut.SLP)=$&thr rise=1
+let slp_ms = 1e3*t_slp_meas
+meas tran sleep_vddl_v find v(xdut.VDDL) at=$&t_last
+meas tran sleep_rstl_v find v(xdut.RSTL_N) at=$&t_last
+meas tran sleep_vgood_v find v(xdut.VGOOD) at=$&t_last
+meas tran sleep_t1r_v find v(xdut.t1r) at=$&t_last
+meas tran sleep_t2r_v find v(xdut.t2r) at=$&t_last
 
 * The trim seen from the cycle: offset at mid code before the search, and at the zero's reading
 let off_out = 1000*(v(OUT)-v(xdut.VZ))/20
@@ -220,6 +224,10 @@ let tv[1] = tacq_imp_us
 let tv[2] = tacq_volt_us
 let tacq_us = vecmax(tv)
 
+print out_zero_v out_imp_v out_volt_v res_zero res_imp res_volt vcell_v
+print r_read_ohm r_error_pct vread_v vread_error_pct trim_code
+print t_pdn first_cycle_ms t_slp_meas slp_ms
+print sleep_vddl_v sleep_rstl_v sleep_vgood_v sleep_t1r_v sleep_t2r_v
 print pretrim_mv offset_zero_mv iwake_ua itrim_ua isettle_ua istep_ua ihold_ua ivolt_ua
 print ipd_na q_active q_step icycle_ua istep_avg_ua sleep_out_max_v
 print tacq_zero_us tacq_imp_us tacq_volt_us tacq_us
