@@ -45,7 +45,7 @@ bus into the 19 level shifters, and the analog signal path on the right (make to
 | Cell series resistance | 0.1 | | 10 | kohm |
 | IBIAS | | 100 | | nA |
 | CLK | | 32.768 | | kHz |
-| Load on OUT | | 2 | | pF |
+| Load on OUT: wire and ADC input, and the ADC's sampling capacitor switched on at READY | | 2 + 2 | | pF |
 
 The three corners that every figure below is taken at are tt_37C_3v1 (typical process,
 37 C, VDD 3.1 V, VDDD 1.2 V), ss_0C_2v9 (slow, 0 C, 2.9 V, 1.08 V, worst-case passives)

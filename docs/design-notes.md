@@ -935,7 +935,12 @@ through OUT's scale, 1.7 %.
   outputs counted 0), for another hour. The `.meas` lines with `par()` also failed under
   `run`, since `.save` keeps only the listed vectors. Fix: the transient is the control
   section's `tran`, and the measures that need expressions are the control section's
-  `meas` on `let` vectors; the plain `.meas` lines still run after it.
+  `meas` on `let` vectors. The CI run of 0e60e32 then showed that batch mode evaluates the
+  remaining `.meas` lines a second time after the control section, where those that
+  combine other measures failed, and that `at={t_end}` fell past the run's last point (the
+  control section's stop is t_end printed to six digits). Any ngspice error voids a run, so
+  every measure of the deck is now in the control section, the sleep-entry reads at the
+  last point. A short-phase hand run at tt printed every figure with no error.
 
 ## Reasons moved from the cells' and benches' headers
 
