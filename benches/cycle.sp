@@ -95,7 +95,8 @@ xdut VDD 0 VDDD CELL IBIAS CLK RST_N EN OUT IREF_EN READY RES1 RES0 TRIM5 TRIM4 
 .control
 tran 20u $&t_end 0 15u
 let thr = vddd/2
-let t_last = time[length(time)-1]
+* 1 us before the last point: $& prints the time to seven digits, which can round past it
+let t_last = time[length(time)-1] - 1u
 
 * Readings: the ADC's samples at READY's fall; RES and the cell at READY's rise
 meas tran out_zero_v find v(adc) when v(READY)=$&thr fall=1
@@ -119,7 +120,7 @@ meas tran tb4 find v(TRIM4) when v(READY)=$&thr rise=1
 meas tran tb5 find v(TRIM5) when v(READY)=$&thr rise=1
 let trim_code = (tb0 gt thr) + 2*(tb1 gt thr) + 4*(tb2 gt thr) + 8*(tb3 gt thr) + 16*(tb4 gt thr) + 32*(tb5 gt thr)
 
-* First cycle and sleep entry, at the run's last point (5 ms after SLP)
+* First cycle and sleep entry, 1 us before the run's last point (5 ms after SLP)
 meas tran t_pdn when v(xdut.l_pdn)=$&thr rise=1
 let first_cycle_ms = 1e3*(t_pdn - t_rel)
 meas tran t_slp_meas when v(xdut.SLP)=$&thr rise=1
