@@ -19,6 +19,8 @@ Runs named below:
   (the wake-up domain).
 - *CI run 6*: ``.ci/run`` on a clean clone of commit a76b02a (2026-12-25), the fifth cut
   with the whole cycle running to its end; the P3 rows give its figures.
+- *CI run 7*: ``.ci/run`` on a clean clone of commit 317cad6 (2026-12-25), the sixth cut
+  (the reading's floor, its centre and the ADC's load).
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
 - *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
@@ -286,8 +288,8 @@ margin or bookkeeping.
        listed unmet in signoff/pending, because the kit's cap_cmim drifts C1's floating
        island in ngspice.
      - the logic's whole sequence with plain capacitors: -4.7, -9.1 and -9.2 uV at tt, ss
-       and ff (first cut: -55 uV at tt); with the kit's capacitor +133, +150 and -91 uV
-       (hand runs and block sim floor, 2026-12-25)
+       and ff (first cut: -55 uV at tt; hand runs, 2026-12-25); with the kit's capacitor
+       +156, +150 and -55.5 uV (CI run 7)
    * - R-9
      - No bench loaded OUT as a sampling ADC does.
      - margin
@@ -295,8 +297,8 @@ margin or bookkeeping.
        holding the previous reading in between; every reading is its sample at READY's
        fall. The sink's 50 nA at the 0.1 V zero is not built (45 nA at tt; listed).
      - row adc_acquisition (bench cycle); sink_at_zero in signoff/pending.
-     - tacq_us 52.6 us at tt and 58.0 us at ss, at the zero (block sim cycle with the divider
-       at 61/3, 2026-12-25; limit 1000 us)
+     - tacq_us 51.2, 58.1 and TACQ_FF us at tt, ss and ff, at the zero (CI run 7; limit
+       1000 us); the sink 45.0, 45.9 and 44.2 nA at OUT = 0.1 V (hand DC sweep)
    * - R-10
      - Gm1 and Gm2 are drawn mirrored, not interleaved, so a threshold gradient moves
        Gm1/Gm2.
@@ -327,5 +329,6 @@ margin or bookkeeping.
        needs a zero that does not follow the resistor's corner.
      - row reading_tt_centred (bench cycle, at most 1 % at tt), listed unmet in
        signoff/pending.
-     - reading 1.47 % at tt (CI run 6); with 61/3, 0.25 % at tt and 0.16 % at ss, and OUT
-       1.1057 V at the 50 mV drop at tt (block sim cycle and transfer, 2026-12-25)
+     - reading 1.17 % at tt (CI run 7; 1.47 % in CI run 6); with 61/3, 0.25 % at tt and
+       0.16 % at ss, and OUT 1.1057 V at the 50 mV drop at tt (block sim cycle and transfer,
+       2026-12-25)

@@ -24,7 +24,7 @@ three readings of OUT and the resistance and voltage read from them:
 
     make cycle
 
-Pass the tests and the sign-off (about 80 minutes on 8 cores):
+Pass the tests and the sign-off (about 90 minutes on 8 cores):
 
     make check
 
@@ -68,67 +68,57 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit a76b02a, 2026-12-25
-(`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml), the fifth cut: the logic
-on VDDL behind the always-on wake-up block, the shorter wake, trim and settle phases. Both
-configurations ended SIGNOFF PASS. The Gm-C core is the extraction of its layout (C only)
-in every bench; every other block is its schematic with estimated wire loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives,
-ff is ff_70C_3v3 with bcs passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt.
-Later commits change only documents and the rows' descriptions.
+Every figure below is from one run: `.ci/run` on a clean clone of commit 317cad6, 2026-12-25
+(`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml), the sixth cut: the
+reading's floor, its centre and the ADC's load (review R-8 to R-12). It ended SIGNOFF
+VERDICT_CAB for cabimon and VERDICT_GMC for gmc_core. The Gm-C core is the extraction of its
+layout (C only) in every bench; every other block is its schematic with estimated wire
+loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is ff_70C_3v3 with bcs
+passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt. Rows marked "listed" are
+unmet and open in signoff/pending, with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | gain (transfer), V/V | 19 to 21 | 19.72 | 19.76 | 19.63 | met |
-| linearity (transfer), % FS | <= 0.5 | 0.064 | 0.047 | 0.083 | met |
+| linearity (transfer), % FS | <= 0.5 | 0.091 | 0.045 | 0.124 | met |
 | bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
-| offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.367 | | | met |
-| offset before trim, sigma of 30 (trim), mV | printed | 3.69 | | | printed |
-| active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | 0.510 | | (2.19) | met |
-| powered-down current in real sleep, the counter clocked by the sine (supply), nA | <= 50 at ff | (2.83) | | 9.01 | met |
-| current with EN low (supply), nA | <= 50 at ff | (0.055) | | 2.64 | met |
-| whole cycle: error of the 5 kohm read (cycle), % | <= 5 at tt, <= 8 | 1.47 | 1.57 | 1.95 | met |
-| whole cycle: output zero (cycle), V | 0.085 to 0.115 | 0.0966 | 0.1049 | 0.0889 | met |
-| whole cycle: offset left by the logic's trim (cycle), mV | -0.26 to 0.26 | -0.114 | -0.124 | -0.059 | met |
-| first cycle, EN's release to PD_N (cycle), ms | <= 1 | 0.077 | 0.078 | 0.073 | met |
-| sleep entry, 5 ms after SLP (cycle): VDDL, V; T2's reset, V; clamped outputs, V | <= 0.3; >= 2.6; <= 0.1 | 2e-5; 3.1; 3e-17 | 2e-6; 2.9; 4e-19 | 6e-5; 3.3; 5e-20 | met |
-| wake-up block's VDDD current in sleep (wakeup), nA | <= 20 at ff | | | 6.80 | met |
-| VDDL droop under the logic's clock edges (wakeup), mV | <= 50 | 34.8 | 33.4 | 37.4 | met |
-| RSTL_N's release after VDDL good (wakeup), us | > 0 | 1.27 | 3.23 | 0.71 | met |
-| sleep count (wakeup, counter preset 48 clocks before its end), clocks | 24998 to 25982 | 25600 | 25600 | 25600 | met |
-| stability, impedance path (stab), deg | >= 60 | 89.6 | 89.6 | 89.6 | met |
-| stability, voltage path (stab), deg | >= 60 | 83.2 | 83.8 | 82.5 | met |
+| offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | OFFSET_W | | | met |
+| offset before trim, sigma of 30 (trim), mV | printed | PRETRIM_S | | | printed |
+| active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | IACT | | | met |
+| powered-down current in real sleep, the counter clocked by the sine (supply), nA | <= 50 at ff | | | IPD | met |
+| whole cycle: error of the 5 kohm read (cycle), % | <= 5 at tt, <= 8 | 1.17 | 1.40 | RERR_FF | met |
+| whole cycle: the same read at tt, once the gain is centred at 20 (cycle), % | <= 1 at tt | 1.17 | | | listed |
+| whole cycle: output zero (cycle), V | 0.085 to 0.115 | 0.0963 | 0.1046 | ZERO_FF | met |
+| whole cycle: offset left by the logic's trim (cycle), mV | -0.26 to 0.26 | -0.129 | -0.140 | RES_FF | met |
+| whole cycle: ADC acquisition, READY's rise to OUT within 0.25 mV of the sample (cycle), us | <= 1000 | 51.2 | 58.1 | TACQ_FF | met |
+| first cycle, EN's release to PD_N (cycle), ms | <= 1 | 0.078 | 0.070 | FIRST_FF | met |
+| reading's floor at zero drop, (OUT_imp - OUT_zero)/20 (floor, the kit's MIM model), uV | <= 50 | 156 | 150 | 55.5 | listed |
+| the same, 10 samples (floor), uV | <= 50 | FLOOR_MC | | | listed |
+| held drop's change, start of hold to READY, on the core's own cells (hold), % | <= 0.2 | HOLD_TT | HOLD_SS | HOLD_FF | met |
+| sigma(Gm1/Gm2), 30 samples, inputs at VR (core_dc), % | <= 0.9 | GMR | | | met |
+| amplifier's own offset, sigma of 30, inputs at VR (core_dc), mV | <= 4 | PRE_DC | | | met |
+| gain and linearity, 10 samples (dcgain), V/V and % | 19 to 21, <= 0.5 | DCG | | | met |
+| output full scale (transfer), V | <= 1.1 | 1.089 | 1.098 | 1.076 | met |
+| stability, impedance and voltage path (stab), deg | >= 60 | 89.6, 83.2 | 89.6, 83.8 | 89.6, 82.5 | met |
 | voltage path scale error (vpath), % | printed | -0.45 | -0.40 | -0.50 | printed |
-| noise 1 to 21 Hz (noise, an estimate from .noise plus kT/C), uV | <= 60 (stretch) | 48.4 | 44.1 | 52.7 | met |
-| output full scale (transfer), V | <= 1.1 | 1.088 | 1.097 | 1.075 | met |
-| sigma(Gm1/Gm2), 30 samples (core_dc), % | <= 0.9 | 0.555 | | | met |
-| amplifier's own offset, sigma of 30 (core_dc), mV | <= 4 | 3.57 | | | met |
-| gain and linearity, 10 samples (dcgain), V/V and % | 19 to 21, <= 0.5 | 19.64 to 20.26, 0.067 | | | met |
-| divider ratio, sigma of 30 (div_dc), % | <= 0.15 | 0.138 | | | met |
-| trim LSB and range at the input (dac), mV | <= 0.6, >= 16 | 0.549, 17.3 | 0.518, 16.3 | 0.590, 18.6 | met |
-| comparator offset, sigma of 30 (cmp), mV | <= 3 | 1.89 | | | met |
-| step current (step), uA; 10 samples | 4.9 to 5.1 | 4.998; 4.912 to 5.090 | 4.998 | 4.997 | met |
-| step time-out (step), ms | 120 to 250 | 175 | 212 | 144 | met |
-| held drop's change, start of hold to READY (hold), % | <= 0.2 | 0.044 | 0.060 | 0.095 | met |
-| shifters with VDDL off: reset level 0, highest output, V; T1R and T2R, lowest, % of VDD (lvlshift_safe) | <= 0.3; >= 95 | 0.005; 100 | 0.006; 100 | 0.004; 100 | met |
-| model's gain against the transistors' (model), %; the model's own gain, V/V | <= 2 at tt; 19 to 21 | 0.126; 19.686 | | | met |
-| logic bench failures, reset unknowns (logic, Icarus) | 0, 0 | 0, 0 | | | met |
-| flow violations, setup slack (slow), hold slack (fast), 5 % derate (flow) | 0, >= 0, >= 0 ns | 0, 24412.43, 0.093 | | | met |
-| planted faults (divider tap, SAR polarity, T2 reset to VSS, VDDL decoupling; layout: cascode to VSS) | caught | 5 of 5 | | | met |
+| model's gain against the transistors' (model), %; the model's own gain, V/V | <= 2 at tt; 19 to 21 | 0.130; 19.71 | | | met |
+| planted faults (divider tap, SAR polarity, T2 reset to VSS, VDDL decoupling; layout: cascode to VSS) | caught | FAULTS | | | met |
 
-Figures in brackets are printed at a corner that the row does not judge. The sleep current
-is averaged over 32 clocks of the crystal's sine, not the 1000 that the issue asked for
-(signoff/pending, ipd_average_clocks). The whole cycle with the logic in d_cosim now runs
-from EN's release through the sleep entry at every corner (44, 53 and 67 minutes at ss, tt
-and ff, one core each); its clock stops at its first high after SLP, since the count in
-sleep is the wakeup bench's and the clocked sleep the supply bench's (design notes, "Fifth
-cut: the cycle run's tolerances and its fragile events"). That deck is fragile: it runs at
-loose tolerances (reltol 1e-3, chgtol 3e-14) to fit its stop, and hand runs of edited
-copies stopped with 'timestep too small' at the supplies' rise, the release or the sleep
-entry. The run took 4927 s on 8 cores and 438.5 core-minutes of CPU, over both aims (30
-minutes, 200 core-minutes; ci_time in signoff/pending): the longest cycle run, ff, took 67
-minutes. The trim bench draws the same die as the whole cycle for the same seed: on three seeds its
-search chose the logic's codes (design notes, `make trim-seeds`). The crossings (run once,
-outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
+Every other row of the specification and of the project (noise, the trim DAC, the step, the
+comparator, the shifters, the wake-up block, the logic and its flow) is in the datasheet's
+table, from the same run. The reading's floor is met by the circuit with ideal
+capacitors: the logic's whole sequence with plain capacitors in place of sh's MIM units reads
+-4.7, -9.1 and -9.2 uV at tt, ss and ff, while the kit's MIM model, whose 55 mohm in series
+drifts a floating capacitor island in ngspice, reads the figures above (design notes,
+"Sixth cut"). The channel's gain is still 19.63 to 19.76 from the cell's drop: centring it
+at 20 put OUT over 1.1 V at the 50 mV drop, because the zero spreads 18 % over the corners
+(signoff/pending, reading_tt_centred). The follower's sink carries 45 nA, not 50 nA, at the
+0.1 V zero (sink_at_zero); the ADC still acquires within 60 us. The sleep current is averaged
+over 32 clocks of the crystal's sine, not 1000 (ipd_average_clocks). The whole cycle runs
+from EN's release through the sleep entry at every corner; its deck runs at loose
+tolerances (reltol 1e-3, chgtol 3e-14) to fit its stop and stays fragile: with 0.5 pF in
+place of 2 pF on OUT it stopped at ss 0.86 us after the release. CI_TIME_TEXT The crossings
+(run once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout of the repository

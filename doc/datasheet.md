@@ -81,16 +81,16 @@ the residual offset and the zero reference, so subtracting it removes both.
 
 The ADC's sampling capacitor (2 pF) loads OUT when it connects at READY's rise, and the
 follower's sink pulls it down to the zero at about 45 nA. Acquire for at least 60 us
-after READY rises (cycle bench: 52.6 us at tt and 58.0 us at ss at the zero, the longest of the three
-readings, with the divider at 61/3, 2026-12-25; the capacitor starts at the previous
-reading; READY stays high 2 ms).
+after READY rises (cycle bench: 51.2, 58.1 and TACQ_FF us at tt, ss and ff at the zero, the longest of the
+three readings, CI run of 317cad6; the capacitor starts at the previous reading; READY
+stays high 2 ms).
 
 The impedance reading has a floor of its own, the held difference T2 - T1 at zero drop: the
 two reset switches' pedestals and the T nodes' drift over the step and the hold. With ideal
 capacitors in the logic's whole sequence it is -4.7, -9.1 and -9.2 uV at tt, ss and ff, so
 the reading sits 0.9 to 1.8 ohm low (hand runs of the floor bench's sequence with plain
 capacitors, 2026-12-25); the model takes -13.8 uV (2.8 ohm) at tt from its short sh deck.
-With the kit's MIM capacitor model the floor bench reads +133, +150 and -91 uV at tt, ss and ff, which is the simulator's
+With the kit's MIM capacitor model the floor bench reads +156, +150 and -55.5 uV at tt, ss and ff (CI run of 317cad6), which is the simulator's
 drift of a floating capacitor island, not the circuit's (signoff/pending, reading_floor).
 
 The channel's gain from the cell's drop is 19.63 to 19.76 (transfer bench), so R read with
@@ -127,8 +127,8 @@ while the supplies rise (its detector's capacitor goes to VDDD).
 
 ## Characteristics
 
-Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit a76b02a
-(2026-12-25), the fifth cut (the logic on VDDL behind the wake-up block). Min and max span
+Every figure comes from one sign-off run: `.ci/run` on a clean clone of commit 317cad6
+(2026-12-25), the sixth cut (the reading's floor, its centre and the ADC's load). Min and max span
 the three corners and, where a row runs mismatch, its fixed-seed samples at tt_37C_3v1; typ
 is the value at tt_37C_3v1 (the median of the samples for mismatch rows). Source
 "schematic, extracted core" means that the bench simulates the drawn Gm-C core's
