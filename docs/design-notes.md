@@ -923,8 +923,9 @@ through OUT's scale, 1.7 %.
   READY's rise to OUT within 0.25 mV of the sample at the zero, and 4 to 5 us at the
   impedance and voltage readings, where the follower drives the capacitor up. With this
   cut's sh and 20/1 the CI run of 317cad6 gave 51.2 and 58.1 us at tt and ss, and the
-  5 kohm read 1.17 and 1.40 % low (1.47 and 1.57 % before: the readings are now the
-  capacitor's samples at READY's fall, 2 ms later than OUT at READY's rise).
+  5 kohm read 1.17 and 1.40 % low (1.47 and 1.57 % in CI run 6, before this cut's sh and
+  before the readings moved to the capacitor's samples at READY's fall; the two were not
+  separated).
 - **The release stopped again at ss.** With 0.5 pF in place of the fixed 2 pF on OUT, the
   cycle at ss_0C_2v9 stopped with 'timestep too small, cause unrecorded' 0.86 us after the
   release, as VDDL reached VDDD and vgood began to trip (CI run of edaadb2, reproduced by a
