@@ -16,9 +16,10 @@ Vb1c sb1c 0 pulse({vdd} 0 {100m+tck} 20n 20n {100m-tck} 300m) ; B1 off CELL for 
 Rb1c sb1c B1C 1k
 Vt2r st2r 0 pulse({vdd} 0 {200m-tck} 20n 20n {99.5m+tck} 300m) ; T2 samples at t0 + 100 ms
 Rt2r st2r T2R 1k
-* 5 uA step from t0 + 2 clocks to the hold
-Vstp sstp 0 pwl(0 0 {100m+2*tck} 0 {100m+2*tck+20n} {vdd} 200m {vdd} 200.00002m 0
-+ {400m+2*tck} 0 {400m+2*tck+20n} {vdd} 500m {vdd} 500.00002m 0)
+* 5 uA step from t0 + 2 clocks to the hold. Its fall takes 1 us: with 20 ns, coinciding
+* with B1C's rise, ngspice stopped at ss_0C_2v9 under the planted T2-reset fault.
+Vstp sstp 0 pwl(0 0 {100m+2*tck} 0 {100m+2*tck+20n} {vdd} 200m {vdd} 200.001m 0
++ {400m+2*tck} 0 {400m+2*tck+20n} {vdd} 500m {vdd} 500.001m 0)
 Rstp sstp STEP 1k
 Vb2c sb2c 0 {vdd}
 Rb2c sb2c B2C 1k

@@ -20,7 +20,9 @@ Runs named below:
 - *CI run 6*: ``.ci/run`` on a clean clone of commit a76b02a (2026-12-25), the fifth cut
   with the whole cycle running to its end; the P3 rows give its figures.
 - *CI run 7*: ``.ci/run`` on a clean clone of commit 317cad6 (2026-12-25), the sixth cut
-  (the reading's floor, its centre and the ADC's load).
+  (the reading's floor, its centre and the ADC's load). It ended SIGNOFF FAIL on the
+  planted-fault check (the T2-reset fault's hold run stopped at ss); every row passed or is
+  listed in signoff/pending.
 - *block sim*: ``signoff sim signoff/cabimon.toml BENCH --corner C``, on the commit named.
 - *logic tests*: ``make logic-test`` (tests/logic, Icarus).
 
@@ -297,7 +299,7 @@ margin or bookkeeping.
        holding the previous reading in between; every reading is its sample at READY's
        fall. The sink's 50 nA at the 0.1 V zero is not built (45 nA at tt; listed).
      - row adc_acquisition (bench cycle); sink_at_zero in signoff/pending.
-     - tacq_us 51.2, 58.1 and TACQ_FF us at tt, ss and ff, at the zero (CI run 7; limit
+     - tacq_us 51.2, 58.1 and 43.7 us at tt, ss and ff, at the zero (CI run 7; limit
        1000 us); the sink 45.0, 45.9 and 44.2 nA at OUT = 0.1 V (hand DC sweep)
    * - R-10
      - Gm1 and Gm2 are drawn mirrored, not interleaved, so a threshold gradient moves

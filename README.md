@@ -71,7 +71,14 @@ Ports and control bits of every block: [docs/blocks.md](docs/blocks.md).
 Every figure below is from one run: `.ci/run` on a clean clone of commit 317cad6, 2026-12-25
 (`signoff run` on signoff/cabimon.toml and signoff/gmc_core.toml), the sixth cut: the
 reading's floor, its centre and the ADC's load (review R-8 to R-12). It ended SIGNOFF
-VERDICT_CAB for cabimon and VERDICT_GMC for gmc_core. The Gm-C core is the extraction of its
+FAIL for cabimon and SIGNOFF PASS for gmc_core. Every cabimon row passed or is listed in
+signoff/pending (its spec check ended OPEN, 44 of 47 rows met); the failure is the planted
+fault check: under the T2-reset fault the hold bench's run at ss stopped with 'timestep too
+small' at the step's 20 ns fall, so signoff voided the check, although the fault took
+hold_loss to 5.60 % at ff. The next commit gives that fall 1 us. On it, `signoff sim
+signoff/cabimon.toml hold` at the three corners read hold_loss 0.070, 0.113 and 0.129 %,
+and the same in a copy with the fault's patch applied 0.046, 0.063 and 5.60 % (every run
+ended, so the fault is caught at ff); the whole of `.ci/run` was not run again on it. The Gm-C core is the extraction of its
 layout (C only) in every bench; every other block is its schematic with estimated wire
 loads. tt is tt_37C_3v1, ss is ss_0C_2v9 with wcs passives, ff is ff_70C_3v3 with bcs
 passives. Mismatch rows run 30 (or 10) fixed-seed samples at tt. Rows marked "listed" are
@@ -82,27 +89,27 @@ unmet and open in signoff/pending, with their reasons.
 | gain (transfer), V/V | 19 to 21 | 19.72 | 19.76 | 19.63 | met |
 | linearity (transfer), % FS | <= 0.5 | 0.091 | 0.045 | 0.124 | met |
 | bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
-| offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | OFFSET_W | | | met |
-| offset before trim, sigma of 30 (trim), mV | printed | PRETRIM_S | | | printed |
-| active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | IACT | | | met |
-| powered-down current in real sleep, the counter clocked by the sine (supply), nA | <= 50 at ff | | | IPD | met |
-| whole cycle: error of the 5 kohm read (cycle), % | <= 5 at tt, <= 8 | 1.17 | 1.40 | RERR_FF | met |
+| offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.382 | | | met |
+| offset before trim, sigma of 30 (trim), mV | printed | 3.47 | | | printed |
+| active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | 0.510 | | | met |
+| powered-down current in real sleep, the counter clocked by the sine (supply), nA | <= 50 at ff | | | 9.01 | met |
+| whole cycle: error of the 5 kohm read (cycle), % | <= 5 at tt, <= 8 | 1.17 | 1.40 | 1.60 | met |
 | whole cycle: the same read at tt, once the gain is centred at 20 (cycle), % | <= 1 at tt | 1.17 | | | listed |
-| whole cycle: output zero (cycle), V | 0.085 to 0.115 | 0.0963 | 0.1046 | ZERO_FF | met |
-| whole cycle: offset left by the logic's trim (cycle), mV | -0.26 to 0.26 | -0.129 | -0.140 | RES_FF | met |
-| whole cycle: ADC acquisition, READY's rise to OUT within 0.25 mV of the sample (cycle), us | <= 1000 | 51.2 | 58.1 | TACQ_FF | met |
-| first cycle, EN's release to PD_N (cycle), ms | <= 1 | 0.078 | 0.070 | FIRST_FF | met |
+| whole cycle: output zero (cycle), V | 0.085 to 0.115 | 0.0963 | 0.1046 | 0.0886 | met |
+| whole cycle: offset left by the logic's trim (cycle), mV | -0.26 to 0.26 | -0.129 | -0.140 | -0.073 | met |
+| whole cycle: ADC acquisition, READY's rise to OUT within 0.25 mV of the sample (cycle), us | <= 1000 | 51.2 | 58.1 | 43.7 | met |
+| first cycle, EN's release to PD_N (cycle), ms | <= 1 | 0.078 | 0.070 | 0.071 | met |
 | reading's floor at zero drop, (OUT_imp - OUT_zero)/20 (floor, the kit's MIM model), uV | <= 50 | 156 | 150 | 55.5 | listed |
-| the same, 10 samples (floor), uV | <= 50 | FLOOR_MC | | | listed |
-| held drop's change, start of hold to READY, on the core's own cells (hold), % | <= 0.2 | HOLD_TT | HOLD_SS | HOLD_FF | met |
-| sigma(Gm1/Gm2), 30 samples, inputs at VR (core_dc), % | <= 0.9 | GMR | | | met |
-| amplifier's own offset, sigma of 30, inputs at VR (core_dc), mV | <= 4 | PRE_DC | | | met |
-| gain and linearity, 10 samples (dcgain), V/V and % | 19 to 21, <= 0.5 | DCG | | | met |
+| the same, 10 samples (floor), uV | <= 50 | 2.3 to 263 (7 of 10 over) | | | listed |
+| held drop's change, start of hold to READY, on the core's own cells (hold), % | <= 0.2 | 0.072 | 0.115 | 0.130 | met |
+| sigma(Gm1/Gm2), 30 samples, inputs at VR (core_dc), % | <= 0.9 | 0.558 | | | met |
+| amplifier's own offset, sigma of 30, inputs at VR (core_dc), mV | <= 4 | 3.56 | | | met |
+| gain and linearity, 10 samples (dcgain), V/V and % | 19 to 21, <= 0.5 | 19.64 to 20.26, 0.067 | | | met |
 | output full scale (transfer), V | <= 1.1 | 1.089 | 1.098 | 1.076 | met |
 | stability, impedance and voltage path (stab), deg | >= 60 | 89.6, 83.2 | 89.6, 83.8 | 89.6, 82.5 | met |
 | voltage path scale error (vpath), % | printed | -0.45 | -0.40 | -0.50 | printed |
 | model's gain against the transistors' (model), %; the model's own gain, V/V | <= 2 at tt; 19 to 21 | 0.130; 19.71 | | | met |
-| planted faults (divider tap, SAR polarity, T2 reset to VSS, VDDL decoupling; layout: cascode to VSS) | caught | FAULTS | | | met |
+| planted faults (divider tap, SAR polarity, T2 reset to VSS, VDDL decoupling; layout: cascode to VSS) | caught | 3 of 4, 1 of 1 | | | failed (T2 reset: see above) |
 
 Every other row of the specification and of the project (noise, the trim DAC, the step, the
 comparator, the shifters, the wake-up block, the logic and its flow) is in the datasheet's
@@ -117,7 +124,7 @@ at 20 put OUT over 1.1 V at the 50 mV drop, because the zero spreads 18 % over t
 over 32 clocks of the crystal's sine, not 1000 (ipd_average_clocks). The whole cycle runs
 from EN's release through the sleep entry at every corner; its deck runs at loose
 tolerances (reltol 1e-3, chgtol 3e-14) to fit its stop and stays fragile: with 0.5 pF in
-place of 2 pF on OUT it stopped at ss 0.86 us after the release. CI_TIME_TEXT The crossings
+place of 2 pF on OUT it stopped at ss 0.86 us after the release. The run took 3629 s on 8 cores and 390.1 core-minutes of CPU, over both aims (30 minutes, 200 core-minutes; ci_time in signoff/pending). The crossings
 (run once, outside CI) are in [docs/crossings.md](docs/crossings.md); the review findings and
 the runs that show each fixed are in [doc/design_review.rst](doc/design_review.rst).
 
@@ -153,7 +160,7 @@ missing, builds and runs everything.
 
     make check
 
-It took 45 minutes on 8 cores in the run of the results above. It builds
+It took 61 minutes on 8 cores in the run of the results above. It builds
 the top-level netlist, the logic and the core's layout, runs the project's own tests
 (measurement scripts, logic benches, generated views, the layout rule script) and then `signoff run` on each configuration in
 signoff/, and prints the open items of `signoff/pending`. The last line of `signoff run` is

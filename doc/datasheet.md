@@ -81,7 +81,7 @@ the residual offset and the zero reference, so subtracting it removes both.
 
 The ADC's sampling capacitor (2 pF) loads OUT when it connects at READY's rise, and the
 follower's sink pulls it down to the zero at about 45 nA. Acquire for at least 60 us
-after READY rises (cycle bench: 51.2, 58.1 and TACQ_FF us at tt, ss and ff at the zero, the longest of the
+after READY rises (cycle bench: 51.2, 58.1 and 43.7 us at tt, ss and ff at the zero, the longest of the
 three readings, CI run of 317cad6; the capacitor starts at the previous reading; READY
 stays high 2 ms).
 
@@ -134,24 +134,25 @@ is the value at tt_37C_3v1 (the median of the samples for mismatch rows). Source
 "schematic, extracted core" means that the bench simulates the drawn Gm-C core's
 extraction (capacitance only) with every other block as its schematic and estimated wire
 loads. The table is printed by `tclsh doc/plots/table.tcl values.csv` from that run's
-spec/values.csv.
+spec/values.csv. Three rows miss their limits and are open in signoff/pending: the reading at tt once the
+gain is centred, and the reading's floor with the kit's MIM model (nominal and 10 samples).
 
 The whole cycle's rows come from one transistor-level cycle at each corner, the logic in
 d_cosim, from the release of EN to 5 ms after SLP (README, Results).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Whole cycle: error of the cell resistance read from OUT (absolute), typical corner | 1.466 | 1.466 | 1.466 | % | max 5 | schematic, extracted core |
-| Whole cycle: error of the cell resistance read from OUT (absolute), every corner | 1.466 | 1.466 | 1.954 | % | max 8 | schematic, extracted core |
+| Whole cycle: error of the cell resistance read from OUT (absolute), typical corner | 1.173 | 1.173 | 1.173 | % | max 5 | schematic, extracted core |
+| Whole cycle: error of the cell resistance read from OUT (absolute), every corner | 1.173 | 1.173 | 1.599 | % | max 8 | schematic, extracted core |
 | Gain from the cell's drop to OUT, impedance path, on the extracted Gm-C core | 19.63 | 19.72 | 19.76 | V/V | min 19, max 21 | schematic, extracted core |
-| Input-referred offset after the start-up trim, worst of 30 mismatch samples (absolute) | 0.01702 | 0.1666 | 0.3669 | mV | max 1.0 | schematic, extracted core |
-| Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.0467 | 0.06416 | 0.08337 | % | max 0.5 | schematic, extracted core |
+| Input-referred offset after the start-up trim, worst of 30 mismatch samples (absolute) | 0.004465 | 0.1421 | 0.3821 | mV | max 1.0 | schematic, extracted core |
+| Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.04524 | 0.09121 | 0.1239 | % | max 0.5 | schematic, extracted core |
 | -3 dB frequency, on the extracted Gm-C core | 20.29 | 21.13 | 22.42 | Hz | min 15, max 30 | schematic, extracted core |
 | Active supply current, excluding the forced step | 0.5099 | 0.5099 | 0.5099 | uA | max 1.2 | schematic, extracted core |
-| Powered-down current | 9.011 |  | 9.011 | nA | max 50 | schematic, extracted core |
-| Model's gain against the transistors' (absolute error) | 0.126 | 0.126 | 0.126 | % | max 2 | model and block schematics |
-| Input-referred offset before the trim, sigma of 30 mismatch samples (printed) | 3.689 | 3.689 | 3.689 | mV | printed | schematic, extracted core |
-| Voltage path: error of the 0.35 scale (printed) | -0.4992 | -0.4497 | -0.4027 | % | printed | schematic, extracted core |
+| Powered-down current | 9.014 |  | 9.014 | nA | max 50 | schematic, extracted core |
+| Model's gain against the transistors' (absolute error) | 0.1299 | 0.1299 | 0.1299 | % | max 2 | model and block schematics |
+| Input-referred offset before the trim, sigma of 30 mismatch samples (printed) | 3.468 | 3.468 | 3.468 | mV | printed | schematic, extracted core |
+| Voltage path: error of the 0.35 scale (printed) | -0.4989 | -0.4492 | -0.4022 | % | printed | schematic, extracted core |
 | Input-referred noise 1 to 21 Hz rms, both samples' kT/C included; an estimate from .noise | 44.07 | 48.39 | 52.7 | uV | max 60 | schematic, extracted core |
 | Phase margin of the Gm-C loop, impedance path | 89.55 | 89.55 | 89.56 | deg | min 60 | schematic, extracted core |
 | Phase margin of Gm1 as a unity follower, voltage path | 82.48 | 83.2 | 83.76 | deg | min 60 | schematic, extracted core |
@@ -162,15 +163,19 @@ d_cosim, from the release of EN to 5 ms after SLP (README, Results).
 | Worst hold slack at the fast corner, 5% derate | 0.093 | 0.093 | 0.093 | ns | min 0 | logic, stock flow |
 | DR-8, P3-4: highest output of a shifter whose reset level is 0, while VDD is up and VDDL is 0 | 0.003883 | 0.005059 | 0.006482 | V | max 0.3 | schematic |
 | P3-4: lowest output of a T1R or T2R shifter (reset level 1, lvlshift1) while VDD is up and VDDL is 0, in % of VDD | 100 | 100 | 100 | % | min 95 | schematic |
-| P3-2: supply current with EN low (sleep with the counter cleared), I(VDD) + I(VDDD) + I(CELL), 200 clocks of the crystal's sine | 2.645 |  | 2.645 | nA | max 50 | schematic, extracted core |
-| P3-2: from the release of EN and RST_N to the logic's PD_N, the first cycle's start (the whole cycle, logic in d_cosim) | 0.07344 | 0.07707 | 0.07812 | ms | max 1 | schematic, extracted core |
-| P3-3: VDDL 5 ms after the logic's SLP, the header open (below vgood's lowest trip, 0.53 V) | 2.17e-06 | 1.855e-05 | 5.637e-05 | V | max 0.3 | schematic, extracted core |
+| P3-2: supply current with EN low (sleep with the counter cleared), I(VDD) + I(VDDD) + I(CELL), 200 clocks of the crystal's sine | 2.646 |  | 2.646 | nA | max 50 | schematic, extracted core |
+| P3-2: from the release of EN and RST_N to the logic's PD_N, the first cycle's start (the whole cycle, logic in d_cosim) | 0.06978 | 0.07809 | 0.07809 | ms | max 1 | schematic, extracted core |
+| P3-3: VDDL 5 ms after the logic's SLP, the header open (below vgood's lowest trip, 0.53 V) | 2.172e-06 | 1.855e-05 | 5.637e-05 | V | max 0.3 | schematic, extracted core |
 | P3-4: T2's reset switch held closed (the lvlshift1 output at VDD) 5 ms into sleep, VDDL collapsed | 2.9 | 3.1 | 3.3 | V | min 2.6 | schematic, extracted core |
-| Highest of READY, RES1, RES0 and TRIM5..TRIM0 from 1 ms after SLP to the run's end (clamped to VSS in sleep) | 5.122e-20 | 2.718e-17 | 2.718e-17 | V | max 0.1 | schematic, extracted core |
-| Output zero read by the whole cycle (0.1 V +-15 %) | 0.08888 | 0.09658 | 0.1049 | V | min 0.085, max 0.115 | schematic, extracted core |
-| OUT at the 50 mV drop, within the ADC's 0.1-1.1 V | 1.075 | 1.088 | 1.097 | V | max 1.1 | schematic, extracted core |
-| Gm1/Gm2 - 1, sigma of 30 mismatch samples (core with the real bias, loop closed by the divider; slopes from +-5 mV steps on each OTA) | 0.5553 | 0.5553 | 0.5553 | % | max 0.9 | schematic, extracted core |
-| The amplifier's own input-referred offset at VZT = 30 mV, trim DAC off its drains, sigma of 30 mismatch samples (3 sigma inside the +-16 mV trim range) | 3.568 | 3.568 | 3.568 | mV | max 4 | schematic, extracted core |
+| Highest of READY, RES1, RES0 and TRIM5..TRIM0 from 1 ms after SLP to the run's end (clamped to VSS in sleep) | 5.091e-20 | 2.588e-17 | 2.588e-17 | V | max 0.1 | schematic, extracted core |
+| Whole-cycle reading error (absolute) at the typical corner, at most 1 % once the channel's gain is centred at 20 | 1.173 | 1.173 | 1.173 | % | max 1 | schematic, extracted core |
+| The impedance reading at zero drop, (OUT_impedance - OUT_zero)/20, through the logic's settle, step and hold sequence after the trim search (absolute) | 55.51 | 156.1 | 156.1 | uV | max 50 | schematic |
+| The reading's floor at zero drop, every one of 10 mismatch samples (absolute) | 2.29 | 164.3 | 263.1 | uV | max 50 | schematic |
+| Longest time from READY's rise until OUT is within 0.25 mV of the ADC's sample, the 2 pF sampling capacitor switched on at READY and holding the previous reading; at most half of READY's 2 ms | 43.7 | 51.2 | 58.1 | us | max 1000 | schematic, extracted core |
+| Output zero read by the whole cycle (0.1 V +-15 %) | 0.08859 | 0.09627 | 0.1046 | V | min 0.085, max 0.115 | schematic, extracted core |
+| OUT at the 50 mV drop, within the ADC's 0.1-1.1 V | 1.076 | 1.089 | 1.098 | V | max 1.1 | schematic, extracted core |
+| Gm1/Gm2 - 1, sigma of 30 mismatch samples (core with the real bias, loop closed by the divider; slopes from +-5 mV steps on each OTA) | 0.5583 | 0.5583 | 0.5583 | % | max 0.9 | schematic, extracted core |
+| The amplifier's own input-referred offset at VZT = 30 mV, trim DAC off its drains, sigma of 30 mismatch samples (3 sigma inside the +-16 mV trim range) | 3.558 | 3.558 | 3.558 | mV | max 4 | schematic, extracted core |
 | Gain of the trimmed chain from the held difference T2 - T1 to OUT, every one of 10 mismatch samples (sh's k_sh, about 0.99, is not in it: the transfer bench shows it at every corner) | 19.64 | 20.08 | 20.26 | V/V | min 19, max 21 | schematic, extracted core |
 | Deviation from the best-fit line over the held 0 to 50 mV, in % of full scale, every one of 10 mismatch samples, each trimmed first so that Gm1's pair sits at its offset | 0.005429 | 0.0204 | 0.06714 | % | max 0.5 | schematic, extracted core |
 | Error of FB/OUT against 1/20, sigma of 30 mismatch samples | 0.138 | 0.138 | 0.138 | % | max 0.15 | schematic |
@@ -179,10 +184,10 @@ d_cosim, from the release of EN to 5 ms after SLP (README, Results).
 | The load step's current into CELL, 50 ms into a 100 ms step (5 uA +-2 %) | 4.997 | 4.998 | 4.998 | uA | min 4.9, max 5.1 | schematic |
 | The load step's current over 10 mismatch samples (5 uA +-2 %) | 4.912 | 4.982 | 5.09 | uA | min 4.9, max 5.1 | schematic |
 | With STEP held on, the step ends by itself within 120 to 250 ms | 143.9 | 175 | 212.2 | ms | min 120, max 250 | schematic |
-| Change of the held drop T2 - T1 from the start of hold to READY (97.9 ms), either sign, worse of CELL 2.0 and 2.8 V | 0.0443 | 0.0443 | 0.09481 | % | max 0.2 | schematic |
+| Change of the held drop T2 - T1 from the start of hold to READY (97.9 ms), either sign, worse of CELL 2.0 and 2.8 V | 0.07237 | 0.07237 | 0.1302 | % | max 0.2 | schematic |
 | The comparator's input offset at VZ = 0.6 V with the IP's source impedances, kickback included (bisection of the trip point), sigma of 30 mismatch samples | 1.889 | 1.889 | 1.889 | mV | max 3 | schematic |
-| Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | -0.1244 | -0.1136 | -0.05884 | mV | min -0.26, max 0.26 | schematic, extracted core |
-| Gain of the real-number model through cycles of cabimon_ctrl, its parameters from the block simulations at the corner: a block slip moves model and transistors together, which model_gain cannot see | 19.69 | 19.69 | 19.69 | V/V | min 19, max 21 | model and block schematics |
+| Offset left by the logic's trim, no mismatch, as the whole cycle reads the zero: within half the smallest LSB over the corners (0.518 mV at ss_0C_2v9, dac bench) | -0.1403 | -0.1291 | -0.07349 | mV | min -0.26, max 0.26 | schematic, extracted core |
+| Gain of the real-number model through cycles of cabimon_ctrl, its parameters from the block simulations at the corner: a block slip moves model and transistors together, which model_gain cannot see | 19.71 | 19.71 | 19.71 | V/V | min 19, max 21 | model and block schematics |
 | P3-1: the always-on domain's own VDDD current in sleep, counting on the 32.768 kHz sine, averaged over 32 clocks from 4 clocks after SLP | 6.796 |  | 6.796 | nA | max 20 | schematic |
 | Lowest VDDL below VDDD while awake, the logic's clock edges (3 pC scaled by VDDD) drawn from VDDL at each rising CLK | 33.34 | 34.83 | 37.44 | mV | max 50 | schematic |
 | RSTL_N rises after VDDL reaches 0.9 VDDD, the earlier of the wake at EN and the wake at the count's end | 0.7148 | 1.266 | 3.229 | us | min 0 | schematic |

@@ -1465,3 +1465,15 @@ made in the copy:
 | chgtol, vntol, pivrel, KLU, trap | the same line with `chgtol=1e-20`, `vntol=1e-9`, `pivrel=0.5`, `klu` or `method=trap` |
 | maximum step | `.tran 20u 801m 0 TMAX` in benches/hold.sp |
 | copy of Gm1's first stage | benches/hold.sp of commit 56529ed |
+
+## Sixth cut: the planted fault's hold run at ss
+
+The CI run of 317cad6 ended SIGNOFF FAIL on the fault check alone: with T2's reset on VSS
+(tests/faults/sh_t2_reset_to_vss.patch), the hold bench on the core's own cells stopped at
+ss_0C_2v9 with 'timestep too small, trouble with node vdd' at 0.5 s, where the step's 20 ns
+fall met B1C's rise, so signoff voided the check although ff read 5.60 %. The fault also
+no longer fails the row at tt or ss (0.046 and 0.063 %): with the core's own cells the leak
+onto C2 + Cx matters only at ff. Fix: the step's fall takes 1 us. `signoff sim
+signoff/cabimon.toml hold` at the three corners then read 0.070, 0.113 and 0.129 %, and
+with the patch applied in a copy 0.046, 0.063 and 5.60 %, every run ended. The whole of
+`.ci/run` was not run again.
