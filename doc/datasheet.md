@@ -89,7 +89,7 @@ The impedance reading has a floor of its own, the held difference T2 - T1 at zer
 two reset switches' pedestals and the T nodes' drift over the step and the hold. With ideal
 capacitors in the logic's whole sequence it is -4.7, -9.1 and -9.2 uV at tt, ss and ff, so
 the reading sits 0.9 to 1.8 ohm low (hand runs of the floor bench's sequence with plain
-capacitors, 2026-12-25); the model takes -13.8 uV (2.8 ohm) at tt from its short sh deck.
+capacitors, 2026-12-25); the model takes -14.0 uV (2.8 ohm) at tt from its short sh deck (CI run of 317cad6).
 With the kit's MIM capacitor model the floor bench reads +156, +150 and -55.5 uV at tt, ss and ff (CI run of 317cad6), which is the simulator's
 drift of a floating capacitor island, not the circuit's (signoff/pending, reading_floor).
 

@@ -10,7 +10,7 @@ cycle).
 
 All runs below were made once, with the model, the testbench and the records of commit
 3cd45b9, with Icarus 13.0. They were not run again with the sixth cut's model, which adds
-the reading's floor where T2 opens (-13.8 uV at tt, so every impedance reading sits 0.28 mV
+the reading's floor where T2 opens (-14.0 uV at tt, so every impedance reading sits 0.28 mV
 lower at OUT and the apparent resistance 2.8 ohm lower) and takes k_sh without it.
 
 | record | command | cycles | wall time | CPU time |

@@ -87,7 +87,7 @@ model's gain within 19 to 21) is the row that catches it.
   after the step, and k_sh reads 0.982 (transfer bench's gain 19.72 over the chain's 20.08).
 - k_sh is now the difference of the sh deck's held difference at 50 mV and at zero drop,
   over V1 - V2, and the zero-drop run is the floor that the model adds where T2 opens:
-  k_sh 0.98296 and floor -13.84 uV at tt (model bench, 2026-12-25).
+  k_sh 0.98296 and floor -14.02 uV at tt (model bench, CI run of 317cad6).
 - With Gm1's inputs at VSS (as in core_dc before it moved to VR), Gm1/Gm2 read 0.9995, and the model's gain was
   0.4 % under the chain's. The T nodes hold Gm1's inputs at VR (0.26 V), where Gm1/Gm2 is
   1.0040, so the core deck now puts Gm1's inputs at VR, taken from the sh deck.
