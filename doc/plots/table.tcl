@@ -12,6 +12,11 @@ if {$csv eq ""} { error "usage: table.tcl VALUES_CSV" }
 # Benches whose decks simulate the drawn Gm-C core's extraction
 set extracted {transfer ac trim supply vpath noise stab cycle core_dc dac dcgain}
 
+# The operating point of a row whose bench runs at one point only, added to its words
+set conditions {
+    bandwidth "at a 25 mV held difference (OUT near 0.6 V); lower near the zero reading"
+}
+
 # Rows of one configuration file: name -> dict of figure, about, min, max, unit
 proc read_rows {path} {
     set in [open $path]
@@ -56,6 +61,7 @@ puts "|---|---|---|---|---|---|---|"
 dict for {name row} $rows {
     set about [regsub {^((DR|R)-[0-9]+(, )?)+: } [dict get $row about] ""]
     set about [string toupper $about 0 0]
+    if {[dict exists $conditions $name]} { append about ", " [dict get $conditions $name] }
     set limit {}
     if {[dict get $row min] ne ""} { lappend limit "min [dict get $row min]" }
     if {[dict get $row max] ne ""} { lappend limit "max [dict get $row max]" }

@@ -35,4 +35,8 @@ test table-5 {a missing file fails} -body {
     exec sh -c "cd '$root' && tclsh doc/plots/table.tcl '[file join $cases none.csv]'"
 } -returnCodes error -match glob -result "*none.csv*"
 
+test table-6 {a row measured at one operating point names it} -body {
+    table_line [file join $cases values.csv] "| -3 dB frequency*"
+} -match glob -result "*, at a 25 mV held difference (OUT near 0.6 V); lower near the zero reading |*"
+
 cleanupTests

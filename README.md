@@ -88,7 +88,7 @@ unmet and open in signoff/pending, with their reasons.
 |---|---|---|---|---|---|
 | gain (transfer), V/V | 19 to 21 | 19.72 | 19.76 | 19.63 | met |
 | linearity (transfer), % FS | <= 0.5 | 0.091 | 0.045 | 0.124 | met |
-| bandwidth (ac), Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
+| bandwidth (ac), at a 25 mV held difference (OUT near 0.6 V); lower near the zero reading, Hz | 15 to 30 | 21.13 | 20.29 | 22.42 | met |
 | offset after trim, worst of 30 samples (trim, the top level's die), mV | <= 1.0 | 0.382 | | | met |
 | offset before trim, sigma of 30 (trim), mV | printed | 3.47 | | | printed |
 | active current, highest phase average, the logic's leakage and clock current included (supply), uA | <= 1.2 at tt | 0.510 | | | met |

@@ -43,6 +43,7 @@ bus into the 19 level shifters, and the analog signal path on the right (make to
 | Temperature | 0 | 37 | 70 | C |
 | Cell voltage | 2.0 | | 2.8 | V |
 | Cell series resistance | 0.1 | | 10 | kohm |
+| Cell capacitance across CELL (the bench cell) | | 1 | | uF |
 | IBIAS | | 100 | | nA |
 | CLK | | 32.768 | | kHz |
 | Load on OUT: wire and ADC input, and the ADC's sampling capacitor switched on at READY | | 2 + 2 | | pF |
@@ -76,7 +77,9 @@ Sample OUT while READY is high. Take the cell's series resistance as
 
     R = (OUT_impedance - OUT_zero) / (20 x 5 uA)
 
-from the same cycle, and the cell voltage as OUT_voltage / 0.35. The zero reading carries
+from the same cycle, and the cell voltage as OUT_voltage / 0.35. This is the series
+resistance while R x C is well under the step's 100 ms; with more capacitance across the
+cell the reading is an apparent resistance (Model, 33 uF record). The zero reading carries
 the residual offset and the zero reference, so subtracting it removes both.
 
 The ADC's sampling capacitor (2 pF) loads OUT when it connects at READY's rise, and the
@@ -137,6 +140,11 @@ loads. The table is printed by `tclsh doc/plots/table.tcl values.csv` from that 
 spec/values.csv. Three rows miss their limits and are open in signoff/pending: the reading at tt once the
 gain is centred, and the reading's floor with the kit's MIM model (nominal and 10 samples).
 
+The ac deck holds the difference T2 - T1 at 25 mV, so its -3 dB frequency is at OUT near
+0.6 V. The loop is slower near the zero reading: the same deck with the held difference at
+0 (OUT 0.102, 0.110 and 0.095 V) gives 18.59, 18.58 and 18.89 Hz at tt, ss and ff (hand
+run on 6ed039f, 2026-12-26). The crossing corners were not run at the zero.
+
 The whole cycle's rows come from one transistor-level cycle at each corner, the logic in
 d_cosim, from the release of EN to 5 ms after SLP (README, Results).
 
@@ -147,7 +155,7 @@ d_cosim, from the release of EN to 5 ms after SLP (README, Results).
 | Gain from the cell's drop to OUT, impedance path, on the extracted Gm-C core | 19.63 | 19.72 | 19.76 | V/V | min 19, max 21 | schematic, extracted core |
 | Input-referred offset after the start-up trim, worst of 30 mismatch samples (absolute) | 0.004465 | 0.1421 | 0.3821 | mV | max 1.0 | schematic, extracted core |
 | Deviation from the best-fit line over 0 to 50 mV, in % of full scale | 0.04524 | 0.09121 | 0.1239 | % | max 0.5 | schematic, extracted core |
-| -3 dB frequency, on the extracted Gm-C core | 20.29 | 21.13 | 22.42 | Hz | min 15, max 30 | schematic, extracted core |
+| -3 dB frequency, on the extracted Gm-C core, at a 25 mV held difference (OUT near 0.6 V); lower near the zero reading | 20.29 | 21.13 | 22.42 | Hz | min 15, max 30 | schematic, extracted core |
 | Active supply current, excluding the forced step | 0.5099 | 0.5099 | 0.5099 | uA | max 1.2 | schematic, extracted core |
 | Powered-down current | 9.014 |  | 9.014 | nA | max 50 | schematic, extracted core |
 | Model's gain against the transistors' (absolute error) | 0.1299 | 0.1299 | 0.1299 | % | max 2 | model and block schematics |
@@ -254,7 +262,8 @@ its best-fit line (transfer bench, CI run of 3fe0506).*
 
 ![Frequency response](../docs/img/ac.png)
 
-*Small-signal response from the held difference to OUT at tt_37C_3v1 with 2 pF on OUT
+*Small-signal response from the held difference to OUT at tt_37C_3v1 with 2 pF on OUT, at
+a 25 mV held difference (OUT near 0.6 V); lower near the zero reading (Characteristics)
 (ac deck of the CI run of 3fe0506, run again with its curve written out).*
 
 ![Offset before and after trim](../docs/img/trim_residue.png)
